@@ -1,0 +1,53 @@
+"""Figures of the coverage deck: f0 and Q of every diagonal code, the lowest and highest f0 of each
+range, and the codes that miss (f0 not rising with the code, or no bandpass peak in the sweep).
+
+Reads coverage_r0.raw and coverage_r1.raw that benches/coverage.sp wrote in $SIGNOFF_DIR: 32 AC plots
+each, code 0 first. A missing or short file, or a range with no code to judge, fails the bench."""
+
+import os
+from pathlib import Path
+
+from espira.bench import figure, main, note
+from espira.extract import Bandpass, ExtractionError, bandpass, worst_case
+from espira.rawfile import read_raw
+from espira.sim import SimulationError
+
+LIMITS = {0: (1000.0, 8000.0), 1: (8000.0, 64000.0)}
+
+
+def run():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    for rng in (0, 1):
+        plots = [p for p in read_raw(folder / f"coverage_r{rng}.raw") if "ac" in p.plotname.lower()]
+        if len(plots) != 32:
+            raise SimulationError(f"coverage_r{rng}.raw holds {len(plots)} AC plots, not 32")
+        f0 = {}
+        prev = None
+        for n, plot in enumerate(plots):
+            try:
+                bp = bandpass(plot.scale, plot["v(outp)"] - plot["v(outn)"])
+            except ExtractionError as err:
+                note(f"range {rng} code {n:2d}: no bandpass figure ({err})")
+                note(f"miss: range {rng} code {n} has no bandpass peak in the sweep")
+                prev = None
+                continue
+            f0[n] = bp.f0_hz
+            note(f"range {rng} code {n:2d}: f0 {bp.f0_hz:10.1f} Hz, Q {bp.q:5.2f}, gain {bp.peak_gain_db:6.2f} dB")
+            if prev is not None and bp.f0_hz <= prev:
+                note(f"miss: range {rng} code {n} f0 {bp.f0_hz:.1f} Hz does not rise above code {n - 1}")
+            prev = bp.f0_hz
+        if not f0:
+            raise SimulationError(f"range {rng}: no code has a bandpass figure")
+        lo_n, lo = worst_case(f0, "min")
+        hi_n, hi = worst_case(f0, "max")
+        lo_lim, hi_lim = LIMITS[rng]
+        if lo > lo_lim:
+            note(f"miss: range {rng} lowest f0 {lo:.1f} Hz (code {lo_n}) above {lo_lim:g} Hz")
+        if hi < hi_lim:
+            note(f"miss: range {rng} highest f0 {hi:.1f} Hz (code {hi_n}) below {hi_lim:g} Hz")
+        figure(f"r{rng}_f0_lowest_hz", lo)
+        figure(f"r{rng}_f0_highest_hz", hi)
+
+
+if __name__ == "__main__":
+    main(run)

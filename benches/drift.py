@@ -1,0 +1,44 @@
+"""drift: f0 drift of the 4 kHz and the 32 kHz codes from 0 to 70 C at the corner's process and supply.
+
+The specification, section 'How each row is measured': drift.f0_drift_pct. Both codes are chosen at
+27 C and kept; the figure is the largest |f0(T) / f0(27 C) - 1| x 100 at T = 0 C and 70 C. The bench
+sets each temperature itself and prints it back from the simulator, with the PTAT reference current."""
+
+from espira.bench import figure, main, note
+from espira.extract import worst_case
+from espira.search import q_nearest_2
+from espira.sim import Bandpass, SimulationError, corner, reference_at, sweep
+
+TEMPS = (27.0, 0.0, 70.0)
+
+
+def run():
+    c = corner()
+    for t in TEMPS:
+        tsim, iref = reference_at(t, c.folder / "ref", f"ref_{int(t)}")
+        note(f"temperature set {t:g} C, simulator {tsim:.2f} C, reference {iref * 1e9:.2f} nA "
+             f"(PTAT: {100 * (tsim + 273.15) / 300.15:.2f} nA)")
+        if abs(tsim - t) > 0.01 or abs(iref / (100e-9 * (tsim + 273.15) / 300.15) - 1) > 1e-3:
+            raise SimulationError(f"the circuit does not run at {t} C with the PTAT reference")
+    chosen = [q_nearest_2(4000.0, 0, c.folder / "d4k", temp=27.0)[0],
+              q_nearest_2(32000.0, 1, c.folder / "d32k", temp=27.0)[0]]
+    drifts = {}
+    base = sweep(chosen, c.folder / "t27", temp=27.0)
+    for t in TEMPS[1:]:
+        at = sweep(chosen, c.folder / f"t{int(t)}", temp=t)
+        for code in chosen:
+            b, a = base[code], at[code]
+            if not isinstance(a, Bandpass) or not isinstance(b, Bandpass):
+                raise SimulationError(f"code {code} has no f0 at {t} C: {a if isinstance(b, Bandpass) else b}")
+            d = 100.0 * abs(a.f0_hz / b.f0_hz - 1.0)
+            drifts[(code, t)] = d
+            note(f"code n1 {code[0]} n4 {code[1]} range {code[2]}: f0 {b.f0_hz:.1f} Hz at 27 C, "
+                 f"{a.f0_hz:.1f} Hz at {t:g} C, drift {d:.2f}%")
+            if d > 8.0:
+                note(f"miss: code n1 {code[0]} n4 {code[1]} range {code[2]} drifts {d:.2f}% at {t:g} C")
+    (code, t), worst = worst_case(drifts, "max")
+    figure("f0_drift_pct", worst)
+
+
+if __name__ == "__main__":
+    main(run)

@@ -1,0 +1,35 @@
+"""idd: mean supply current over the last millisecond of a 5 ms transient, 16 kHz code, no input.
+
+The specification, section 'How each row is measured': idd.idd_ua, at 1.2 V and 27 C at each corner's
+process, from a transient and not from an operating point. The reference current comes from the
+bench's own source, not from Vdd, so it is not counted."""
+
+import numpy as np
+
+from espira.bench import figure, main, note
+from espira.search import q_nearest_2
+from espira.sim import SimulationError, corner, transient
+
+TSTOP = 5e-3
+TSTEP = 5e-6
+
+
+def run():
+    c = corner()
+    if abs(c.vdd - 1.2) > 1e-9 or abs(c.temp - 27.0) > 1e-9:
+        raise SimulationError(f"idd runs at 1.2 V and 27 C; this run is at {c.vdd} V and {c.temp} C")
+    code, bp = q_nearest_2(16000.0, 1, c.folder / "i16k")
+    plot = transient(code, 0.0, 1e3, TSTOP, TSTEP, "i(vdd)", c.folder / "tran", "idd")
+    t, i = plot.scale, -np.real(plot["i(vdd)"])
+    keep = t >= TSTOP - 1e-3
+    if keep.sum() < 50:
+        raise SimulationError("too few time points in the last millisecond")
+    mean = np.trapezoid(i[keep], t[keep]) / (t[keep][-1] - t[keep][0])
+    note(f"code n1 {code[0]} n4 {code[1]} range 1 (f0 {bp.f0_hz:.1f} Hz): mean supply current {mean * 1e6:.3f} uA over 4 to 5 ms")
+    if mean > 4e-6:
+        note(f"miss: supply current {mean * 1e6:.3f} uA above 4 uA")
+    figure("idd_ua", mean * 1e6)
+
+
+if __name__ == "__main__":
+    main(run)

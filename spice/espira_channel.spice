@@ -1,0 +1,18 @@
+* Espira channel, top level (hand-written SPICE above the xschem leaf cells).
+* One fully differential C4 bandpass channel: bias chain, two 5-bit current DACs, the C4 core with
+* its common-mode feedback, and two PMOS output followers. Pins as in the architecture plan,
+* section 'Block diagram'. Codes and the range bit are static pins; there is no logic.
+.subckt espira_channel vdd vss inp inn outp outn ibias
++ i1b0 i1b1 i1b2 i1b3 i1b4 i4b0 i4b1 i4b2 i4b3 i4b4 rng
+* Reference chain: unit-current gate lines for both DACs (x8 in range 1), follower bias, vcm.
+Xbias vdd vss ibias rng vbp1 vbp4 vbpb vcm bias_ref
+* I1 = (n1 + 1) Iu1 into each vx node.
+Xdac1 vdd vss vbp1 i1b0 i1b1 i1b2 i1b3 i1b4 vxp vxn dac_i1
+* 2 I4 into the pair sources vs, and 2 I4 into each CMFB pair tail.
+Xdac4 vdd vss vbp4 i4b0 i4b1 i4b2 i4b3 i4b4 vs cmta cmtb dac_i4
+* The C4 core: two halves and the CMFB.
+Xcore vdd vss inp inn voutp voutn vxp vxn vs cmta cmtb vcm c4_core
+* PMOS followers, wells at their sources.
+Xbufp vdd vss voutp outp vbpb out_buffer
+Xbufn vdd vss voutn outn vbpb out_buffer
+.ends espira_channel

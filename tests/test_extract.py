@@ -1,0 +1,273 @@
+"""Tests of the figure extraction against inputs with known answers."""
+
+import math
+
+import numpy as np
+import pytest
+
+from espira.extract import (
+    HALF_POWER_DB,
+    Bandpass,
+    ExtractionError,
+    bandpass,
+    integrated_noise,
+    nearest,
+    thd_db,
+    within,
+    worst_case,
+)
+
+
+def biquad(f, f0, q, gain):
+    """H(s) = G (w0/Q) s / (s^2 + (w0/Q) s + w0^2) at s = j 2 pi f."""
+    s = 2j * np.pi * np.asarray(f)
+    w0 = 2 * np.pi * f0
+    return gain * (w0 / q) * s / (s * s + (w0 / q) * s + w0 * w0)
+
+
+def log_sweep(f_start, decades, per_decade):
+    """Logarithmic sweep from f_start over `decades`, `per_decade` points a decade."""
+    return f_start * 10 ** (np.arange(round(decades * per_decade) + 1) / per_decade)
+
+
+# (f0 Hz, Q, gain). The sweep starts at 13 Hz so no f0 falls on a grid point.
+BIQUADS = [
+    (1e3, 1.0, 1.0),
+    (4e3, 2.0, 2.5),
+    (16e3, 3.0, 0.3),
+    (64e3, 4.0, 1.0),
+    (2.5e3, 0.8, 1.0),
+]
+
+
+@pytest.mark.parametrize("per_decade", [100, 200])
+@pytest.mark.parametrize("f0, q, gain", BIQUADS)
+@pytest.mark.parametrize("form", ["complex", "magnitude"])
+def test_bandpass_recovers_biquad(per_decade, f0, q, gain, form):
+    """A biquad bandpass gives back f0 and Q within 1 % and peak gain within 0.05 dB."""
+    f = log_sweep(13.0, 6, per_decade)
+    h = biquad(f, f0, q, gain)
+    bp = bandpass(f, h if form == "complex" else np.abs(h))
+    assert isinstance(bp, Bandpass)
+    assert abs(bp.f0_hz / f0 - 1) < 0.01
+    assert abs(bp.q / q - 1) < 0.01
+    assert abs(bp.peak_gain_db - 20 * math.log10(gain)) < 0.05
+    assert bp.f_lo_hz < bp.f0_hz < bp.f_hi_hz
+    assert bp.q == pytest.approx(bp.f0_hz / (bp.f_hi_hz - bp.f_lo_hz))
+
+
+def test_half_power_level():
+    """The -3 dB points are taken at half power, 10 log10(1/2) dB below the peak."""
+    assert HALF_POWER_DB == pytest.approx(-3.0103, abs=1e-4)
+
+
+def test_bandpass_peak_at_sweep_start_raises():
+    """A sweep that starts above f0 has its maximum at the first point and raises."""
+    f = log_sweep(1.5e3, 3, 100)
+    with pytest.raises(ExtractionError, match="sweep start"):
+        bandpass(f, biquad(f, 1e3, 2.0, 1.0))
+
+
+def test_bandpass_peak_at_sweep_end_raises():
+    """A sweep that stops below f0 has its maximum at the last point and raises."""
+    f = log_sweep(10.0, 1.8, 100)
+    with pytest.raises(ExtractionError, match="sweep end"):
+        bandpass(f, biquad(f, 1e3, 2.0, 1.0))
+
+
+def test_bandpass_too_few_points_raises():
+    """A sweep of 99 points a decade raises; the same span at 100 points a decade passes."""
+    f = log_sweep(13.0, 5, 99)
+    with pytest.raises(ExtractionError, match="points a decade"):
+        bandpass(f, biquad(f, 1e3, 2.0, 1.0))
+    f = log_sweep(13.0, 5, 100)
+    bandpass(f, biquad(f, 1e3, 2.0, 1.0))
+
+
+def test_bandpass_one_coarse_step_raises():
+    """One missing point in a 100-points-a-decade sweep makes it too coarse and raises."""
+    f = np.delete(log_sweep(13.0, 5, 100), 250)
+    with pytest.raises(ExtractionError, match="points a decade"):
+        bandpass(f, biquad(f, 1e3, 2.0, 1.0))
+
+
+def test_bandpass_minus_3db_point_outside_sweep_raises():
+    """A sweep holding the peak but not the lower -3 dB point raises."""
+    f = log_sweep(800.0, 2, 100)  # f_lo of Q = 1 at 1 kHz is 618 Hz
+    with pytest.raises(ExtractionError, match="-3 dB point below"):
+        bandpass(f, biquad(f, 1e3, 1.0, 1.0))
+    f = log_sweep(10.0, 2.1, 100)  # f_hi is 1.618 kHz, sweep ends at 1.26 kHz
+    with pytest.raises(ExtractionError, match="-3 dB point above"):
+        bandpass(f, biquad(f, 1e3, 1.0, 1.0))
+
+
+@pytest.mark.parametrize("bad", [np.nan, np.inf])
+def test_bandpass_non_finite_raises(bad):
+    """A NaN or infinite value in the response raises instead of being skipped."""
+    f = log_sweep(13.0, 5, 100)
+    h = biquad(f, 1e3, 2.0, 1.0)
+    h[40] = bad
+    with pytest.raises(ExtractionError, match="non-finite"):
+        bandpass(f, h)
+
+
+def test_bandpass_unsorted_frequency_raises():
+    """A frequency vector that is not strictly increasing raises."""
+    f = log_sweep(13.0, 5, 100)
+    f[10], f[11] = f[11], f[10]
+    with pytest.raises(ExtractionError, match="strictly increasing"):
+        bandpass(f, biquad(f, 1e3, 2.0, 1.0))
+
+
+# THD: 1 kHz sine of amplitude 1 with 2nd and 3rd harmonics of equal amplitude,
+# together -45 dB, plus an offset and a decaying start-up term.
+F0 = 1e3
+T0 = 1.0 / F0
+HARMONIC = math.sqrt(10 ** (-45 / 10) / 2)
+
+
+def tran_waveform(periods, per_period=200):
+    """Non-uniform time points (steps T/per_period +/- 30 %) and the test waveform."""
+    n = periods * per_period
+    k = np.arange(n + 1)
+    jitter = 0.3 * np.sin(1.7 * k)
+    jitter[[0, -1]] = 0.0
+    t = (k + jitter) * (T0 / per_period)
+    w = 2 * np.pi * F0
+    v = (
+        0.3
+        + np.sin(w * t)
+        + HARMONIC * np.sin(2 * w * t + 0.4)
+        + HARMONIC * np.sin(3 * w * t + 1.1)
+        + 0.5 * np.exp(-t / (0.5 * T0))
+    )
+    return t, v
+
+
+def test_thd_known_harmonics():
+    """A sine with 2nd and 3rd harmonics totalling -45 dB gives -45 dB within 0.1 dB."""
+    t, v = tran_waveform(25)
+    assert thd_db(t, v, F0, settle_periods=10, window_periods=10) == pytest.approx(-45.0, abs=0.1)
+    assert thd_db(t, v, F0, settle_periods=10, window_periods=15) == pytest.approx(-45.0, abs=0.1)
+
+
+def test_thd_window_before_settling_raises():
+    """A window that starts before 10 settling periods raises."""
+    t, v = tran_waveform(15)
+    with pytest.raises(ExtractionError, match="settling"):
+        thd_db(t, v, F0, settle_periods=10, window_periods=10)
+    thd_db(t, v, F0, settle_periods=10, window_periods=5)
+
+
+def test_thd_coarse_time_steps_raise():
+    """A waveform with fewer than 100 points a period raises."""
+    t, v = tran_waveform(25, per_period=50)
+    with pytest.raises(ExtractionError, match="points a period"):
+        thd_db(t, v, F0)
+
+
+def test_thd_non_finite_raises():
+    """A NaN in the waveform raises instead of being skipped."""
+    t, v = tran_waveform(25)
+    v[-10] = np.nan
+    with pytest.raises(ExtractionError, match="non-finite"):
+        thd_db(t, v, F0)
+
+
+def test_noise_flat_density():
+    """A flat density D integrates to D sqrt(100 kHz - 100 Hz) within 0.1 %."""
+    f = log_sweep(10.13, 5, 60)  # band edges fall between points
+    density = np.full(f.size, 12e-9)
+    expected = 12e-9 * math.sqrt(100e3 - 100.0)
+    assert integrated_noise(f, density) == pytest.approx(expected, rel=1e-3)
+
+
+def test_noise_one_over_f_density():
+    """A 1/f power density K^2/f integrates to K sqrt(ln 1000) within 0.1 %."""
+    f = log_sweep(10.13, 5, 60)
+    density = 1e-6 / np.sqrt(f)
+    assert integrated_noise(f, density) == pytest.approx(1e-6 * math.sqrt(math.log(1000)), rel=1e-3)
+
+
+def test_noise_too_few_points_raises():
+    """A noise sweep of 40 points a decade raises."""
+    f = log_sweep(10.0, 5, 40)
+    with pytest.raises(ExtractionError, match="points a decade"):
+        integrated_noise(f, np.full(f.size, 1e-8))
+
+
+def test_noise_band_not_covered_raises():
+    """A noise sweep that stops below 100 kHz raises."""
+    f = log_sweep(10.0, 3.5, 60)
+    with pytest.raises(ExtractionError, match="does not cover"):
+        integrated_noise(f, np.full(f.size, 1e-8))
+
+
+def test_within():
+    """within accepts 0.9 F to 1.1 F and rejects values just outside."""
+    assert within(900.0, 1000.0)
+    assert within(1100.0, 1000.0)
+    assert within(1000.0, 1000.0)
+    assert not within(899.9, 1000.0)
+    assert not within(1100.1, 1000.0)
+    with pytest.raises(ExtractionError):
+        within(float("nan"), 1000.0)
+
+
+# Unequal Q values keyed by code; largest at code 5, smallest at code 2.
+Q_BY_CODE = {0: 1.20, 1: 1.55, 2: 0.81, 3: 2.60, 4: 1.97, 5: 3.40, 6: 2.04}
+
+
+@pytest.mark.parametrize("worst, expected", [("max", (5, 3.40)), ("min", (2, 0.81))])
+def test_worst_case_does_not_depend_on_order(worst, expected):
+    """Ascending, descending and dict inputs give the same worst case for max and min."""
+    ascending = sorted(Q_BY_CODE.items(), key=lambda kv: kv[1])
+    descending = list(reversed(ascending))
+    by_key_desc = sorted(Q_BY_CODE.items(), reverse=True)
+    for values in (ascending, descending, by_key_desc, Q_BY_CODE, dict(descending)):
+        assert worst_case(values, worst=worst) == expected
+
+
+def test_worst_case_tie_goes_to_first_sorted_key():
+    """Equal worst values resolve to the first key in sorted order, whatever the input order."""
+    pairs = [("ss", 2.0), ("ff", 2.0), ("tt", 1.0)]
+    assert worst_case(pairs, "max") == ("ff", 2.0)
+    assert worst_case(list(reversed(pairs)), "max") == ("ff", 2.0)
+
+
+@pytest.mark.parametrize(
+    "values, message",
+    [
+        ({}, "no values"),
+        ([], "no values"),
+        ({1: 1.0, 2: float("nan")}, "not finite"),
+        ([(1, 1.0), (2, float("inf"))], "not finite"),
+        ([(1, 1.0), (1, 2.0)], "more than once"),
+        ([(1, "2.0")], "not a real number"),
+    ],
+)
+def test_worst_case_and_nearest_reject_bad_input(values, message):
+    """Empty input, NaN or infinite values, repeated keys and non-numbers raise."""
+    with pytest.raises(ExtractionError, match=message):
+        worst_case(values, "max")
+    with pytest.raises(ExtractionError, match=message):
+        nearest(values, 2.0)
+
+
+def test_worst_case_rejects_unknown_mode():
+    """worst must be 'max' or 'min'."""
+    with pytest.raises(ExtractionError, match="'max' or 'min'"):
+        worst_case(Q_BY_CODE, "mean")
+
+
+def test_nearest_picks_q_nearest_two():
+    """nearest returns the code whose Q is nearest 2 for any input order."""
+    ascending = sorted(Q_BY_CODE.items(), key=lambda kv: kv[1])
+    for values in (Q_BY_CODE, ascending, list(reversed(ascending))):
+        assert nearest(values, 2.0) == (4, 1.97)
+
+
+def test_nearest_tie_goes_to_first_sorted_key():
+    """Values equally far above and below the target resolve to the first sorted key."""
+    assert nearest({7: 2.5, 3: 1.5}, 2.0) == (3, 1.5)
+    assert nearest([(7, 1.5), (3, 2.5)], 2.0) == (3, 2.5)
