@@ -1,7 +1,8 @@
 """qrange: lowest and highest Q among the codes within 10% of 2 kHz (range 0) and of 16 kHz (range 1).
 
 The specification, section 'How each row is measured': qrange.q_lo_2k, q_hi_2k, q_lo_16k, q_hi_16k.
-Prints every code of each window with its f0 and Q, and the codes that give the figures."""
+Prints every code of each window with its f0 and Q, and the codes that give the figures; for the
+design review's DR-9 it also counts the codes with Q <= 0.9 and with Q >= 3.3 in each window."""
 
 from espira.bench import figure, main, note
 from espira.extract import worst_case
@@ -23,6 +24,9 @@ def run():
             note(f"miss: no code within 10% of {tag} reaches Q 3 (highest {hi:.3f})")
         figure(f"q_lo_{tag}", lo)
         figure(f"q_hi_{tag}", hi)
+        # DR-9: at least two codes with Q <= 0.9 and two with Q >= 3.3 in each window.
+        figure(f"n_q09_{tag}", sum(q <= 0.9 for q in qs.values()))
+        figure(f"n_q33_{tag}", sum(q >= 3.3 for q in qs.values()))
 
 
 if __name__ == "__main__":

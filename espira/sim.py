@@ -195,3 +195,20 @@ def reference_at(temp: float | None, folder: Path, name: str) -> tuple[float, fl
     if len(vals) != 2:
         raise SimulationError(f"the reference check at {temp} C printed no temperature or current")
     return vals["v(tsense)"], vals["i(vref_meter)"]
+
+
+def operating_point(code: Code, prints: list[str], folder: Path, name: str) -> dict[str, float]:
+    """An operating point of the channel at code; the values of the given ngspice expressions."""
+    c = corner()
+    text = (deck_head(c, f"operating point {name}") + ".control\n" + set_code(code) + "op\n"
+            + "".join(f"print {p}\n" for p in prints) + ".endc\n.end\n")
+    out = run_deck(text, folder, name)
+    vals = {}
+    for line in out.splitlines():
+        key, sep, value = line.partition(" = ")
+        if sep and key.strip() in prints:
+            vals[key.strip()] = float(value.split()[0])
+    missing = [p for p in prints if p not in vals]
+    if missing:
+        raise SimulationError(f"operating point {name} printed no value for {', '.join(missing)}")
+    return vals

@@ -1,0 +1,50 @@
+# Espira channel: netlists, simulations, sign-off and tests.
+#   make netlist                     xschem netlists of the leaf cells into build/netlist/
+#   make sim BENCH=gain CORNER=tt    one bench at one corner (signoff sim)
+#   make signoff                     every bench at every corner (signoff run)
+#   make test                        the Python tests (pytest)
+#   make ci                          tests, netlists, sign-off and the pending list (.ci/run)
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS := c4_core bias_ref dac_i1 dac_i4 out_buffer
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+BENCH ?= gain
+CORNER ?= tt
+PYTHON ?= python3
+
+export PDK_ROOT
+# The kit's xschemrc reads PDK; this machine's default names another kit.
+export PDK := ihp-sg13g2
+export PYTHONPATH := $(CURDIR)
+
+.PHONY: netlist sim signoff test ci clean
+
+netlist: $(NETLISTS)
+
+# xschem writes each leaf cell (and the cells it instantiates) as one subcircuit file. It needs a
+# ~/.xschem folder, and 'set undo_type memory' when several run at once (the tool notes).
+build/netlist/%.spice: design/%.sch $(wildcard design/*.sch design/*.sym)
+	@mkdir -p build/netlist $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/design' \
+	  -o $(CURDIR)/build/netlist -N $*.spice $<
+	@test -s $@ && grep -qi '^\.subckt $* ' $@ && ! grep -q 'IS MISSING' $@ \
+	  || { echo "xschem wrote no complete subcircuit $* into $@"; rm -f $@; exit 1; }
+
+sim: netlist
+	signoff sim signoff/espira.toml $(BENCH) --corner $(CORNER)
+
+signoff: netlist
+	signoff run signoff/espira.toml
+
+test:
+	$(PYTHON) -m pytest -q -p no:cacheprovider tests
+
+# The README's test command: the tests, then the whole sign-off, then the pending list.
+ci: test netlist
+	signoff run signoff/espira.toml
+	@echo "--- signoff/pending: what is not met or not built yet ---"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

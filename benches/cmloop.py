@@ -1,0 +1,72 @@
+"""cmloop (design review DR-5): phase margin of the common-mode loop at code 0 of range 0 and code 31
+of range 1, by voltage injection (Middlebrook) at ng, the CMFB's diode output that drives both loads.
+
+The probe is written into a copy of the netlist in the run folder: in c4_core the CMFB's ng pin is
+renamed ng_drv and a source Vinj (ac 1) joins ng_drv to ng. The diode drives ng at about 1/gm while
+the load gates are capacitive, so T = -v(ng_drv)/v(ng) is the loop gain. The input's AC is set to
+zero. The figure is 180 + phase(T) at |T| = 1, in degrees."""
+
+import re
+
+import numpy as np
+
+from espira.bench import figure, main, note
+from espira.rawfile import read_raw
+from espira.sim import TOP, FIXTURE, SimulationError, corner, run_deck, set_code
+
+CODES = {"r0_code0": (0, 0, 0), "r1_code31": (31, 31, 1)}
+
+
+def probed_netlist(text: str) -> str:
+    """The netlist with the injection source at ng inside c4_core."""
+    m = re.search(r"(?ims)^\.subckt\s+c4_core\b.*?^\.ends\b", text)
+    if not m:
+        raise SimulationError("the netlist has no subcircuit c4_core")
+    block = m.group(0)
+    lines = block.splitlines()
+    hits = [i for i, ln in enumerate(lines) if re.search(r"\scmfb\s*$", ln.strip().lower()) and ln.lower().startswith("x")]
+    if len(hits) != 1:
+        raise SimulationError(f"c4_core holds {len(hits)} cmfb instances, expected 1")
+    words = lines[hits[0]].split()
+    if words[-2].lower() != "ng":
+        raise SimulationError(f"the cmfb instance's last pin is {words[-2]}, expected ng")
+    words[-2] = "ng_drv"
+    lines[hits[0]] = " ".join(words)
+    lines.insert(hits[0] + 1, "Vinj ng ng_drv dc 0 ac 1")
+    return text[:m.start()] + "\n".join(lines) + text[m.end():]
+
+
+def run():
+    c = corner()
+    folder = c.folder / "cmloop"
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist = folder / "probed_cells.spice"
+    netlist.write_text(probed_netlist(c.netlist.read_text()))
+    for tag, code in CODES.items():
+        text = (f"* cmloop {tag}\n.include {c.header}\n.include {netlist}\n.include {TOP}\n.include {FIXTURE}\n"
+                ".control\nset filetype=binary\n" + set_code(code)
+                + "alter @vip[acmag] = 0\nalter @vin[acmag] = 0\n"
+                + f"ac dec 50 1 10e6\nwrite {tag}.raw v(xdut.xcore.ng) v(xdut.xcore.ng_drv)\n.endc\n.end\n")
+        run_deck(text, folder, tag)
+        plot = read_raw(folder / f"{tag}.raw")[-1]
+        f = plot.scale
+        t = -plot["v(xdut.xcore.ng_drv)"] / plot["v(xdut.xcore.ng)"]
+        mag = np.abs(t)
+        if mag[0] <= 1:
+            raise SimulationError(f"{tag}: the loop gain is {mag[0]:.3g} at {f[0]:.3g} Hz, under 1")
+        below = np.nonzero(mag < 1)[0]
+        if len(below) == 0:
+            raise SimulationError(f"{tag}: the loop gain does not fall below 1 by {f[-1]:.3g} Hz")
+        i = below[0]
+        x = np.interp(0.0, [np.log10(mag[i]), np.log10(mag[i - 1])], [np.log10(f[i]), np.log10(f[i - 1])])
+        ph = np.unwrap(np.angle(t))
+        phase = np.degrees(np.interp(x, np.log10(f), ph))
+        pm = 180.0 + phase
+        note(f"{tag}: DC loop gain {20 * np.log10(mag[0]):.1f} dB, unity at {10 ** x:.1f} Hz, phase margin {pm:.1f} degrees")
+        if pm < 45:
+            note(f"miss: {tag} phase margin {pm:.1f} degrees under 45")
+        figure(f"pm_{tag}_deg", pm)
+
+
+if __name__ == "__main__":
+    main(run)

@@ -1,0 +1,218 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {bias_ref: reference chain (100 nA PTAT into ibias), x8 range legs, vbp1/vbp4/vbpb gate lines, vcm} 0 -160 0 0 0.35 0.35 {}
+T {Connections by net labels on pin points. Device sizes and reasons are in the notes beside each device.} 0 -120 0 0 0.25 0.25 {}
+C {iopin.sym} 0 -60 0 0 {name=p1 lab=vdd}
+C {iopin.sym} 140 -60 0 0 {name=p2 lab=vss}
+C {iopin.sym} 280 -60 0 0 {name=p3 lab=ibias}
+C {iopin.sym} 420 -60 0 0 {name=p4 lab=rng}
+C {iopin.sym} 560 -60 0 0 {name=p5 lab=vbp1}
+C {iopin.sym} 700 -60 0 0 {name=p6 lab=vbp4}
+C {iopin.sym} 840 -60 0 0 {name=p7 lab=vbpb}
+C {iopin.sym} 980 -60 0 0 {name=p8 lab=vcm}
+C {sg13g2_pr/sg13_hv_nmos.sym} 60 120 0 0 {name=MN0 l=10u w=10.06u ng=1 m=9 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 40 120 0 0 {name=l_MN0_g sig_type=std_logic lab=ibias}
+N 80 120 180 120 {lab=vss}
+C {lab_pin.sym} 180 120 0 1 {name=l_MN0_b sig_type=std_logic lab=vss}
+N 80 90 180 90 {lab=ibias}
+C {lab_pin.sym} 180 90 0 1 {name=l_MN0_d sig_type=std_logic lab=ibias}
+N 80 150 180 150 {lab=vss}
+C {lab_pin.sym} 180 150 0 1 {name=l_MN0_s sig_type=std_logic lab=vss}
+T {ibias diode: 9 chain units of 10u/10u (905
+um2). hv: thin-oxide lv nmos leaks through
+the gate at ff/70 C and has large DIBL at
+L=10u. W +0.6%: Iu1 1.104 nA at 27 C so code
+0 stays >= 1 nA at 0 C} 290 75 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 120 0 0 {name=MN1A l=10u w=10u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 700 120 0 0 {name=l_MN1A_g sig_type=std_logic lab=ibias}
+N 740 120 840 120 {lab=vss}
+C {lab_pin.sym} 840 120 0 1 {name=l_MN1A_b sig_type=std_logic lab=vss}
+N 740 90 840 90 {lab=n1a}
+C {lab_pin.sym} 840 90 0 1 {name=l_MN1A_d sig_type=std_logic lab=n1a}
+N 740 150 840 150 {lab=vss}
+C {lab_pin.sym} 840 150 0 1 {name=l_MN1A_s sig_type=std_logic lab=vss}
+T {I1 leg, range 0: 2 chain units = 22 nA = 20
+x Iu1; 200 um2, sigma(Vt) 0.49 mV} 950 75 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1380 120 0 0 {name=MS1A l=1u w=0.3u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1360 120 0 0 {name=l_MS1A_g sig_type=std_logic lab=vdd}
+N 1400 120 1500 120 {lab=vss}
+C {lab_pin.sym} 1500 120 0 1 {name=l_MS1A_b sig_type=std_logic lab=vss}
+N 1400 90 1500 90 {lab=vbp1}
+C {lab_pin.sym} 1500 90 0 1 {name=l_MS1A_d sig_type=std_logic lab=vbp1}
+N 1400 150 1500 150 {lab=n1a}
+C {lab_pin.sym} 1500 150 0 1 {name=l_MS1A_s sig_type=std_logic lab=n1a}
+T {dummy switch, gate at vdd: same drain bias
+as the switched x7 leg} 1610 75 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2040 120 0 0 {name=MN1B l=10u w=10u ng=1 m=14 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 120 0 0 {name=l_MN1B_g sig_type=std_logic lab=ibias}
+N 2060 120 2160 120 {lab=vss}
+C {lab_pin.sym} 2160 120 0 1 {name=l_MN1B_b sig_type=std_logic lab=vss}
+N 2060 90 2160 90 {lab=n1b}
+C {lab_pin.sym} 2160 90 0 1 {name=l_MN1B_d sig_type=std_logic lab=n1b}
+N 2060 150 2160 150 {lab=vss}
+C {lab_pin.sym} 2160 150 0 1 {name=l_MN1B_s sig_type=std_logic lab=vss}
+T {I1 leg, x7 part for range 1: 14 chain units
+(m: one mismatch draw for the x7 block)} 2270 75 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 60 380 0 0 {name=MS1B l=1u w=0.3u ng=1 m=14 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 40 380 0 0 {name=l_MS1B_g sig_type=std_logic lab=rng}
+N 80 380 180 380 {lab=vss}
+C {lab_pin.sym} 180 380 0 1 {name=l_MS1B_b sig_type=std_logic lab=vss}
+N 80 350 180 350 {lab=vbp1}
+C {lab_pin.sym} 180 350 0 1 {name=l_MS1B_d sig_type=std_logic lab=vbp1}
+N 80 410 180 410 {lab=n1b}
+C {lab_pin.sym} 180 410 0 1 {name=l_MS1B_s sig_type=std_logic lab=n1b}
+T {range switch, gate rng; hv: off leak about 2
+pA at fast_hot} 290 335 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 380 0 0 {name=MP1 l=10u w=2u ng=1 m=19 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 700 380 0 0 {name=l_MP1_g sig_type=std_logic lab=vbp1}
+N 740 380 840 380 {lab=vdd}
+C {lab_pin.sym} 840 380 0 1 {name=l_MP1_b sig_type=std_logic lab=vdd}
+N 740 350 840 350 {lab=vdd}
+C {lab_pin.sym} 840 350 0 1 {name=l_MP1_s sig_type=std_logic lab=vdd}
+N 740 410 840 410 {lab=x1}
+C {lab_pin.sym} 840 410 0 1 {name=l_MP1_d sig_type=std_logic lab=x1}
+T {vbp1 diode: 19 copies of the dac_i1 unit (k
+= 19): Iu1 1.16 nA, 5% over the plan's 1.1 nA,
+so code 0 stays above 1 nA at 0 C under the
+chain's mismatch (sigma about 2%)} 950 335 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1380 380 0 0 {name=MP1S l=4u w=0.3u ng=1 m=19 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1360 380 0 0 {name=l_MP1S_g sig_type=std_logic lab=vss}
+N 1400 380 1500 380 {lab=vdd}
+C {lab_pin.sym} 1500 380 0 1 {name=l_MP1S_b sig_type=std_logic lab=vdd}
+N 1400 350 1500 350 {lab=x1}
+C {lab_pin.sym} 1500 350 0 1 {name=l_MP1S_s sig_type=std_logic lab=x1}
+N 1400 410 1500 410 {lab=vbp1}
+C {lab_pin.sym} 1500 410 0 1 {name=l_MP1S_d sig_type=std_logic lab=vbp1}
+T {19 copies of the unit series switch, gate at
+vss: the diode is built like the DAC legs} 1610 335 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2040 380 0 0 {name=MN4A l=10u w=10u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 380 0 0 {name=l_MN4A_g sig_type=std_logic lab=ibias}
+N 2060 380 2160 380 {lab=vss}
+C {lab_pin.sym} 2160 380 0 1 {name=l_MN4A_b sig_type=std_logic lab=vss}
+N 2060 350 2160 350 {lab=n4a}
+C {lab_pin.sym} 2160 350 0 1 {name=l_MN4A_d sig_type=std_logic lab=n4a}
+N 2060 410 2160 410 {lab=vss}
+C {lab_pin.sym} 2160 410 0 1 {name=l_MN4A_s sig_type=std_logic lab=vss}
+T {I4 leg, range 0: 2 chain units = 22 nA = 18
+x Iu4 (Iu4/Iu1 = 10/9)} 2270 335 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 60 640 0 0 {name=MS4A l=1u w=0.3u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 40 640 0 0 {name=l_MS4A_g sig_type=std_logic lab=vdd}
+N 80 640 180 640 {lab=vss}
+C {lab_pin.sym} 180 640 0 1 {name=l_MS4A_b sig_type=std_logic lab=vss}
+N 80 610 180 610 {lab=vbp4}
+C {lab_pin.sym} 180 610 0 1 {name=l_MS4A_d sig_type=std_logic lab=vbp4}
+N 80 670 180 670 {lab=n4a}
+C {lab_pin.sym} 180 670 0 1 {name=l_MS4A_s sig_type=std_logic lab=n4a}
+T {dummy switch, gate at vdd} 290 595 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 640 0 0 {name=MN4B l=10u w=10u ng=1 m=14 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 700 640 0 0 {name=l_MN4B_g sig_type=std_logic lab=ibias}
+N 740 640 840 640 {lab=vss}
+C {lab_pin.sym} 840 640 0 1 {name=l_MN4B_b sig_type=std_logic lab=vss}
+N 740 610 840 610 {lab=n4b}
+C {lab_pin.sym} 840 610 0 1 {name=l_MN4B_d sig_type=std_logic lab=n4b}
+N 740 670 840 670 {lab=vss}
+C {lab_pin.sym} 840 670 0 1 {name=l_MN4B_s sig_type=std_logic lab=vss}
+T {I4 leg, x7 part for range 1: 14 chain units} 950 595 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1380 640 0 0 {name=MS4B l=1u w=0.3u ng=1 m=14 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1360 640 0 0 {name=l_MS4B_g sig_type=std_logic lab=rng}
+N 1400 640 1500 640 {lab=vss}
+C {lab_pin.sym} 1500 640 0 1 {name=l_MS4B_b sig_type=std_logic lab=vss}
+N 1400 610 1500 610 {lab=vbp4}
+C {lab_pin.sym} 1500 610 0 1 {name=l_MS4B_d sig_type=std_logic lab=vbp4}
+N 1400 670 1500 670 {lab=n4b}
+C {lab_pin.sym} 1500 670 0 1 {name=l_MS4B_s sig_type=std_logic lab=n4b}
+T {range switch, gate rng} 1610 595 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2040 640 0 0 {name=MP4 l=10u w=2u ng=1 m=18 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 640 0 0 {name=l_MP4_g sig_type=std_logic lab=vbp4}
+N 2060 640 2160 640 {lab=vdd}
+C {lab_pin.sym} 2160 640 0 1 {name=l_MP4_b sig_type=std_logic lab=vdd}
+N 2060 610 2160 610 {lab=vdd}
+C {lab_pin.sym} 2160 610 0 1 {name=l_MP4_s sig_type=std_logic lab=vdd}
+N 2060 670 2160 670 {lab=x4}
+C {lab_pin.sym} 2160 670 0 1 {name=l_MP4_d sig_type=std_logic lab=x4}
+T {vbp4 diode: 18 copies of the dac_i4 unit (k
+= 18)} 2270 595 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 60 900 0 0 {name=MP4S l=4u w=0.3u ng=1 m=18 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 40 900 0 0 {name=l_MP4S_g sig_type=std_logic lab=vss}
+N 80 900 180 900 {lab=vdd}
+C {lab_pin.sym} 180 900 0 1 {name=l_MP4S_b sig_type=std_logic lab=vdd}
+N 80 870 180 870 {lab=x4}
+C {lab_pin.sym} 180 870 0 1 {name=l_MP4S_s sig_type=std_logic lab=x4}
+N 80 930 180 930 {lab=vbp4}
+C {lab_pin.sym} 180 930 0 1 {name=l_MP4S_d sig_type=std_logic lab=vbp4}
+T {18 copies of the unit series switch, gate at
+vss} 290 855 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 900 0 0 {name=MNB l=10u w=10.12u ng=1 m=5 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 700 900 0 0 {name=l_MNB_g sig_type=std_logic lab=ibias}
+N 740 900 840 900 {lab=vss}
+C {lab_pin.sym} 840 900 0 1 {name=l_MNB_b sig_type=std_logic lab=vss}
+N 740 870 840 870 {lab=vbpb}
+C {lab_pin.sym} 840 870 0 1 {name=l_MNB_d sig_type=std_logic lab=vbpb}
+N 740 930 840 930 {lab=vss}
+C {lab_pin.sym} 840 930 0 1 {name=l_MNB_s sig_type=std_logic lab=vss}
+T {vbpb feed: 5 chain units, W +1.2% trim: 56
+nA gives 0.45 uA per follower at 27 C} 950 855 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1380 900 0 0 {name=MPB l=2u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1360 900 0 0 {name=l_MPB_g sig_type=std_logic lab=vbpb}
+N 1400 900 1500 900 {lab=vdd}
+C {lab_pin.sym} 1500 900 0 1 {name=l_MPB_b sig_type=std_logic lab=vdd}
+N 1400 870 1500 870 {lab=vdd}
+C {lab_pin.sym} 1500 870 0 1 {name=l_MPB_s sig_type=std_logic lab=vdd}
+N 1400 930 1500 930 {lab=vbpb}
+C {lab_pin.sym} 1500 930 0 1 {name=l_MPB_d sig_type=std_logic lab=vbpb}
+T {vbpb diode: 1:10 copy of the follower source
+4u/2u (same L)} 1610 855 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2040 900 0 0 {name=MPD l=10u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 900 0 0 {name=l_MPD_g sig_type=std_logic lab=pd}
+N 2060 900 2160 900 {lab=vdd}
+C {lab_pin.sym} 2160 900 0 1 {name=l_MPD_b sig_type=std_logic lab=vdd}
+N 2060 870 2160 870 {lab=vdd}
+C {lab_pin.sym} 2160 870 0 1 {name=l_MPD_s sig_type=std_logic lab=vdd}
+N 2060 930 2160 930 {lab=pd}
+C {lab_pin.sym} 2160 930 0 1 {name=l_MPD_d sig_type=std_logic lab=pd}
+T {vcm: pmos diode in the follower drain,
+carries Ib} 2270 855 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 60 1160 0 0 {name=MPA l=10u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 40 1160 0 0 {name=l_MPA_g sig_type=std_logic lab=pd}
+N 80 1160 180 1160 {lab=vdd}
+C {lab_pin.sym} 180 1160 0 1 {name=l_MPA_b sig_type=std_logic lab=vdd}
+N 80 1130 180 1130 {lab=vdd}
+C {lab_pin.sym} 180 1130 0 1 {name=l_MPA_s sig_type=std_logic lab=vdd}
+N 80 1190 180 1190 {lab=va}
+C {lab_pin.sym} 180 1190 0 1 {name=l_MPA_d sig_type=std_logic lab=va}
+T {vcm: copies Ib 1:1 into MA, so both vcm
+currents come from the reference} 290 1115 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 1160 0 0 {name=MA l=4u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 700 1160 0 0 {name=l_MA_g sig_type=std_logic lab=va}
+N 740 1160 840 1160 {lab=vss}
+C {lab_pin.sym} 840 1160 0 1 {name=l_MA_b sig_type=std_logic lab=vss}
+N 740 1130 840 1130 {lab=va}
+C {lab_pin.sym} 840 1130 0 1 {name=l_MA_d sig_type=std_logic lab=va}
+N 740 1190 840 1190 {lab=vss}
+C {lab_pin.sym} 840 1190 0 1 {name=l_MA_s sig_type=std_logic lab=vss}
+T {vcm: hv diode; 3u/4u sets the level, 12 um2
+(sigma(Vt) 2 mV)} 950 1115 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1380 1160 0 0 {name=MB l=10u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1360 1160 0 0 {name=l_MB_g sig_type=std_logic lab=va}
+N 1400 1160 1500 1160 {lab=vss}
+C {lab_pin.sym} 1500 1160 0 1 {name=l_MB_b sig_type=std_logic lab=vss}
+N 1400 1130 1500 1130 {lab=pd}
+C {lab_pin.sym} 1500 1130 0 1 {name=l_MB_d sig_type=std_logic lab=pd}
+N 1400 1190 1500 1190 {lab=vcm}
+C {lab_pin.sym} 1500 1190 0 1 {name=l_MB_s sig_type=std_logic lab=vcm}
+T {vcm: lv follower, vcm = Vgs(MA) - Vgs(MB); W
+0.5u keeps off the narrow-width Vt shift} 1610 1115 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2040 1160 0 0 {name=MNC l=10u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 1160 0 0 {name=l_MNC_g sig_type=std_logic lab=ibias}
+N 2060 1160 2160 1160 {lab=vss}
+C {lab_pin.sym} 2160 1160 0 1 {name=l_MNC_b sig_type=std_logic lab=vss}
+N 2060 1130 2160 1130 {lab=vcm}
+C {lab_pin.sym} 2160 1130 0 1 {name=l_MNC_d sig_type=std_logic lab=vcm}
+N 2060 1190 2160 1190 {lab=vss}
+C {lab_pin.sym} 2160 1190 0 1 {name=l_MNC_s sig_type=std_logic lab=vss}
+T {vcm: about 1.9 nA sink at 27 C (W 1/5 of a
+chain unit)} 2270 1115 0 0 0.25 0.25 {}
