@@ -1,12 +1,14 @@
 """cmloop (design review DR-5): phase margin of the common-mode loop at code 0 of range 0 and code 31
 of range 1, by voltage injection (Middlebrook) at ng, the CMFB's diode output that drives both loads.
 
-The probe is written into a copy of the netlist in the run folder: in c4_core the CMFB's ng pin is
+Each end is its own [[bench]] (the tag as argument), so that a loop with no gain at one end does
+not void the other's figure. The probe is written into a copy of the netlist in the run folder: in c4_core the CMFB's ng pin is
 renamed ng_drv and a source Vinj (ac 1) joins ng_drv to ng. The diode drives ng at about 1/gm while
 the load gates are capacitive, so T = -v(ng_drv)/v(ng) is the loop gain. The input's AC is set to
 zero. The figure is 180 + phase(T) at |T| = 1, in degrees."""
 
 import re
+import sys
 
 import numpy as np
 
@@ -42,7 +44,12 @@ def run():
     folder.mkdir(parents=True, exist_ok=True)
     netlist = folder / "probed_cells.spice"
     netlist.write_text(probed_netlist(c.netlist.read_text()))
-    for tag, code in CODES.items():
+    tags = sys.argv[1:] or list(CODES)
+    unknown = [t for t in tags if t not in CODES]
+    if unknown:
+        raise SimulationError(f"unknown code tag {unknown}; the tags are {list(CODES)}")
+    for tag in tags:
+        code = CODES[tag]
         text = (f"* cmloop {tag}\n.include {c.header}\n.include {netlist}\n.include {TOP}\n.include {FIXTURE}\n"
                 ".control\nset filetype=binary\n" + set_code(code)
                 + "alter @vip[acmag] = 0\nalter @vin[acmag] = 0\n"

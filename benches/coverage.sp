@@ -2,7 +2,8 @@
 * The specification, section 'How each row is measured': coverage.r0_f0_lowest_hz, r0_f0_highest_hz,
 * r1_f0_lowest_hz, r1_f0_highest_hz. Each range's 32 AC sweeps go to one raw file, code 0 first;
 * benches/coverage_post.py extracts f0 and Q, prints every code, and lists the codes where f0 does
-* not rise with the code.
+* not rise with the code, and the codes that saturate (design review DR-7): the operating point of
+* each code goes to coverage_op_r0.raw and coverage_op_r1.raw.
 .include $ROOT/spice/espira_channel.spice
 .include $ROOT/benches/fixture.spice
 .control
@@ -14,6 +15,14 @@ foreach r 0 1
     alterparam n4 = $n
     alterparam rng = $r
     reset
+    op
+    let tail_vsd = v(vdd) - v(xdut.vs)
+    let cm_err = (v(xdut.voutp) + v(xdut.voutn))/2 - v(xdut.vcm)
+    if $r = 0
+      write coverage_op_r0.raw tail_vsd cm_err
+    else
+      write coverage_op_r1.raw tail_vsd cm_err
+    end
     ac dec 120 20 5e6
     if $r = 0
       write coverage_r0.raw v(outp) v(outn)

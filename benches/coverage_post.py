@@ -1,8 +1,11 @@
 """Figures of the coverage deck: f0 and Q of every diagonal code, the lowest and highest f0 of each
-range, and the codes that miss (f0 not rising with the code, or no bandpass peak in the sweep).
+range, and the codes that miss: f0 not rising with the code, no bandpass peak in the sweep, or a
+saturated stack (design review DR-7): the tail DAC left with under 80 mV (where it holds 95% of its
+current at slow_cold) or vout's common mode more than 25 mV from vcm.
 
-Reads coverage_r0.raw and coverage_r1.raw that benches/coverage.sp wrote in $SIGNOFF_DIR: 32 AC plots
-each, code 0 first. A missing or short file, or a range with no code to judge, fails the bench."""
+Reads coverage_r0.raw and coverage_r1.raw (32 AC plots each, code 0 first) and coverage_op_r0.raw and
+coverage_op_r1.raw (32 operating points each) that benches/coverage.sp wrote in $SIGNOFF_DIR. A missing
+or short file, or a range with no code to judge, fails the bench."""
 
 import os
 from pathlib import Path
@@ -13,6 +16,20 @@ from espira.rawfile import read_raw
 from espira.sim import SimulationError
 
 LIMITS = {0: (1000.0, 8000.0), 1: (8000.0, 64000.0)}
+TAIL_VSD_MIN = 0.080   # V: the tail DAC's 95% compliance at slow_cold
+CM_ERR_MAX = 0.025     # V: vout's common mode against vcm
+
+
+def saturated(op) -> str | None:
+    """Why a code's operating point counts as saturated, or None."""
+    vsd = float(op["tail_vsd"][0])
+    cm = float(op["cm_err"][0])
+    why = []
+    if vsd < TAIL_VSD_MIN:
+        why.append(f"tail DAC at {vsd * 1e3:.0f} mV")
+    if abs(cm) > CM_ERR_MAX:
+        why.append(f"vout common mode {cm * 1e3:+.0f} mV from vcm")
+    return ", ".join(why) or None
 
 
 def run():
@@ -21,9 +38,15 @@ def run():
         plots = [p for p in read_raw(folder / f"coverage_r{rng}.raw") if "ac" in p.plotname.lower()]
         if len(plots) != 32:
             raise SimulationError(f"coverage_r{rng}.raw holds {len(plots)} AC plots, not 32")
+        ops = [p for p in read_raw(folder / f"coverage_op_r{rng}.raw") if "operating" in p.plotname.lower()]
+        if len(ops) != 32:
+            raise SimulationError(f"coverage_op_r{rng}.raw holds {len(ops)} operating points, not 32")
         f0 = {}
         prev = None
         for n, plot in enumerate(plots):
+            sat = saturated(ops[n])
+            if sat:
+                note(f"miss: range {rng} code {n} saturates ({sat})")
             try:
                 bp = bandpass(plot.scale, plot["v(outp)"] - plot["v(outn)"])
             except ExtractionError as err:

@@ -22,8 +22,8 @@ Rsp sp inp 1k
 Rsn sn inn 1k
 
 * Load: a copy of the channel's input capacitance on each output (same cap_cmim as C1 in c4_half).
-XCLp outp 0 cap_cmim w=42u l=42u m=4
-XCLn outn 0 cap_cmim w=42u l=42u m=4
+XCLp outp 0 cap_cmim w=48u l=48u m=4
+XCLn outn 0 cap_cmim w=48u l=48u m=4
 
 * Codes: each pin at vdd (1) or 0, from n1, n4 and rng.
 Vi1b0 i1b0 0 {vdd*(n1 - 2*floor(n1/2))}

@@ -14,14 +14,14 @@ C {iopin.sym} -560 -400 0 0 {name=p4 lab=vx}
 C {iopin.sym} -560 -360 0 0 {name=p5 lab=vout}
 C {iopin.sym} -560 -320 0 0 {name=p6 lab=vs}
 C {iopin.sym} -560 -280 0 0 {name=p7 lab=ng}
-C {sg13g2_pr/cap_cmim.sym} 0 -480 0 0 {name=C1 model=cap_cmim w=42e-6 l=42e-6 m=4 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 -480 0 0 {name=C1 model=cap_cmim w=48e-6 l=48e-6 m=4 spiceprefix=X}
 N 0 -510 0 -530 {lab=vx}
 C {lab_pin.sym} 0 -530 0 1 {name=l1 sig_type=std_logic lab=vx}
 N 0 -450 0 -430 {lab=in}
 C {lab_pin.sym} 0 -430 0 1 {name=l2 sig_type=std_logic lab=in}
-T {C1, 10.6 pF. The 1 nA rule fixes the current,
-so C1 (with Cout) sets f0: code 0 of range 0 near
-0.9 kHz at fast_hot, 11% under 1 kHz. Top plate
+T {C1, 13.8 pF (4 x 48 um x 48 um). The 1 nA rule
+fixes the current, so C1 with Cout sets f0: code 0
+of range 0 near 0.8 kHz at fast_hot. Top plate
 (PLUS) on vx, bottom plate on the driven input.} -60 -400 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 500 -480 0 0 {name=C2 model=cap_cmim w=4e-6 l=4e-6 m=1 spiceprefix=X}
 N 500 -510 500 -530 {lab=vx}
@@ -37,9 +37,9 @@ C {lab_pin.sym} 1000 -530 0 1 {name=l5 sig_type=std_logic lab=vout}
 N 1000 -450 1000 -430 {lab=vss}
 C {lab_pin.sym} 1000 -430 0 1 {name=l6 sig_type=std_logic lab=vss}
 T {Cout, 5.0 pF. Q at the window edges follows
-sqrt(CT/CO): CT/CO near 2.1 puts Q under 0.9
-and over 3.3 inside the 2 kHz window.} 940 -400 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -120 0 0 {name=M4 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+sqrt(CT/CO): CT/CO near 2.8 keeps codes with Q
+under 0.9 and over 3.3 in each window.} 940 -400 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -120 0 0 {name=M4 l=2u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 20 -150 20 -170 {lab=vs}
 C {lab_pin.sym} 20 -170 0 1 {name=l7 sig_type=std_logic lab=vs}
 N 20 -90 20 -70 {lab=vout}
@@ -48,11 +48,12 @@ N -20 -120 -60 -120 {lab=vx}
 C {lab_pin.sym} -60 -120 0 0 {name=l9 sig_type=std_logic lab=vx}
 N 20 -120 100 -120 {lab=vdd}
 C {lab_pin.sym} 100 -120 0 1 {name=l10 sig_type=std_logic lab=vdd}
-T {M4 common-source amplifier. W/L 1 with the
-well at vdd: the body effect keeps Vsd4 = Vsg1
-+ Vsg4 >= 0.16 V at low codes at fast_hot. L
-2u for the gain A = gm4/go.} -60 -40 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 -120 0 0 {name=M1 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {M4 common-source amplifier, W/L 8, well at
+vdd: the body effect keeps Vsd4 = Vsg1 + Vsg4
+over 0.16 V at low codes at fast_hot, while the
+width leaves the stack room at slow_cold high
+codes of range 1. L 2u for the gain A = gm4/go.} -60 -40 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -120 0 0 {name=M1 l=1u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 520 -150 520 -170 {lab=vx}
 C {lab_pin.sym} 520 -170 0 1 {name=l11 sig_type=std_logic lab=vx}
 N 520 -90 520 -70 {lab=vss}
@@ -62,10 +63,11 @@ C {lab_pin.sym} 440 -120 0 0 {name=l13 sig_type=std_logic lab=vout}
 N 520 -120 600 -120 {lab=vx}
 C {lab_pin.sym} 600 -120 0 1 {name=l14 sig_type=std_logic lab=vx}
 T {M1 subthreshold feedback follower, well at its
-source vx (gives the C4 transfer function).
-Small gate area because its gate capacitance
-lies across C2.} 440 -40 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 -120 0 0 {name=M3 l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+source vx (the C4 transfer function). W/L 16
+lowers Vsg1 at range 1's high codes (stack at
+slow_cold); its gate capacitance lies across C2,
+which the Q windows still allow.} 440 -40 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 -120 0 0 {name=M3 l=8u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 1020 -150 1020 -170 {lab=vout}
 C {lab_pin.sym} 1020 -170 0 1 {name=l15 sig_type=std_logic lab=vout}
 N 1020 -90 1020 -70 {lab=vss}
@@ -77,4 +79,5 @@ C {lab_pin.sym} 1100 -120 0 1 {name=l18 sig_type=std_logic lab=vss}
 T {M3 load, carries all of I4, gate driven by the
 CMFB. Thick oxide: the lv NMOS shows an Early
 voltage of only 1 to 5 V at Vds 0.25 V, the hv
-NMOS 20 to 60 V, so A >= 150 holds.} 940 -40 0 0 0.25 0.25 {}
+NMOS 20 to 60 V; L 8u keeps A >= 150 up to
+range 1's high codes.} 940 -40 0 0 0.25 0.25 {}

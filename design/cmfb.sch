@@ -61,7 +61,7 @@ N 1380 -450 1460 -450 {lab=cmtb}
 C {lab_pin.sym} 1460 -450 0 1 {name=l16 sig_type=std_logic lab=cmtb}
 T {Pair B, vcm side: its current feeds the
 diode.} 1300 -370 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 420 -120 0 0 {name=Md1 l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 -120 0 0 {name=Md1 l=8u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 440 -150 440 -170 {lab=ng}
 C {lab_pin.sym} 440 -170 0 1 {name=l17 sig_type=std_logic lab=ng}
 N 440 -90 440 -70 {lab=vss}
@@ -73,7 +73,7 @@ C {lab_pin.sym} 520 -120 0 1 {name=l20 sig_type=std_logic lab=vss}
 T {Md1, diode half: one of two copies of
 M3. The summed vcm-side current (2 I4)
 is mirrored 2:1 onto each M3.} 360 -40 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 940 -120 0 0 {name=Md2 l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 940 -120 0 0 {name=Md2 l=8u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 960 -150 960 -170 {lab=ng}
 C {lab_pin.sym} 960 -170 0 1 {name=l21 sig_type=std_logic lab=ng}
 N 960 -90 960 -70 {lab=vss}

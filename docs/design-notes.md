@@ -1,0 +1,89 @@
+# Espira: design notes
+
+Each design failure met on the way: what failed, its cause, the fix. Where a figure is given, the run
+that made it is named. "Core sweep" means an exploration of the core alone with ideal bias currents
+(1.1 nA x (n1 + 1) into each vx, 2 x 1.22 nA x (n4 + 1) into vs and each CMFB tail, vcm ideal at 0.25 V,
+PTAT scaling by temperature), on hand SPICE of the core before it was drawn in xschem, at the corner
+named; those scripts were scratch work and are not kept. Every other figure comes from
+`signoff sim signoff/espira.toml BENCH --corner CORNER` on the xschem schematic netlists.
+
+## Sizing the core against the plan
+
+### M3 load in thin oxide: A = gm4/go near 80, not 150
+- Failed: core sweep, tt, code (0, 5) of range 0: the highest Q near 2 kHz was 3.16 with a 55 fF MIM C2,
+  because the effective C2 was about 0.4 pF. The operating point gave gds3 = 2.7 nS against
+  gds4 = 0.12 nS at 7.3 nA, so A = gm4/(gds4 + gds3) = 80.
+- Cause: the kit's sg13_lv_nmos has an Early voltage of only 1 to 5 V at Vds = 0.25 V for every size
+  tried (W/L from 0.5/20 to 4/4, 1.2 to 120 nA; device sweep at tt, slow_cold and fast_hot), and
+  vout sits at 0.25 V, so no length cures it and there is no room for a cascode.
+- Fix: M3 and the CMFB diode are sg13_hv_nmos (Early voltage 20 to 60 V at Vds = 0.25 V, same sweep).
+  The hv diode sits at 0.3 to 0.7 V, so the CMFB pairs became long and narrow (W/L 0.5/8) to keep
+  their tail node 0.1 V above it at fast_hot. The plan names sg13_lv for C1, C2, M4 and M1 only.
+  Figure now: `loopgain`, tt: A = 799 at code 0 of range 0.
+
+### Thin-oxide load leaked at fast_hot and the CMFB lost vout
+- Failed: core sweep, fast_hot, code 0: vout at 0.143 V with the CMFB's gate node at 0.004 V, Q 1.98.
+- Cause: an lv NMOS load of W/L 1/8 at Vgs = 0 leaks more than I4 (1.4 nA) at 70 C on ff.
+- Fix: superseded by the hv load above, whose threshold keeps it off at Vgs = 0.
+
+### M1 and M4 at W/L >= 20 (the plan's headroom rule): Vsd4 too small at fast_hot
+- Failed: core sweep, fast_hot, code 0, with M4 8u/2u and M1 4u/1u (W/L 4 already): Vsg1 = 0.054 V,
+  Vsd4 = 0.10 V, Q 1.77 instead of 2.07 at tt; the second review's case 2 predicted it.
+- Cause: Vsd4 = Vsg1 + Vsg4, and wide devices in weak inversion at 70 C on ff need almost no Vsg.
+- Fix: M4 2u/2u with its well at vdd (body effect raises Vsg4 where vs is low, at low codes, and
+  fades where vs is near vdd, at high codes); M1 2u/1u. Figure now: `headroom`, see docs/review.md.
+
+### Code 0 too close to 1 kHz at fast_hot, then the Q window too coarse at fast_hot
+- Failed: core sweep, fast_hot, with the plan's C1 15 pF and Cout 3.6 pF: code 0 of range 0 at
+  965 Hz (3.5% margin). With C1 17.5 pF: 2 kHz window at fast_hot held only (3, 0), (4, 0), (1, 1),
+  (0, 3), (0, 4): lowest Q 1.07, above 1.
+- Cause: the MIM corner alone moves f0 by 1.22 between slow_cold and fast_hot, and f0 grows with
+  sqrt((n1 + 1)(n4 + 1)), so at fast_hot the window holds few codes; at small n4/n1 Q follows
+  sqrt(r CT/CO), so the lowest Q needs a lower CT/CO.
+- Fix: C1 10.6 pF (4 x 42 um x 42 um) and Cout 5.0 pF (58 um x 58 um): CT/CO near 2.1 lowers Q at
+  the window's low end and the unit f0 lets (5, 0) and (6, 0) in at fast_hot. MIM per half drops
+  from 18.6 to 15.7 pF. The diagonal's Q is now about 1.5, not 2; the "Q nearest 2" codes lie off
+  the diagonal (n4 > n1), which the rows allow. C2's MIM part is 25 fF (4 um x 4 um): the rest of C2
+  (Cgd4, M1's gate, CT/A) dominates.
+
+## Bias chain and DACs
+
+### Thin-oxide NMOS chain: code-0 current 2.5 times nominal at fast_hot
+- Failed: DAC block runs (hand SPICE, before the xschem cells): with lv NMOS chain devices of 64 to
+  100 um2 the code-0 current was 2.46x nominal at fast_hot, 0.87x at slow_cold, 1.08x at tt.
+- Cause: long lv NMOS here need only 0.02 to 0.1 V of Vgs at fast_hot, their drain current rises 54%
+  from Vds 0.1 to 1.2 V at tt, and their gate leakage (193 pA per 100 um2 at fast_hot) loads the
+  diode: the off x7 legs alone drew about 1.3 nA each from ibias.
+- Fix: the whole chain (ibias diode and every mirror leg) is sg13_hv_nmos. Its mismatch coefficient
+  is larger, so a 0.5 mV device needs about 200 um2 (DR-6); the chain holds about 4,600 um2 of NMOS.
+
+### Iu1 at exactly 1.1 nA leaves no room for mismatch at 0 C
+- Failed: `dac`, slow_cold: the I1 DAC's code-0 output was 1.002 nA (0.2% over the 1 nA rule), and
+  the chain's mismatch (sigma about 2.1% at code 0, 200-sample Monte Carlo of the DAC block, tt) would
+  put about half of all parts under it.
+- Fix: the vbp1 diode is 19 unit legs, not 20: Iu1 = 1.16 nA at 27 C, 1.054 nA at 0 C
+  (`branches`, slow_cold: 1.0545 nA).
+
+### A single NMOS diode for vcm moved 0.19 V over the corners
+- Failed: DAC block runs: one lv diode at 3 nA gave vcm 0.245 V (slow_cold), 0.155 V (tt), 0.059 V
+  (fast_hot).
+- Fix: vcm = Vgs of an hv diode less Vgs of an lv follower, both fed from the reference: 0.248 to
+  0.278 V over the three corners.
+
+## Benches
+
+### ngspice's reset restores the deck's temperature
+- Failed: `drift`, tt, with ideal DACs: f0 drift 0.00% at 0 C and 70 C.
+- Cause: `set temp` before `alterparam ...; reset` is undone by reset, which brings back the
+  header's `.temp`; every sweep ran at 27 C.
+- Fix: the AC batches set the temperature after each reset, run an operating point, and read
+  v(tsense) (a B source equal to `temper`) back; any mismatch fails the bench.
+
+### `ac dec 100` gives 99.9 points a decade at its coarsest step
+- Failed: `coverage`, tt: every code refused with 'at least 100 points a decade are required'.
+- Cause: ngspice rounds the last step of the sweep.
+- Fix: the benches sweep at 120 points a decade.
+
+### The temperature of an AC plot cannot be read from its raw file
+- Failed: the first `drift` read v(tsense) from the AC raw file, which holds its small-signal value, 0.
+- Fix: the temperature is read from an operating point before each sweep (above).
