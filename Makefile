@@ -1,5 +1,6 @@
 # Espira channel: netlists, simulations, sign-off and tests.
 #   make netlist                     xschem netlists of the leaf cells into build/netlist/
+#   make tt                          every bench once at the typical corner (signoff sim)
 #   make sim BENCH=gain CORNER=tt    one bench at one corner (signoff sim)
 #   make signoff                     every bench at every corner (signoff run)
 #   make test                        the Python tests (pytest)
@@ -17,7 +18,7 @@ export PDK_ROOT
 export PDK := ihp-sg13g2
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: netlist sim signoff test ci clean
+.PHONY: netlist tt sim signoff test ci clean
 
 netlist: $(NETLISTS)
 
@@ -33,6 +34,12 @@ build/netlist/%.spice: design/%.sch $(wildcard design/*.sch design/*.sym)
 
 sim: netlist
 	signoff sim signoff/espira.toml $(BENCH) --corner $(CORNER)
+
+# The benches, as signoff/espira.toml lists them.
+BENCHES = $(shell $(PYTHON) -c "import tomllib; print(' '.join(b['name'] for b in tomllib.load(open('signoff/espira.toml', 'rb'))['bench']))")
+
+tt: netlist
+	@set -e; for b in $(BENCHES); do signoff sim signoff/espira.toml $$b --corner tt; done
 
 signoff: netlist
 	signoff run signoff/espira.toml

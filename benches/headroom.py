@@ -1,6 +1,7 @@
 """headroom (second review, case 2): M4's source-drain voltage Vsd4 = Vsg1 + Vsg4 at I1 code 0 with
 I4 code 4 and 5 of range 0, the codes that give Q >= 3 near 2 kHz. Below about 0.16 V M4 leaves
-saturation and A = gm4/go, and with it Q, collapses; fast_hot is the worst corner."""
+saturation and A = gm4/go, and with it Q, collapses; fast_hot is the worst corner. Code (0, 0) is
+printed too, for information; the figure is taken over I4 codes 4 and 5."""
 
 from espira.bench import figure, main, note
 from espira.extract import worst_case
@@ -11,11 +12,12 @@ from espira.sim import corner, operating_point
 def run():
     c = corner()
     vsd = {}
-    for n4 in (4, 5):
+    for n4 in (0, 4, 5):
         p = [net("vs"), net("voutp"), net("voutn"), net("vxp"), net("vxn")]
         v = operating_point((0, n4, 0), p, c.folder / "op", f"n4_{n4}")
         for side, vout, vx in (("p", p[1], p[3]), ("n", p[2], p[4])):
-            vsd[(n4, side)] = v[p[0]] - v[vout]
+            if n4:
+                vsd[(n4, side)] = v[p[0]] - v[vout]
             note(f"n1 0, n4 {n4}, half {side}: Vsg1 {v[vx] - v[vout]:.3f} V, Vsg4 {v[p[0]] - v[vx]:.3f} V, "
                  f"Vsd4 {v[p[0]] - v[vout]:.3f} V")
     key, lo = worst_case(vsd, "min")

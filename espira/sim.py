@@ -68,8 +68,9 @@ def corner() -> Corner:
 
 
 def jobs() -> int:
-    """ngspice processes at once: one thread each, at most one per core, at most ESPIRA_JOBS."""
-    return max(1, min(int(os.environ.get("ESPIRA_JOBS", "4")), os.cpu_count() or 1))
+    """ngspice processes at once for one bench: one thread each, at most one per core, ESPIRA_JOBS (2 by
+    default, since signoff runs several benches and corners side by side)."""
+    return max(1, min(int(os.environ.get("ESPIRA_JOBS", "2")), os.cpu_count() or 1))
 
 
 def deck_head(c: Corner, title: str) -> str:

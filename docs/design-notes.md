@@ -30,8 +30,31 @@ named; those scripts were scratch work and are not kept. Every other figure come
 - Failed: core sweep, fast_hot, code 0, with M4 8u/2u and M1 4u/1u (W/L 4 already): Vsg1 = 0.054 V,
   Vsd4 = 0.10 V, Q 1.77 instead of 2.07 at tt; the second review's case 2 predicted it.
 - Cause: Vsd4 = Vsg1 + Vsg4, and wide devices in weak inversion at 70 C on ff need almost no Vsg.
-- Fix: M4 2u/2u with its well at vdd (body effect raises Vsg4 where vs is low, at low codes, and
-  fades where vs is near vdd, at high codes); M1 2u/1u. Figure now: `headroom`, see docs/review.md.
+- Fix: M4's well at vdd (body effect raises Vsg4 where vs is low, at low codes, and fades where vs
+  is near vdd, at high codes), first with M4 2u/2u and M1 2u/1u; the widths then grew for the stack
+  (next note). Figure now: `headroom`, fast_hot: Vsd4 0.246 V at I1 code 0, I4 code 4 (docs/review.md).
+
+### The stack at slow_cold, range 1 code 31: vout's common mode 100 mV under vcm (DR-4, DR-5)
+- Failed: `cm`, slow_cold, with M4 2u/2u and M1 2u/1u: vout's common mode -101.9 mV from vcm at
+  code 31 of range 1, and `cmloop` found a loop gain under 1 at 1 Hz there.
+- Cause: Vsg1 + Vsg4 of narrow devices at about 300 nA on ss at 0 C leaves the tail DAC with less
+  than its 80 mV of compliance, so the tail current falls below the loads' 2 I4.
+- Attempts (each `signoff sim signoff/espira.toml cm --corner slow_cold` and `headroom --corner
+  fast_hot`, schematic, C1 13.8 pF, hv loads 4u/8u):
+  1. M4 4u/2u, M1 4u/1u: -67.4 mV; Vsd4 at fast_hot 0.323 V.
+  2. M4 8u/2u, M1 8u/1u: -38.4 mV; 0.283 V.
+  3. M4 16u/2u, M1 16u/1u: -16.5 mV (within the project's 25 mV); 0.246 V; `cmloop_hi` at
+     slow_cold still finds the loop gain 0.98 at 1 Hz, so no phase margin can be taken.
+  4. M4 32u/2u, M1 16u/1u: -51.3 mV (worse: the wider M4's body effect and capacitance); reverted.
+- Kept: attempt 3. Code 31 of range 1 at slow_cold lies at 135 kHz, beyond the 64 kHz range; the
+  coverage bench lists range 1 codes 19 to 31 as saturated at slow_cold, and the DR-5 row at that
+  code stays pending.
+
+### M3 at 2u/4u: A = 94 at code 31 of range 1
+- Failed: `loopgain`, slow_cold: A = 94 at code 31 of range 1 (gds3 37 nS against gds4 5.7 nS at
+  about 300 nA), tt 132, fast_hot 106.
+- Fix: M3 and the CMFB diodes 4u/8u (same W/L, twice the length): `loopgain` now 389 (slow_cold),
+  364 (tt), 271 (fast_hot) at that code.
 
 ### Code 0 too close to 1 kHz at fast_hot, then the Q window too coarse at fast_hot
 - Failed: core sweep, fast_hot, with the plan's C1 15 pF and Cout 3.6 pF: code 0 of range 0 at
@@ -40,11 +63,15 @@ named; those scripts were scratch work and are not kept. Every other figure come
 - Cause: the MIM corner alone moves f0 by 1.22 between slow_cold and fast_hot, and f0 grows with
   sqrt((n1 + 1)(n4 + 1)), so at fast_hot the window holds few codes; at small n4/n1 Q follows
   sqrt(r CT/CO), so the lowest Q needs a lower CT/CO.
-- Fix: C1 10.6 pF (4 x 42 um x 42 um) and Cout 5.0 pF (58 um x 58 um): CT/CO near 2.1 lowers Q at
-  the window's low end and the unit f0 lets (5, 0) and (6, 0) in at fast_hot. MIM per half drops
-  from 18.6 to 15.7 pF. The diagonal's Q is now about 1.5, not 2; the "Q nearest 2" codes lie off
-  the diagonal (n4 > n1), which the rows allow. C2's MIM part is 25 fF (4 um x 4 um): the rest of C2
-  (Cgd4, M1's gate, CT/A) dominates.
+- Fix, first: C1 10.6 pF (4 x 42 um x 42 um) and Cout 5.0 pF (58 um x 58 um), CT/CO near 2.1, and
+  C2's MIM part 25 fF (4 um x 4 um; the rest of C2, Cgd4, M1's gate and CT/A, dominates). With the
+  real DACs this gave `qrange`, fast_hot: q_hi_2k 3.23, with no code of Q >= 3.3 in the window
+  (DR-9), and code 0 at 921 Hz.
+- Fix, kept: C1 13.8 pF (4 x 48 um x 48 um), Cout 5.0 pF: CT/CO near 2.8 raises Q at the window's
+  top and the lower unit f0 lets more codes into each window at fast_hot. `qrange`, fast_hot:
+  q_lo_2k 0.67, q_hi_2k 4.00; `coverage`, fast_hot: code 0 at 804 Hz. The diagonal's Q is about 1.7,
+  not 2; the "Q nearest 2" codes lie off the diagonal (n4 > n1), which the rows allow. MIM per half:
+  18.8 pF, about 12,600 um2.
 
 ## Bias chain and DACs
 
