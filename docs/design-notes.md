@@ -19,7 +19,7 @@ named; those scripts were scratch work and are not kept. Every other figure come
 - Fix: M3 and the CMFB diode are sg13_hv_nmos (Early voltage 20 to 60 V at Vds = 0.25 V, same sweep).
   The hv diode sits at 0.3 to 0.7 V, so the CMFB pairs became long and narrow (W/L 0.5/8) to keep
   their tail node 0.1 V above it at fast_hot. The plan names sg13_lv for C1, C2, M4 and M1 only.
-  Figure now: `loopgain`, tt: A = 799 at code 0 of range 0.
+  Figure now: `loopgain`, tt: A = 1071 at code 0 of range 0 (final sizes).
 
 ### Thin-oxide load leaked at fast_hot and the CMFB lost vout
 - Failed: core sweep, fast_hot, code 0: vout at 0.143 V with the CMFB's gate node at 0.004 V, Q 1.98.
@@ -35,7 +35,8 @@ named; those scripts were scratch work and are not kept. Every other figure come
   (next note). Figure now: `headroom`, fast_hot: Vsd4 0.246 V at I1 code 0, I4 code 4 (docs/review.md).
 
 ### The stack at slow_cold, range 1 code 31: vout's common mode 100 mV under vcm (DR-4, DR-5)
-- Failed: `cm`, slow_cold, with M4 2u/2u and M1 2u/1u: vout's common mode -101.9 mV from vcm at
+- Failed: `cm`, slow_cold, with M4 2u/2u, M1 2u/1u, C1 10.6 pF and hv loads 4u/8u: vout's common
+  mode -101.9 mV from vcm at
   code 31 of range 1, and `cmloop` found a loop gain under 1 at 1 Hz there.
 - Cause: Vsg1 + Vsg4 of narrow devices at about 300 nA on ss at 0 C leaves the tail DAC with less
   than its 80 mV of compliance, so the tail current falls below the loads' 2 I4.
@@ -89,7 +90,7 @@ named; those scripts were scratch work and are not kept. Every other figure come
   the chain's mismatch (sigma about 2.1% at code 0, 200-sample Monte Carlo of the DAC block, tt) would
   put about half of all parts under it.
 - Fix: the vbp1 diode is 19 unit legs, not 20: Iu1 = 1.16 nA at 27 C, 1.054 nA at 0 C
-  (`branches`, slow_cold: 1.0545 nA).
+  (`branches`, slow_cold: 1.054 nA).
 
 ### A single NMOS diode for vcm moved 0.19 V over the corners
 - Failed: DAC block runs: one lv diode at 3 nA gave vcm 0.245 V (slow_cold), 0.155 V (tt), 0.059 V
@@ -100,7 +101,8 @@ named; those scripts were scratch work and are not kept. Every other figure come
 ## Benches
 
 ### ngspice's reset restores the deck's temperature
-- Failed: `drift`, tt, with ideal DACs: f0 drift 0.00% at 0 C and 70 C.
+- Failed: `drift`, tt, with ideal stand-ins for the DACs (scratch netlists, not kept): f0 drift 0.00%
+  at 0 C and 70 C.
 - Cause: `set temp` before `alterparam ...; reset` is undone by reset, which brings back the
   header's `.temp`; every sweep ran at 27 C.
 - Fix: the AC batches set the temperature after each reset, run an operating point, and read
