@@ -11,7 +11,7 @@ import os
 from pathlib import Path
 
 from espira.bench import figure, main, note
-from espira.extract import Bandpass, ExtractionError, bandpass, worst_case
+from espira.extract import ExtractionError, bandpass, worst_case
 from espira.rawfile import read_raw
 from espira.sim import SimulationError
 

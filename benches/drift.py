@@ -5,9 +5,9 @@ The specification, section 'How each row is measured': drift.f0_drift_pct. Both 
 sets each temperature itself and prints it back from the simulator, with the PTAT reference current."""
 
 from espira.bench import figure, main, note
-from espira.extract import worst_case
+from espira.extract import Bandpass, worst_case
 from espira.search import q_nearest_2
-from espira.sim import Bandpass, SimulationError, corner, reference_at, sweep
+from espira.sim import SimulationError, corner, reference_at, sweep
 
 TEMPS = (27.0, 0.0, 70.0)
 

@@ -36,8 +36,7 @@ named; those scripts were scratch work and are not kept. Every other figure come
 
 ### The stack at slow_cold, range 1 code 31: vout's common mode 100 mV under vcm (DR-4, DR-5)
 - Failed: `cm`, slow_cold, with M4 2u/2u, M1 2u/1u, C1 10.6 pF and hv loads 4u/8u: vout's common
-  mode -101.9 mV from vcm at
-  code 31 of range 1, and `cmloop` found a loop gain under 1 at 1 Hz there.
+  mode -101.9 mV from vcm at code 31 of range 1, and `cmloop` found a loop gain under 1 at 1 Hz there.
 - Cause: Vsg1 + Vsg4 of narrow devices at about 300 nA on ss at 0 C leaves the tail DAC with less
   than its 80 mV of compliance, so the tail current falls below the loads' 2 I4.
 - Attempts (each `signoff sim signoff/espira.toml cm --corner slow_cold` and `headroom --corner
