@@ -5,7 +5,7 @@ Each end is its own [[bench]] (the tag as argument), so that a loop with no gain
 not void the other's figure. The probe is written into a copy of the netlist in the run folder: in c4_core the CMFB's ng pin is
 renamed ng_drv and a source Vinj (ac 1) joins ng_drv to ng. The diode drives ng at about 1/gm while
 the load gates are capacitive, so T = -v(ng_drv)/v(ng) is the loop gain. The input's AC is set to
-zero. The figure is 180 + phase(T) at |T| = 1, in degrees."""
+zero. The figures are 180 + phase(T) at |T| = 1, in degrees, and the loop gain at 1 Hz, in dB."""
 
 import re
 import sys
@@ -73,6 +73,7 @@ def run():
         if pm < 45:
             note(f"miss: {tag} phase margin {pm:.1f} degrees under 45")
         figure(f"pm_{tag}_deg", pm)
+        figure(f"t0_{tag}_db", 20 * np.log10(mag[0]))
 
 
 if __name__ == "__main__":

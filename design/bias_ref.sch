@@ -186,7 +186,7 @@ N 80 1190 180 1190 {lab=va}
 C {lab_pin.sym} 180 1190 0 1 {name=l_MPA_d sig_type=std_logic lab=va}
 T {vcm: copies Ib 1:1 into MA, so both vcm
 currents come from the reference} 290 1115 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 720 1160 0 0 {name=MA l=4u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 1160 0 0 {name=MA l=4u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 700 1160 0 0 {name=l_MA_g sig_type=std_logic lab=va}
 N 740 1160 840 1160 {lab=vss}
 C {lab_pin.sym} 840 1160 0 1 {name=l_MA_b sig_type=std_logic lab=vss}
@@ -194,8 +194,10 @@ N 740 1130 840 1130 {lab=va}
 C {lab_pin.sym} 840 1130 0 1 {name=l_MA_d sig_type=std_logic lab=va}
 N 740 1190 840 1190 {lab=vss}
 C {lab_pin.sym} 840 1190 0 1 {name=l_MA_s sig_type=std_logic lab=vss}
-T {vcm: hv diode; 3u/4u sets the level, 12 um2
-(sigma(Vt) 2 mV)} 950 1115 0 0 0.25 0.25 {}
+T {vcm: hv diode; 6u/4u sets the level (0.22 V at
+fast_hot, 0.26 V at slow_cold), low enough that
+the core's stack fits slow_cold range 1 code 31;
+24 um2 (sigma(Vt) about 1.4 mV)} 950 1115 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1380 1160 0 0 {name=MB l=10u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1360 1160 0 0 {name=l_MB_g sig_type=std_logic lab=va}
 N 1400 1160 1500 1160 {lab=vss}

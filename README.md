@@ -50,17 +50,17 @@ is SIGNOFF OPEN: every failing item is on the pending list.
 
 | row (figure) | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
-| range 0 lowest f0 (coverage.r0_f0_lowest_hz) | <= 1000 Hz | 720 | 655 | 804 | met (schematic) |
-| range 0 highest f0 (coverage.r0_f0_highest_hz) | >= 8000 Hz | 22697 | 20580 | 25350 | met (schematic) |
-| range 1 lowest f0 (coverage.r1_f0_lowest_hz) | <= 8000 Hz | 5756 | 5224 | 6385 | met (schematic) |
-| range 1 highest f0 (coverage.r1_f0_highest_hz) | >= 64000 Hz | 154348 | 134998 | 170244 | met (schematic) |
+| range 0 lowest f0 (coverage.r0_f0_lowest_hz) | <= 1000 Hz | 721 | 656 | 805 | met (schematic) |
+| range 0 highest f0 (coverage.r0_f0_highest_hz) | >= 8000 Hz | 22710 | 20597 | 25363 | met (schematic) |
+| range 1 lowest f0 (coverage.r1_f0_lowest_hz) | <= 8000 Hz | 5759 | 5229 | 6389 | met (schematic) |
+| range 1 highest f0 (coverage.r1_f0_highest_hz) | >= 64000 Hz | 154406 | 136980 | 170286 | met (schematic) |
 | lowest Q near 2 kHz (qrange.q_lo_2k) | <= 1.0 | 0.583 | 0.523 | 0.672 | met (schematic) |
-| highest Q near 2 kHz (qrange.q_hi_2k) | >= 3.0 (stretch 4.0) | 4.47 | 4.82 | 4.00 | met (schematic), stretch met |
-| lowest Q near 16 kHz (qrange.q_lo_16k) | <= 1.0 | 0.603 | 0.525 | 0.686 | met (schematic) |
-| highest Q near 16 kHz (qrange.q_hi_16k) | >= 3.0 (stretch 4.0) | 4.31 | 4.72 | 3.92 | met (schematic), stretch missed at fast_hot |
-| peak gain, 4 kHz code (gain.peak_gain_db) | 10 to 14 dB | 12.15 | 12.01 | 12.87 | met (schematic) |
-| f0 drift 0 to 70 C (drift.f0_drift_pct) | <= 8 % | 0.45 | 0.43 | 0.49 | met (schematic) |
-| THD, 20 mVpp, 4 kHz code (thd.thd_db) | <= -40 dB | -51.0 | -49.9 | -51.7 | met (schematic) |
+| highest Q near 2 kHz (qrange.q_hi_2k) | >= 3.0 (stretch 4.0) | 4.47 | 4.82 | 3.996 | met (schematic), stretch missed at fast_hot |
+| lowest Q near 16 kHz (qrange.q_lo_16k) | <= 1.0 | 0.604 | 0.525 | 0.686 | met (schematic) |
+| highest Q near 16 kHz (qrange.q_hi_16k) | >= 3.0 (stretch 4.0) | 4.30 | 4.72 | 3.91 | met (schematic), stretch missed at fast_hot |
+| peak gain, 4 kHz code (gain.peak_gain_db) | 10 to 14 dB | 12.16 | 12.02 | 12.87 | met (schematic) |
+| f0 drift 0 to 70 C (drift.f0_drift_pct) | <= 8 % | 0.44 | 0.44 | 0.48 | met (schematic) |
+| THD, 20 mVpp, 4 kHz code (thd.thd_db) | <= -40 dB | -51.0 | -49.9 | -51.8 | met (schematic) |
 | output noise, 100 Hz to 100 kHz (noise.vn_uvrms) | <= 400 uV, tt | 157 | - | - | met (schematic) |
 | supply current, 16 kHz code (idd.idd_ua) | <= 4 uA at 1.2 V, 27 C | 1.55 | 1.65 | 1.37 | met (schematic) |
 | model f0 error (model.f0_error_pct) | <= 5 % | - | - | - | not built: pending |
@@ -69,8 +69,8 @@ is SIGNOFF OPEN: every failing item is on the pending list.
 The codes found by the trim searches in that run: the 4 kHz code is n1 4, n4 6 (tt and slow_cold) and
 n1 3, n4 5 (fast_hot); the 16 kHz code is n1 2, n4 2 of range 1 (tt, slow_cold) and n1 1, n4 2
 (fast_hot). The design review's findings and the project's own rows are in `docs/review.md`; the
-design failures met on the way in `docs/design-notes.md`. At slow_cold, range 1 codes 19 to 31 (f0
-above 88 kHz, beyond the 64 kHz range) leave the tail DAC under 80 mV and are listed by the coverage
+design failures met on the way in `docs/design-notes.md`. At slow_cold, range 1 codes 26 to 31 (f0
+above 116 kHz, beyond the 64 kHz range) leave the tail DAC under 80 mV and are listed by the coverage
 bench as saturated.
 
 ## Commands

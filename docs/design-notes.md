@@ -46,9 +46,12 @@ named; those scripts were scratch work and are not kept. Every other figure come
   3. M4 16u/2u, M1 16u/1u: -16.5 mV (within the project's 25 mV); 0.246 V; `cmloop_hi` at
      slow_cold still finds the loop gain 0.98 at 1 Hz, so no phase margin can be taken.
   4. M4 32u/2u, M1 16u/1u: -51.3 mV (worse: the wider M4's body effect and capacitance); reverted.
-- Kept: attempt 3. Code 31 of range 1 at slow_cold lies at 135 kHz, beyond the 64 kHz range; the
-  coverage bench lists range 1 codes 19 to 31 as saturated at slow_cold, and the DR-5 row at that
-  code stays pending.
+  5. Attempt 3 with vcm lowered by about 25 mV (bias_ref's vcm diode MA 3u/4u to 6u/4u: vcm 0.221 V
+     at fast_hot, 0.246 V at tt, 0.257 V at slow_cold): -6.4 mV; Vsd4 at fast_hot 0.249 V;
+     `cmloop_hi`, slow_cold: phase margin 136.6 degrees with a loop gain of only 2.5 dB at 1 Hz.
+- Kept: attempt 5. Code 31 of range 1 at slow_cold lies at 137 kHz, beyond the 64 kHz range; the
+  coverage bench lists range 1 codes 26 to 31 as saturated at slow_cold (code 19 onwards before
+  attempt 5). The low vcm costs little: A at code 0 of range 0, fast_hot, 294 (295 before).
 
 ### M3 at 2u/4u: A = 94 at code 31 of range 1
 - Failed: `loopgain`, slow_cold: A = 94 at code 31 of range 1 (gds3 37 nS against gds4 5.7 nS at
@@ -95,7 +98,8 @@ named; those scripts were scratch work and are not kept. Every other figure come
 - Failed: DAC block runs: one lv diode at 3 nA gave vcm 0.245 V (slow_cold), 0.155 V (tt), 0.059 V
   (fast_hot).
 - Fix: vcm = Vgs of an hv diode less Vgs of an lv follower, both fed from the reference: 0.248 to
-  0.278 V over the three corners.
+  0.278 V over the three corners; then 25 mV lower for the stack at slow_cold (above): 0.221 V
+  (fast_hot) to 0.257 V (slow_cold), from `cm`.
 
 ## Benches
 

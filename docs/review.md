@@ -10,17 +10,17 @@ run's `build/signoff/espira/spec/values.csv`.
 
 | finding | what must be shown | bench (row) | corner | figure | result |
 |---|---|---|---|---|---|
-| DR-1 unit f0 and the 1 nA rule | code 0 of range 0 under 1 kHz at fast_hot; every core branch >= 1 nA at code 0, 0 C | `coverage` (range0_low_edge); `branches` (dr1_min_branch) | fast_hot; slow_cold | 804 Hz; smallest branch 1.054 nA (M1, I1 at code 0) | met |
-| DR-2 conductance at vout | A = gm4/go >= 150 at code 0 and code 31; qrange at every corner | `loopgain` (dr2_a_r0_code0, dr2_a_r0_code31, dr2_a_r1_code0, dr2_a_r1_code31); `qrange` | fast_hot (worst of each) | A = 295, 527, 653, 271; q_hi_2k 4.00, q_hi_16k 3.92 | met |
-| DR-3 leaking DAC legs | off legs of code 0 leak under 1% of Iu at fast_hot; x8 range mirror likewise; coverage and drift at fast_hot | `dac` (dr3_offleg_i1, dr3_offleg_i4, dr3_offleg_range); `coverage`, `drift` | fast_hot | 0.245%, 0.438%, 0.0087%; 804 Hz; drift 0.49% | met |
-| DR-4 CMFB over 256:1 of current | vout's common mode against vcm at code 0 of range 0 and code 31 of range 1 | `cm` (dr4_cm_r0_code0, dr4_cm_r1_code31) | fast_hot; slow_cold | +2.5 mV; -16.5 mV (limit +-25 mV, the project's) | met |
-| DR-5 common-mode loop poles | phase margin >= 45 degrees at code 0 of range 0 and code 31 of range 1 | `cmloop_lo` (dr5_pm_r0_code0), `cmloop_hi` (dr5_pm_r1_code31); loop gain by voltage injection at ng | all three; slow_cold | 89.5 to 89.7 degrees; 90.2 (tt), 90.1 (fast_hot), no figure at slow_cold | code 0 met; code 31 of range 1 open at slow_cold: the stack saturates there and the loop gain is 0.98 at 1 Hz, so there is no crossover (pending, four attempts in the design notes) |
+| DR-1 unit f0 and the 1 nA rule | code 0 of range 0 under 1 kHz at fast_hot; every core branch >= 1 nA at code 0, 0 C | `coverage` (range0_low_edge); `branches` (dr1_min_branch) | fast_hot; slow_cold | 805 Hz; smallest branch 1.054 nA (M1, I1 at code 0) | met |
+| DR-2 conductance at vout | A = gm4/go >= 150 at code 0 and code 31; qrange at every corner | `loopgain` (dr2_a_r0_code0, dr2_a_r0_code31, dr2_a_r1_code0, dr2_a_r1_code31); `qrange` | fast_hot (worst of each) | A = 294, 475, 605, 223; q_hi_2k 3.996, q_hi_16k 3.91 | met |
+| DR-3 leaking DAC legs | off legs of code 0 leak under 1% of Iu at fast_hot; x8 range mirror likewise; coverage and drift at fast_hot | `dac` (dr3_offleg_i1, dr3_offleg_i4, dr3_offleg_range); `coverage`, `drift` | fast_hot | 0.245%, 0.438%, 0.0087%; 805 Hz; drift 0.48% | met |
+| DR-4 CMFB over 256:1 of current | vout's common mode against vcm at code 0 of range 0 and code 31 of range 1 | `cm` (dr4_cm_r0_code0, dr4_cm_r1_code31) | fast_hot (both ends) | +3.1 mV; +17.9 mV (slow_cold -6.4 mV; limit +-25 mV, the project's) | met |
+| DR-5 common-mode loop poles | phase margin >= 45 degrees at code 0 of range 0 and code 31 of range 1 | `cmloop_lo` (dr5_pm_r0_code0), `cmloop_hi` (dr5_pm_r1_code31); loop gain by voltage injection at ng | all three | 89.5 to 89.7 degrees; 90.2 (tt), 136.6 (slow_cold), 90.3 (fast_hot) | met; at slow_cold, code 31 of range 1 is saturated (listed by `coverage`) and its loop gain at 1 Hz is only 2.5 dB (tt 31.4 dB, fast_hot 29.2 dB), printed by `cmloop_hi` as t0_r1_code31_db: the loop barely regulates there, beyond the 64 kHz range |
 | DR-6 mismatch of the shared chain | 30 samples at tt, sigma/mean of f0 <= 3% (stretch) | mismatch bench | tt | - | not run yet: the bench is not built (pending); the chain is sized for sigma(Vt) about 0.5 mV (hv NMOS, 200 um2 a leg); a 200-sample Monte Carlo of the DAC block alone gave sigma 2.1% of the code-0 current (design notes) |
-| DR-7 headroom at slow_cold | the coverage sweep at slow_cold, with its list of codes that saturate | `coverage` | slow_cold | range 1 codes 19 to 31 listed as saturated (tail DAC under 80 mV); code 18, unsaturated, at 87.8 kHz | met: 64 kHz is reached below saturation |
+| DR-7 headroom at slow_cold | the coverage sweep at slow_cold, with its list of codes that saturate | `coverage` | slow_cold | range 1 codes 26 to 31 listed as saturated (tail DAC under 80 mV); code 25, unsaturated, at 115.7 kHz | met: 64 kHz is reached well below saturation |
 | DR-8 M1's current swing | THD at all three corners | `thd` (thd_4k) | slow_cold | -49.9 dB (tt -51.0, fast_hot -51.7) | met |
 | DR-9 codes in the 2 kHz window | at least two codes with Q <= 0.9 and two with Q >= 3.3 in each window at every corner | `qrange` (dr9_q09_2k, dr9_q33_2k, dr9_q09_16k, dr9_q33_16k) | fast_hot | 2, 2, 2, 2 codes | met, from transistor simulations (the plan asked it of the model, which is not built yet) |
 | second review, case 1: the split load | every core branch >= 1 nA at code 0, M3c included | `branches` (dr1_min_branch) | slow_cold | 1.054 nA | fixed: there is no main load M3m; M3 carries all of I4 from the CMFB, whose pairs have tails of 2 I4 and whose diode (two copies of M3) mirrors 2:1 onto each M3, so every CMFB branch carries I4 |
-| second review, case 2: M4's Vsd at fast_hot | Vsg1 + Vsg4 >= 0.16 V at I1 code 0 with I4 code 4 and 5 (range 0) | `headroom` (review2_vsd4) | fast_hot | 0.246 V | fixed: M4's well is at vdd (body effect); the W/L of M1 and M4 were chosen from both ends (design notes) |
+| second review, case 2: M4's Vsd at fast_hot | Vsg1 + Vsg4 >= 0.16 V at I1 code 0 with I4 code 4 and 5 (range 0) | `headroom` (review2_vsd4) | fast_hot | 0.249 V | fixed: M4's well is at vdd (body effect); the W/L of M1 and M4 were chosen from both ends (design notes) |
 
 ## The second review's cases, briefly
 
@@ -32,5 +32,5 @@ run's `build/signoff/espira/spec/values.csv`.
    few UT, where M4 leaves saturation and Q collapses (seen in a core sweep at fast_hot: Q 1.77 at
    code 0 with M4 8u/2u, M1 4u/1u and a thin-oxide load, Vsd4 0.10 V). With M4's well at vdd the body
    effect supplies Vsg4 where vs is low: at fast_hot M1 now needs only 0.010 V of Vsg at I1 code 0,
-   and Vsg4 of 0.235 to 0.241 V holds Vsd4 at 0.246 V or more at I4 codes 4 and 5 (0.198 V at I4
+   and Vsg4 of 0.238 to 0.244 V holds Vsd4 at 0.249 V or more at I4 codes 4 and 5 (0.201 V at I4
    code 0, printed by `headroom` for information); `headroom` checks it at every corner.
