@@ -19,7 +19,7 @@ named; those scripts were scratch work and are not kept. Every other figure come
 - Fix: M3 and the CMFB diode are sg13_hv_nmos (Early voltage 20 to 60 V at Vds = 0.25 V, same sweep).
   The hv diode sits at 0.3 to 0.7 V, so the CMFB pairs became long and narrow (W/L 0.5/8) to keep
   their tail node 0.1 V above it at fast_hot. The plan names sg13_lv for C1, C2, M4 and M1 only.
-  Figure now: `loopgain`, tt: A = 1071 at code 0 of range 0 (final sizes).
+  Figure now: `loopgain`, tt: A = 1053 at code 0 of range 0 (final sizes and vcm).
 
 ### Thin-oxide load leaked at fast_hot and the CMFB lost vout
 - Failed: core sweep, fast_hot, code 0: vout at 0.143 V with the CMFB's gate node at 0.004 V, Q 1.98.
@@ -56,8 +56,8 @@ named; those scripts were scratch work and are not kept. Every other figure come
 ### M3 at 2u/4u: A = 94 at code 31 of range 1
 - Failed: `loopgain`, slow_cold: A = 94 at code 31 of range 1 (gds3 37 nS against gds4 5.7 nS at
   about 300 nA), tt 132, fast_hot 106.
-- Fix: M3 and the CMFB diodes 4u/8u (same W/L, twice the length): `loopgain` now 389 (slow_cold),
-  364 (tt), 271 (fast_hot) at that code.
+- Fix: M3 and the CMFB diodes 4u/8u (same W/L, twice the length): `loopgain` at that code, with the
+  final sizes and vcm, 368 (slow_cold), 334 (tt), 223 (fast_hot).
 
 ### Code 0 too close to 1 kHz at fast_hot, then the Q window too coarse at fast_hot
 - Failed: core sweep, fast_hot, with the plan's C1 15 pF and Cout 3.6 pF: code 0 of range 0 at
