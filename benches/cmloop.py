@@ -14,7 +14,7 @@ import numpy as np
 
 from espira.bench import figure, main, note
 from espira.rawfile import read_raw
-from espira.sim import TOP, FIXTURE, SimulationError, corner, run_deck, set_code
+from espira.sim import SimulationError, corner, deck_head, run_deck, set_code
 
 CODES = {"r0_code0": (0, 0, 0), "r1_code31": (31, 31, 1)}
 
@@ -50,8 +50,7 @@ def run():
         raise SimulationError(f"unknown code tag {unknown}; the tags are {list(CODES)}")
     for tag in tags:
         code = CODES[tag]
-        text = (f"* cmloop {tag}\n.include {c.header}\n.include {netlist}\n.include {TOP}\n.include {FIXTURE}\n"
-                ".control\nset filetype=binary\n" + set_code(code)
+        text = (deck_head(c, f"cmloop {tag}", netlist) + ".control\nset filetype=binary\n" + set_code(code)
                 + "alter @vip[acmag] = 0\nalter @vin[acmag] = 0\n"
                 + f"ac dec 50 1 10e6\nwrite {tag}.raw v(xdut.xcore.ng) v(xdut.xcore.ng_drv)\n.endc\n.end\n")
         run_deck(text, folder, tag)

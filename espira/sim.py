@@ -73,8 +73,9 @@ def jobs() -> int:
     return max(1, min(int(os.environ.get("ESPIRA_JOBS", "2")), os.cpu_count() or 1))
 
 
-def deck_head(c: Corner, title: str) -> str:
-    return (f"* {title}\n.include {c.header}\n.include {c.netlist}\n.include {TOP}\n.include {FIXTURE}\n")
+def deck_head(c: Corner, title: str, netlist: Path | None = None) -> str:
+    """Title, the corner's header, the cells (signoff's, or a probed copy), the top level, the fixture."""
+    return (f"* {title}\n.include {c.header}\n.include {netlist or c.netlist}\n.include {TOP}\n.include {FIXTURE}\n")
 
 
 def set_code(code: Code) -> str:

@@ -4,8 +4,11 @@ Each design failure met on the way: what failed, its cause, the fix. Where a fig
 that made it is named. "Core sweep" means an exploration of the core alone with ideal bias currents
 (1.1 nA x (n1 + 1) into each vx, 2 x 1.22 nA x (n4 + 1) into vs and each CMFB tail, vcm ideal at 0.25 V,
 PTAT scaling by temperature), on hand SPICE of the core before it was drawn in xschem, at the corner
-named; those scripts were scratch work and are not kept. Every other figure comes from
-`signoff sim signoff/espira.toml BENCH --corner CORNER` on the xschem schematic netlists.
+named; those scripts were scratch work and are not kept. "Device sweep" means single devices with a
+diode-connected copy setting the current, and "DAC block runs" the bias chain and DACs alone with
+outputs held at fixed voltages (hand SPICE, then the xschem netlists), both scratch work at the
+corners named. Every other figure comes from `signoff sim signoff/espira.toml BENCH --corner CORNER`
+on the xschem schematic netlists.
 
 ## Sizing the core against the plan
 
@@ -119,3 +122,17 @@ named; those scripts were scratch work and are not kept. Every other figure come
 ### The temperature of an AC plot cannot be read from its raw file
 - Failed: the first `drift` read v(tsense) from the AC raw file, which holds its small-signal value, 0.
 - Fix: the temperature is read from an operating point before each sweep (above).
+
+### One end of the common-mode loop voided the other's figure
+- Failed: `signoff run signoff/espira.toml`: at slow_cold the loop-gain bench stopped at code 31 of
+  range 1 (loop gain under 1, no crossover), and signoff dropped the whole run, so the code-0 row
+  had no value at slow_cold either.
+- Fix: each end is its own bench (`cmloop_lo`, `cmloop_hi`), the same script with the code as its
+  argument.
+
+### ngspice writes an operating point's scale again
+- Failed: `coverage`, slow_cold: the reader refused coverage_op_r0.raw, 'variable v(vdd) listed
+  twice'.
+- Cause: `write` puts the plot's scale first, and an operating point's scale is its first node,
+  v(vdd), which the deck also named.
+- Fix: the deck writes two computed vectors (tail_vsd, cm_err) whose names cannot be the scale.
