@@ -21,9 +21,30 @@ Vin sn cmi dc 0 ac -0.5 sin(0 {-vin_pp/4} {fin})
 Rsp sp inp 1k
 Rsn sn inn 1k
 
-* Load: a copy of the channel's input capacitance on each output (same cap_cmim as C1 in c4_half).
-XCLp outp 0 cap_cmim w=48u l=48u m=4
-XCLn outn 0 cap_cmim w=48u l=48u m=4
+* Load: a copy of the channel's input capacitance on each output: the same 11 cap_cmim units as C1
+* in c4_half, each its own instance.
+XCLp1 outp 0 cap_cmim w=28.5u l=28.5u
+XCLp2 outp 0 cap_cmim w=28.5u l=28.5u
+XCLp3 outp 0 cap_cmim w=28.5u l=28.5u
+XCLp4 outp 0 cap_cmim w=28.5u l=28.5u
+XCLp5 outp 0 cap_cmim w=28.5u l=28.5u
+XCLp6 outp 0 cap_cmim w=28.5u l=28.5u
+XCLp7 outp 0 cap_cmim w=28.5u l=28.5u
+XCLp8 outp 0 cap_cmim w=28.5u l=28.5u
+XCLp9 outp 0 cap_cmim w=28.5u l=28.5u
+XCLp10 outp 0 cap_cmim w=28.5u l=28.5u
+XCLp11 outp 0 cap_cmim w=28.5u l=28.5u
+XCLn1 outn 0 cap_cmim w=28.5u l=28.5u
+XCLn2 outn 0 cap_cmim w=28.5u l=28.5u
+XCLn3 outn 0 cap_cmim w=28.5u l=28.5u
+XCLn4 outn 0 cap_cmim w=28.5u l=28.5u
+XCLn5 outn 0 cap_cmim w=28.5u l=28.5u
+XCLn6 outn 0 cap_cmim w=28.5u l=28.5u
+XCLn7 outn 0 cap_cmim w=28.5u l=28.5u
+XCLn8 outn 0 cap_cmim w=28.5u l=28.5u
+XCLn9 outn 0 cap_cmim w=28.5u l=28.5u
+XCLn10 outn 0 cap_cmim w=28.5u l=28.5u
+XCLn11 outn 0 cap_cmim w=28.5u l=28.5u
 
 * Codes: each pin at vdd (1) or 0, from n1, n4 and rng.
 Vi1b0 i1b0 0 {vdd*(n1 - 2*floor(n1/2))}

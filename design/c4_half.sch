@@ -14,15 +14,17 @@ C {iopin.sym} -560 -400 0 0 {name=p4 lab=vx}
 C {iopin.sym} -560 -360 0 0 {name=p5 lab=vout}
 C {iopin.sym} -560 -320 0 0 {name=p6 lab=vs}
 C {iopin.sym} -560 -280 0 0 {name=p7 lab=ng}
-C {sg13g2_pr/cap_cmim.sym} 0 -480 0 0 {name=C1 model=cap_cmim w=48e-6 l=48e-6 m=4 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 -480 0 0 {name=C1[10:0] model=cap_cmim w=28.5e-6 l=28.5e-6 m=1 spiceprefix=X}
 N 0 -510 0 -530 {lab=vx}
 C {lab_pin.sym} 0 -530 0 1 {name=l1 sig_type=std_logic lab=vx}
 N 0 -450 0 -430 {lab=in}
 C {lab_pin.sym} 0 -430 0 1 {name=l2 sig_type=std_logic lab=in}
-T {C1, 13.8 pF (4 x 48 um x 48 um). The 1 nA rule
-fixes the current, so C1 with Cout sets f0: code 0
-of range 0 near 0.8 kHz at fast_hot. Top plate
-(PLUS) on vx, bottom plate on the driven input.} -60 -400 0 0 0.25 0.25 {}
+T {C1, 13.45 pF: 11 separate units of 28.5 um x
+28.5 um (1.223 pF each; the kit's generator draws
+at most 30 um, and each unit mismatches on its
+own). The 1 nA rule fixes the current, so C1 with
+Cout sets f0: code 0 of range 0 near 0.74 kHz (tt).
+Top plate (PLUS) on vx, bottom plate on the input.} -60 -400 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 500 -480 0 0 {name=C2 model=cap_cmim w=4e-6 l=4e-6 m=1 spiceprefix=X}
 N 500 -510 500 -530 {lab=vx}
 C {lab_pin.sym} 500 -530 0 1 {name=l3 sig_type=std_logic lab=vx}
@@ -31,14 +33,15 @@ C {lab_pin.sym} 500 -430 0 1 {name=l4 sig_type=std_logic lab=vout}
 T {C2 MIM part, 25 fF, kept small: the rest of
 C2 (Cgd of M4, M1's gate capacitance, CT/A)
 already dominates; C2 sets Qmax.} 440 -400 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 1000 -480 0 0 {name=Co model=cap_cmim w=58e-6 l=58e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1000 -480 0 0 {name=Co[3:0] model=cap_cmim w=28.5e-6 l=28.5e-6 m=1 spiceprefix=X}
 N 1000 -510 1000 -530 {lab=vout}
 C {lab_pin.sym} 1000 -530 0 1 {name=l5 sig_type=std_logic lab=vout}
 N 1000 -450 1000 -430 {lab=vss}
 C {lab_pin.sym} 1000 -430 0 1 {name=l6 sig_type=std_logic lab=vss}
-T {Cout, 5.0 pF. Q at the window edges follows
-sqrt(CT/CO): CT/CO near 2.8 keeps codes with Q
-under 0.9 and over 3.3 in each window.} 940 -400 0 0 0.25 0.25 {}
+T {Cout, 4.89 pF: 4 units of C1's unit (Cout/C1
+= 4/11, a ratio of equal units). Q follows
+sqrt(r CT/CO) with r = gm4/gm1: CT/CO near 2.8
+puts Q 0.6 to 4.5 in each 10% window.} 940 -400 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -120 0 0 {name=M4 l=2u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 20 -150 20 -170 {lab=vs}
 C {lab_pin.sym} 20 -170 0 1 {name=l7 sig_type=std_logic lab=vs}
