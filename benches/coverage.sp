@@ -1,9 +1,14 @@
-* coverage: f0 and Q of the 32 diagonal codes (n1 = n4) of each range
+* coverage: f0 and Q of the 32 diagonal codes (n1 = n4) of each range, and of every code at the foot
 * The specification, section 'How each row is measured': coverage.r0_f0_lowest_hz, r0_f0_highest_hz,
-* r1_f0_lowest_hz, r1_f0_highest_hz. Each range's 32 AC sweeps go to one raw file, code 0 first;
+* r1_f0_lowest_hz, r1_f0_highest_hz (over the diagonal), and r0_worst_miss_pct, r1_worst_miss_pct
+* ("fully covered", over the simulated codes). Each range's 32 diagonal AC sweeps go to one raw file,
+* code 0 first; the foot square, every code with n1 and n4 of 0 to 7 off the diagonal (56), to
+* another, n1 outer and n4 inner. Above the foot the diagonal's steps are sqrt((n + 4)/(n + 2)), 10.6%
+* or less (the code law: I1 = (n1 + 3)/3 Iu1, I4 = (n4 + 2)/2 Iu4), so the diagonal alone keeps the
+* miss there near 5%; at the foot its first step is 41% and the off-diagonal codes fill it.
 * benches/coverage_post.py extracts f0 and Q, prints every code, and lists the codes where f0 does
 * not rise with the code, and the codes that saturate (design review DR-7): the operating point of
-* each code goes to coverage_op_r0.raw and coverage_op_r1.raw.
+* each diagonal code goes to coverage_op_r0.raw and coverage_op_r1.raw.
 .include $ROOT/spice/espira_channel.spice
 .include $ROOT/benches/fixture.spice
 .control
@@ -28,6 +33,24 @@ foreach r 0 1
       write coverage_r0.raw v(outp) v(outn)
     else
       write coverage_r1.raw v(outp) v(outn)
+    end
+  end
+  foreach a 0 1 2 3 4 5 6 7
+    foreach b 0 1 2 3 4 5 6 7
+      if $a = $b
+        echo "foot: diagonal code $a skipped (in the diagonal file)"
+      else
+        alterparam n1 = $a
+        alterparam n4 = $b
+        alterparam rng = $r
+        reset
+        ac dec 120 20 5e6
+        if $r = 0
+          write coverage_foot_r0.raw v(outp) v(outn)
+        else
+          write coverage_foot_r1.raw v(outp) v(outn)
+        end
+      end
     end
   end
 end

@@ -1,12 +1,13 @@
-"""drift: f0 drift of the 4 kHz and the 32 kHz codes from 0 to 70 C at the corner's process and supply.
+"""drift: f0 drift from 0 to 70 C of the eight Q-nearest-2 codes, at the corner's process and supply.
 
-The specification, section 'How each row is measured': drift.f0_drift_pct. Both codes are chosen at
-27 C and kept; the figure is the largest |f0(T) / f0(27 C) - 1| x 100 at T = 0 C and 70 C. The bench
-sets each temperature itself and prints it back from the simulator, with the PTAT reference current."""
+The specification, section 'How each row is measured': drift.f0_drift_pct ("at a fixed code", which
+names no code). The eight codes of the gain row are chosen at 27 C and kept; the figure is the
+largest |f0(T) / f0(27 C) - 1| x 100 at T = 0 C and 70 C over the eight. The bench sets each
+temperature itself and prints it back from the simulator, with the PTAT reference current."""
 
 from espira.bench import figure, main, note
 from espira.extract import Bandpass, worst_case
-from espira.search import q_nearest_2
+from espira.search import EIGHT_TARGETS, CodeSearch
 from espira.sim import SimulationError, corner, reference_at, sweep
 
 TEMPS = (27.0, 0.0, 70.0)
@@ -20,10 +21,10 @@ def run():
              f"(PTAT: {100 * (tsim + 273.15) / 300.15:.2f} nA)")
         if abs(tsim - t) > 0.01 or abs(iref / (100e-9 * (tsim + 273.15) / 300.15) - 1) > 1e-3:
             raise SimulationError(f"the circuit does not run at {t} C with the PTAT reference")
-    chosen = [q_nearest_2(4000.0, 0, c.folder / "d4k", temp=27.0)[0],
-              q_nearest_2(32000.0, 1, c.folder / "d32k", temp=27.0)[0]]
+    search = CodeSearch(c.folder / "search", temp=27.0)
+    chosen = [search.q_nearest_2(target, rng)[0] for target, rng in EIGHT_TARGETS]
+    base = search.sims
     drifts = {}
-    base = sweep(chosen, c.folder / "t27", temp=27.0)
     for t in TEMPS[1:]:
         at = sweep(chosen, c.folder / f"t{int(t)}", temp=t)
         for code in chosen:
@@ -37,6 +38,7 @@ def run():
             if d > 8.0:
                 note(f"miss: code n1 {code[0]} n4 {code[1]} range {code[2]} drifts {d:.2f}% at {t:g} C")
     (code, t), worst = worst_case(drifts, "max")
+    note(f"largest drift {worst:.2f}% at code n1 {code[0]} n4 {code[1]} range {code[2]}, {t:g} C")
     figure("f0_drift_pct", worst)
 
 

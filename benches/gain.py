@@ -1,20 +1,33 @@
-"""gain: peak gain of the 4 kHz code (range 0, within 10% of 4 kHz, Q nearest 2), with its f0 and Q.
+"""gain: peak gain over the eight Q-nearest-2 codes, the codes within 10% of 1, 2, 4 and 8 kHz in
+range 0 and of 8, 16, 32 and 64 kHz in range 1 whose Q is nearest 2.
 
-The specification, section 'How each row is measured': gain.peak_gain_db."""
+The specification, section 'How each row is measured': gain.peak_gain_min_db and peak_gain_max_db
+("at Q of 2", which names no f0). Prints each code with its f0, Q and gain."""
 
 from espira.bench import figure, main, note
-from espira.search import q_nearest_2
+from espira.extract import worst_case
+from espira.search import EIGHT_TARGETS, CodeSearch
 from espira.sim import corner
 
 
 def run():
     c = corner()
-    code, bp = q_nearest_2(4000.0, 0, c.folder / "g4k")
-    if not 10.0 <= bp.peak_gain_db <= 14.0:
-        note(f"miss: the 4 kHz code n1 {code[0]} n4 {code[1]} has peak gain {bp.peak_gain_db:.2f} dB, outside 10 to 14 dB")
-    figure("peak_gain_db", bp.peak_gain_db)
-    figure("f0_hz", bp.f0_hz)
-    figure("q", bp.q)
+    search = CodeSearch(c.folder / "search")
+    gains = {}
+    for target, rng in EIGHT_TARGETS:
+        code, bp = search.q_nearest_2(target, rng)
+        gains[(rng, target)] = bp.peak_gain_db
+        note(f"{target / 1000:g} kHz, range {rng}: code n1 {code[0]} n4 {code[1]}, f0 {bp.f0_hz:.1f} Hz, "
+             f"Q {bp.q:.3f}, peak gain {bp.peak_gain_db:.2f} dB")
+        if not 10.0 <= bp.peak_gain_db <= 14.0:
+            note(f"miss: the {target / 1000:g} kHz code of range {rng} (n1 {code[0]} n4 {code[1]}) has "
+                 f"peak gain {bp.peak_gain_db:.2f} dB, outside 10 to 14 dB")
+    lo_key, lo = worst_case(gains, "min")
+    hi_key, hi = worst_case(gains, "max")
+    note(f"lowest peak gain {lo:.2f} dB at {lo_key[1] / 1000:g} kHz (range {lo_key[0]}); "
+         f"highest {hi:.2f} dB at {hi_key[1] / 1000:g} kHz (range {hi_key[0]})")
+    figure("peak_gain_min_db", lo)
+    figure("peak_gain_max_db", hi)
 
 
 if __name__ == "__main__":

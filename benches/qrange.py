@@ -1,19 +1,24 @@
-"""qrange: lowest and highest Q among the codes within 10% of 2 kHz (range 0) and of 16 kHz (range 1).
+"""qrange: Q among the codes within 10% of 2 kHz (range 0) and of 16 kHz (range 1).
 
-The specification, section 'How each row is measured': qrange.q_lo_2k, q_hi_2k, q_lo_16k, q_hi_16k.
-Prints every code of each window with its f0 and Q, and the codes that give the figures; for the
-design review's DR-9 it also counts the codes with Q <= 0.9 and with Q >= 3.3 in each window."""
+The specification, section 'How each row is measured': qrange.q_lo_2k, q_hi_2k, q_lo_16k, q_hi_16k
+(lowest and highest Q in each window) and q_worst_miss_2k_pct, q_worst_miss_16k_pct ("programmable
+from 1 to 3": over every Q from 1 to 3, the distance |Q(code)/Q - 1| x 100 to the nearest code of
+the window, at its largest). Prints every code of each window with its f0 and Q, the codes that give
+the figures, and the Q of the worst miss with the two codes around it; for the design review's DR-9
+it also counts the codes with Q <= 0.9 and with Q >= 3.3 in each window."""
 
 from espira.bench import figure, main, note
-from espira.extract import worst_case
-from espira.search import window
+from espira.extract import worst_case, worst_miss
+from espira.search import CodeSearch
 from espira.sim import corner
+
+Q_SPAN = (1.0, 3.0)
 
 
 def run():
     c = corner()
     for target, rng, tag in ((2000.0, 0, "2k"), (16000.0, 1, "16k")):
-        inside = window(target, rng, c.folder / f"q{tag}")
+        inside = CodeSearch(c.folder / f"q{tag}").window(target, rng)
         qs = {code: bp.q for code, bp in inside.items()}
         lo_code, lo = worst_case(qs, "min")
         hi_code, hi = worst_case(qs, "max")
@@ -22,8 +27,14 @@ def run():
             note(f"miss: no code within 10% of {tag} reaches Q 1 or below (lowest {lo:.3f})")
         if hi < 3.0:
             note(f"miss: no code within 10% of {tag} reaches Q 3 (highest {hi:.3f})")
+        m = worst_miss(qs, *Q_SPAN)
+        around = ", ".join(f"n1 {k[0]} n4 {k[1]} (Q {qs[k]:.3f})" for k in (m.below, m.above) if k is not None)
+        note(f"{tag}: worst Q miss {m.pct:.2f}% at Q {m.at:.3f}, between {around}")
+        if m.pct > 10.0:
+            note(f"miss: Q {m.at:.3f} lies {m.pct:.2f}% from every code within 10% of {tag}")
         figure(f"q_lo_{tag}", lo)
         figure(f"q_hi_{tag}", hi)
+        figure(f"q_worst_miss_{tag}_pct", m.pct)
         # DR-9: at least two codes with Q <= 0.9 and two with Q >= 3.3 in each window.
         figure(f"n_q09_{tag}", sum(q <= 0.9 for q in qs.values()))
         figure(f"n_q33_{tag}", sum(q >= 3.3 for q in qs.values()))

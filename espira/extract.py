@@ -11,6 +11,9 @@
   of a whole number of periods after at least 10 periods of settling.
 - Output noise: sqrt(integral of the output noise power density from 100 Hz
   to 100 kHz).
+- Worst miss of a span [lo, hi] (coverage: "fully covered"; Q steps:
+  "programmable from 1 to 3"): max over x in [lo, hi] of min over the codes
+  of |v(code) / x - 1|, in percent.
 
 Every function checks its input and raises ExtractionError when a figure
 cannot be computed as defined; none returns a placeholder value.
@@ -34,8 +37,10 @@ __all__ = [
     "integrated_noise",
     "nearest",
     "thd_db",
+    "Miss",
     "within",
     "worst_case",
+    "worst_miss",
 ]
 
 
@@ -414,3 +419,45 @@ def nearest(values: Mapping | Iterable, target: float) -> tuple[Any, float]:
         if abs(pair[1] - ref) < abs(best[1] - ref):
             best = pair
     return best
+
+
+@dataclass(frozen=True)
+class Miss:
+    """The worst miss of a span: its size in percent, where it lies, and the codes around it.
+
+    below and above are the keys of the nearest values under and over `at` (None where the span's
+    end lies beyond every value)."""
+
+    pct: float
+    at: float
+    below: Any
+    above: Any
+
+
+def worst_miss(values: Mapping | Iterable, lo: float, hi: float) -> Miss:
+    """The largest distance from any x in [lo, hi] to the nearest value, as |v / x - 1| x 100.
+
+    For x between two neighbouring values a < b, min(1 - a/x, b/x - 1) peaks at x = (a + b)/2,
+    where it is (b - a)/(a + b); below the smallest value it falls with x, above the largest it
+    rises. So the maximum lies at lo, at hi, or at a midpoint inside the span, and those points are
+    the only ones evaluated. Values outside the span still count (a value just under lo covers lo).
+    Same input rules as worst_case; values must be positive and lo < hi.
+    """
+    lo = _scalar("lo", lo)
+    hi = _scalar("hi", hi)
+    if not 0 < lo < hi:
+        raise ExtractionError(f"the span must satisfy 0 < lo < hi, got {lo:g} to {hi:g}")
+    pairs = sorted(_sorted_pairs(values, "worst_miss"), key=lambda kv: kv[1])
+    if pairs[0][1] <= 0:
+        raise ExtractionError(f"worst_miss: values must be positive, got {pairs[0][1]:g} for {pairs[0][0]!r}")
+    v = np.array([p[1] for p in pairs])
+    points = [lo, hi] + [(a + b) / 2 for a, b in zip(v[:-1], v[1:]) if lo < (a + b) / 2 < hi]
+    best_x, best = lo, -1.0
+    for x in points:
+        m = float(np.min(np.abs(v / x - 1.0)))
+        if m > best:
+            best_x, best = x, m
+    under = [k for k, val in pairs if val <= best_x]
+    over = [k for k, val in pairs if val > best_x]
+    return Miss(pct=100.0 * best, at=best_x, below=under[-1] if under else None,
+                above=over[0] if over else None)

@@ -15,6 +15,7 @@ from espira.extract import (
     thd_db,
     within,
     worst_case,
+    worst_miss,
 )
 
 
@@ -271,3 +272,52 @@ def test_nearest_tie_goes_to_first_sorted_key():
     """Values equally far above and below the target resolve to the first sorted key."""
     assert nearest({7: 2.5, 3: 1.5}, 2.0) == (3, 1.5)
     assert nearest([(7, 1.5), (3, 2.5)], 2.0) == (3, 2.5)
+
+
+def test_worst_miss_between_two_codes():
+    """Between neighbours a < b the worst point is (a + b)/2 and the miss (b - a)/(a + b)."""
+    m = worst_miss({"a": 1000.0, "b": 1200.0}, 1000.0, 1200.0)
+    assert m.at == pytest.approx(1100.0)
+    assert m.pct == pytest.approx(100.0 * 200.0 / 2200.0)
+    assert (m.below, m.above) == ("a", "b")
+
+
+def test_worst_miss_at_the_ends_of_the_span():
+    """Beyond the last value the miss grows to the span's end; values outside the span count."""
+    top = worst_miss({1: 950.0, 2: 1500.0}, 1000.0, 2000.0)
+    assert top.at == 2000.0 and top.pct == pytest.approx(25.0)
+    assert (top.below, top.above) == (2, None)
+    foot = worst_miss({1: 1300.0, 2: 1400.0}, 1000.0, 1500.0)
+    assert foot.at == 1000.0 and foot.pct == pytest.approx(30.0)
+    assert (foot.below, foot.above) == (None, 1)
+
+
+def test_worst_miss_does_not_depend_on_order():
+    """The same Q values in any order give the same worst miss and the same codes around it."""
+    qs = {(0, 3): 2.4, (2, 2): 1.72, (3, 1): 1.23, (6, 0): 0.66, (0, 8): 4.47, (1, 3): 2.39}
+    ref = worst_miss(qs, 1.0, 3.0)
+    for values in (list(qs.items()), sorted(qs.items(), key=lambda kv: -kv[1])):
+        assert worst_miss(values, 1.0, 3.0) == ref
+    # Q 1 lies 23% from 1.23 (and 34% from 0.66): more than the gap 1.23 to 1.72 (16.6% at its
+    # midpoint) or Q 3 (20% from 2.4).
+    assert ref.at == 1.0 and ref.pct == pytest.approx(23.0)
+    assert (ref.below, ref.above) == ((6, 0), (3, 1))
+
+
+def test_worst_miss_dense_grid_is_small():
+    """Values 2% apart cover the span within 1%."""
+    vals = {n: 900.0 * 1.02**n for n in range(120)}
+    assert worst_miss(vals, 1000.0, 8000.0).pct < 1.0
+
+
+@pytest.mark.parametrize("lo, hi", [(2.0, 1.0), (0.0, 1.0), (1.0, 1.0)])
+def test_worst_miss_rejects_bad_span(lo, hi):
+    with pytest.raises(ExtractionError, match="span"):
+        worst_miss({1: 1.0}, lo, hi)
+
+
+def test_worst_miss_rejects_bad_values():
+    with pytest.raises(ExtractionError, match="no values"):
+        worst_miss({}, 1.0, 3.0)
+    with pytest.raises(ExtractionError, match="positive"):
+        worst_miss({1: -1.0, 2: 2.0}, 1.0, 3.0)
