@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {dac_i1: 2 outputs, each (n+1) x Iu1; unit lv pmos at vbp1 + hv pmos series switch per leg} 0 -160 0 0 0.35 0.35 {}
+T {dac_i1: 2 outputs, each I1 = (n+3)/3 x Iu1 = (n+3) x LSB1; one lv pmos instance per LSB1 unit at vbp1, hv pmos series switch per bit} 0 -160 0 0 0.35 0.35 {}
 T {Connections by net labels on pin points. Device sizes and reasons are in the notes beside each device.} 0 -120 0 0 0.25 0.25 {}
 C {iopin.sym} 0 -60 0 0 {name=p1 lab=vdd}
 C {iopin.sym} 140 -60 0 0 {name=p2 lab=vss}
@@ -116,7 +116,7 @@ N 2060 410 2160 410 {lab=vss}
 C {lab_pin.sym} 2160 410 0 1 {name=l_MIN4_s sig_type=std_logic lab=vss}
 T {bit 4 inverter, hv 0.3u/0.45u, near minimum
 (static)} 2270 335 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2700 380 0 0 {name=MUP0 l=10u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 380 0 0 {name=MUP0[2:0] l=10u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2680 380 0 0 {name=l_MUP0_g sig_type=std_logic lab=vbp1}
 N 2720 380 2820 380 {lab=vdd}
 C {lab_pin.sym} 2820 380 0 1 {name=l_MUP0_b sig_type=std_logic lab=vdd}
@@ -124,11 +124,11 @@ N 2720 350 2820 350 {lab=vdd}
 C {lab_pin.sym} 2820 350 0 1 {name=l_MUP0_s sig_type=std_logic lab=vdd}
 N 2720 410 2820 410 {lab=xp0}
 C {lab_pin.sym} 2820 410 0 1 {name=l_MUP0_d sig_type=std_logic lab=xp0}
-T {outp always-on: 1 unit(s); 2u/10u lv pmos
-unit: 20 um2, sigma(Vt) 0.49 mV; weak
-inversion: 95% of current at Vsd 80 mV
-(slow_cold, range 1)} 2930 335 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3360 380 0 0 {name=MSP0 l=4u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {outp always-on: 3 units of LSB1 = Iu1/3,
+separate instances MUP0[2:0]: code 0
+keeps the first cut's Iu1 (1 nA rule); 2u/10u
+lv pmos unit: 20 um2, sigma(Vt) 0.49 mV} 2930 335 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3360 380 0 0 {name=MSP0 l=4u w=0.3u ng=1 m=3 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 3340 380 0 0 {name=l_MSP0_g sig_type=std_logic lab=vss}
 N 3380 380 3480 380 {lab=vdd}
 C {lab_pin.sym} 3480 380 0 1 {name=l_MSP0_b sig_type=std_logic lab=vdd}
@@ -136,9 +136,9 @@ N 3380 350 3480 350 {lab=xp0}
 C {lab_pin.sym} 3480 350 0 1 {name=l_MSP0_s sig_type=std_logic lab=xp0}
 N 3380 410 3480 410 {lab=outp}
 C {lab_pin.sym} 3480 410 0 1 {name=l_MSP0_d sig_type=std_logic lab=outp}
-T {always-on switch, gate at vss, matches the
-bit legs; hv pmos series switch 0.3u/4u: off
-leak about 0.1 pA per unit at fast_hot; on
+T {always-on switch, gate at vss, one per part
+like the bits (m=3); hv pmos 0.3u/4u: off
+leak about 0.1 pA a copy at fast_hot; on
 drop < 10 mV} 3590 335 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 60 640 0 0 {name=MUPB0 l=10u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 40 640 0 0 {name=l_MUPB0_g sig_type=std_logic lab=vbp1}
@@ -148,8 +148,8 @@ N 80 610 180 610 {lab=vdd}
 C {lab_pin.sym} 180 610 0 1 {name=l_MUPB0_s sig_type=std_logic lab=vdd}
 N 80 670 180 670 {lab=xpb0}
 C {lab_pin.sym} 180 670 0 1 {name=l_MUPB0_d sig_type=std_logic lab=xpb0}
-T {outp bit 0: 1 units as m=1 (first cut:
-mismatch draws are shared per m copy)} 290 595 0 0 0.25 0.25 {}
+T {outp bit 0: 1 unit(s) of LSB1, each its own
+instance (own mismatch draw)} 290 595 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 720 640 0 0 {name=MSPB0 l=4u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 700 640 0 0 {name=l_MSPB0_g sig_type=std_logic lab=nb0}
 N 740 640 840 640 {lab=vdd}
@@ -158,9 +158,10 @@ N 740 610 840 610 {lab=xpb0}
 C {lab_pin.sym} 840 610 0 1 {name=l_MSPB0_s sig_type=std_logic lab=xpb0}
 N 740 670 840 670 {lab=outp}
 C {lab_pin.sym} 840 670 0 1 {name=l_MSPB0_d sig_type=std_logic lab=outp}
-T {bit 0 switches: one per unit (m=1), on when
-b0 = 1} 950 595 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1380 640 0 0 {name=MUPB1 l=10u w=2u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+T {bit 0 switch: one per bit, m=1 on the bit's
+shared drain node (a switch needs no
+matching); on when b0 = 1} 950 595 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1380 640 0 0 {name=MUPB1[1:0] l=10u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1360 640 0 0 {name=l_MUPB1_g sig_type=std_logic lab=vbp1}
 N 1400 640 1500 640 {lab=vdd}
 C {lab_pin.sym} 1500 640 0 1 {name=l_MUPB1_b sig_type=std_logic lab=vdd}
@@ -168,8 +169,8 @@ N 1400 610 1500 610 {lab=vdd}
 C {lab_pin.sym} 1500 610 0 1 {name=l_MUPB1_s sig_type=std_logic lab=vdd}
 N 1400 670 1500 670 {lab=xpb1}
 C {lab_pin.sym} 1500 670 0 1 {name=l_MUPB1_d sig_type=std_logic lab=xpb1}
-T {outp bit 1: 2 units as m=2 (first cut:
-mismatch draws are shared per m copy)} 1610 595 0 0 0.25 0.25 {}
+T {outp bit 1: 2 unit(s) of LSB1, each its own
+instance (own mismatch draw)} 1610 595 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2040 640 0 0 {name=MSPB1 l=4u w=0.3u ng=1 m=2 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 640 0 0 {name=l_MSPB1_g sig_type=std_logic lab=nb1}
 N 2060 640 2160 640 {lab=vdd}
@@ -178,9 +179,10 @@ N 2060 610 2160 610 {lab=xpb1}
 C {lab_pin.sym} 2160 610 0 1 {name=l_MSPB1_s sig_type=std_logic lab=xpb1}
 N 2060 670 2160 670 {lab=outp}
 C {lab_pin.sym} 2160 670 0 1 {name=l_MSPB1_d sig_type=std_logic lab=outp}
-T {bit 1 switches: one per unit (m=2), on when
-b1 = 1} 2270 595 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2700 640 0 0 {name=MUPB2 l=10u w=2u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
+T {bit 1 switch: one per bit, m=2 on the bit's
+shared drain node (a switch needs no
+matching); on when b1 = 1} 2270 595 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 640 0 0 {name=MUPB2[3:0] l=10u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2680 640 0 0 {name=l_MUPB2_g sig_type=std_logic lab=vbp1}
 N 2720 640 2820 640 {lab=vdd}
 C {lab_pin.sym} 2820 640 0 1 {name=l_MUPB2_b sig_type=std_logic lab=vdd}
@@ -188,8 +190,8 @@ N 2720 610 2820 610 {lab=vdd}
 C {lab_pin.sym} 2820 610 0 1 {name=l_MUPB2_s sig_type=std_logic lab=vdd}
 N 2720 670 2820 670 {lab=xpb2}
 C {lab_pin.sym} 2820 670 0 1 {name=l_MUPB2_d sig_type=std_logic lab=xpb2}
-T {outp bit 2: 4 units as m=4 (first cut:
-mismatch draws are shared per m copy)} 2930 595 0 0 0.25 0.25 {}
+T {outp bit 2: 4 unit(s) of LSB1, each its own
+instance (own mismatch draw)} 2930 595 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3360 640 0 0 {name=MSPB2 l=4u w=0.3u ng=1 m=4 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 3340 640 0 0 {name=l_MSPB2_g sig_type=std_logic lab=nb2}
 N 3380 640 3480 640 {lab=vdd}
@@ -198,9 +200,10 @@ N 3380 610 3480 610 {lab=xpb2}
 C {lab_pin.sym} 3480 610 0 1 {name=l_MSPB2_s sig_type=std_logic lab=xpb2}
 N 3380 670 3480 670 {lab=outp}
 C {lab_pin.sym} 3480 670 0 1 {name=l_MSPB2_d sig_type=std_logic lab=outp}
-T {bit 2 switches: one per unit (m=4), on when
-b2 = 1} 3590 595 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 60 900 0 0 {name=MUPB3 l=10u w=2u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
+T {bit 2 switch: one per bit, m=4 on the bit's
+shared drain node (a switch needs no
+matching); on when b2 = 1} 3590 595 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 60 900 0 0 {name=MUPB3[7:0] l=10u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 40 900 0 0 {name=l_MUPB3_g sig_type=std_logic lab=vbp1}
 N 80 900 180 900 {lab=vdd}
 C {lab_pin.sym} 180 900 0 1 {name=l_MUPB3_b sig_type=std_logic lab=vdd}
@@ -208,8 +211,8 @@ N 80 870 180 870 {lab=vdd}
 C {lab_pin.sym} 180 870 0 1 {name=l_MUPB3_s sig_type=std_logic lab=vdd}
 N 80 930 180 930 {lab=xpb3}
 C {lab_pin.sym} 180 930 0 1 {name=l_MUPB3_d sig_type=std_logic lab=xpb3}
-T {outp bit 3: 8 units as m=8 (first cut:
-mismatch draws are shared per m copy)} 290 855 0 0 0.25 0.25 {}
+T {outp bit 3: 8 unit(s) of LSB1, each its own
+instance (own mismatch draw)} 290 855 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 720 900 0 0 {name=MSPB3 l=4u w=0.3u ng=1 m=8 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 700 900 0 0 {name=l_MSPB3_g sig_type=std_logic lab=nb3}
 N 740 900 840 900 {lab=vdd}
@@ -218,9 +221,10 @@ N 740 870 840 870 {lab=xpb3}
 C {lab_pin.sym} 840 870 0 1 {name=l_MSPB3_s sig_type=std_logic lab=xpb3}
 N 740 930 840 930 {lab=outp}
 C {lab_pin.sym} 840 930 0 1 {name=l_MSPB3_d sig_type=std_logic lab=outp}
-T {bit 3 switches: one per unit (m=8), on when
-b3 = 1} 950 855 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1380 900 0 0 {name=MUPB4 l=10u w=2u ng=1 m=16 model=sg13_lv_pmos spiceprefix=X}
+T {bit 3 switch: one per bit, m=8 on the bit's
+shared drain node (a switch needs no
+matching); on when b3 = 1} 950 855 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1380 900 0 0 {name=MUPB4[15:0] l=10u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1360 900 0 0 {name=l_MUPB4_g sig_type=std_logic lab=vbp1}
 N 1400 900 1500 900 {lab=vdd}
 C {lab_pin.sym} 1500 900 0 1 {name=l_MUPB4_b sig_type=std_logic lab=vdd}
@@ -228,8 +232,8 @@ N 1400 870 1500 870 {lab=vdd}
 C {lab_pin.sym} 1500 870 0 1 {name=l_MUPB4_s sig_type=std_logic lab=vdd}
 N 1400 930 1500 930 {lab=xpb4}
 C {lab_pin.sym} 1500 930 0 1 {name=l_MUPB4_d sig_type=std_logic lab=xpb4}
-T {outp bit 4: 16 units as m=16 (first cut:
-mismatch draws are shared per m copy)} 1610 855 0 0 0.25 0.25 {}
+T {outp bit 4: 16 unit(s) of LSB1, each its own
+instance (own mismatch draw)} 1610 855 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2040 900 0 0 {name=MSPB4 l=4u w=0.3u ng=1 m=16 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 900 0 0 {name=l_MSPB4_g sig_type=std_logic lab=nb4}
 N 2060 900 2160 900 {lab=vdd}
@@ -238,9 +242,10 @@ N 2060 870 2160 870 {lab=xpb4}
 C {lab_pin.sym} 2160 870 0 1 {name=l_MSPB4_s sig_type=std_logic lab=xpb4}
 N 2060 930 2160 930 {lab=outp}
 C {lab_pin.sym} 2160 930 0 1 {name=l_MSPB4_d sig_type=std_logic lab=outp}
-T {bit 4 switches: one per unit (m=16), on when
-b4 = 1} 2270 855 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2700 900 0 0 {name=MUN0 l=10u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {bit 4 switch: one per bit, m=16 on the bit's
+shared drain node (a switch needs no
+matching); on when b4 = 1} 2270 855 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 900 0 0 {name=MUN0[2:0] l=10u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2680 900 0 0 {name=l_MUN0_g sig_type=std_logic lab=vbp1}
 N 2720 900 2820 900 {lab=vdd}
 C {lab_pin.sym} 2820 900 0 1 {name=l_MUN0_b sig_type=std_logic lab=vdd}
@@ -248,11 +253,11 @@ N 2720 870 2820 870 {lab=vdd}
 C {lab_pin.sym} 2820 870 0 1 {name=l_MUN0_s sig_type=std_logic lab=vdd}
 N 2720 930 2820 930 {lab=xn0}
 C {lab_pin.sym} 2820 930 0 1 {name=l_MUN0_d sig_type=std_logic lab=xn0}
-T {outn always-on: 1 unit(s); 2u/10u lv pmos
-unit: 20 um2, sigma(Vt) 0.49 mV; weak
-inversion: 95% of current at Vsd 80 mV
-(slow_cold, range 1)} 2930 855 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3360 900 0 0 {name=MSN0 l=4u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {outn always-on: 3 units of LSB1 = Iu1/3,
+separate instances MUN0[2:0]: code 0
+keeps the first cut's Iu1 (1 nA rule); 2u/10u
+lv pmos unit: 20 um2, sigma(Vt) 0.49 mV} 2930 855 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3360 900 0 0 {name=MSN0 l=4u w=0.3u ng=1 m=3 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 3340 900 0 0 {name=l_MSN0_g sig_type=std_logic lab=vss}
 N 3380 900 3480 900 {lab=vdd}
 C {lab_pin.sym} 3480 900 0 1 {name=l_MSN0_b sig_type=std_logic lab=vdd}
@@ -260,9 +265,9 @@ N 3380 870 3480 870 {lab=xn0}
 C {lab_pin.sym} 3480 870 0 1 {name=l_MSN0_s sig_type=std_logic lab=xn0}
 N 3380 930 3480 930 {lab=outn}
 C {lab_pin.sym} 3480 930 0 1 {name=l_MSN0_d sig_type=std_logic lab=outn}
-T {always-on switch, gate at vss, matches the
-bit legs; hv pmos series switch 0.3u/4u: off
-leak about 0.1 pA per unit at fast_hot; on
+T {always-on switch, gate at vss, one per part
+like the bits (m=3); hv pmos 0.3u/4u: off
+leak about 0.1 pA a copy at fast_hot; on
 drop < 10 mV} 3590 855 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 60 1160 0 0 {name=MUNB0 l=10u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 40 1160 0 0 {name=l_MUNB0_g sig_type=std_logic lab=vbp1}
@@ -272,8 +277,8 @@ N 80 1130 180 1130 {lab=vdd}
 C {lab_pin.sym} 180 1130 0 1 {name=l_MUNB0_s sig_type=std_logic lab=vdd}
 N 80 1190 180 1190 {lab=xnb0}
 C {lab_pin.sym} 180 1190 0 1 {name=l_MUNB0_d sig_type=std_logic lab=xnb0}
-T {outn bit 0: 1 units as m=1 (first cut:
-mismatch draws are shared per m copy)} 290 1115 0 0 0.25 0.25 {}
+T {outn bit 0: 1 unit(s) of LSB1, each its own
+instance (own mismatch draw)} 290 1115 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 720 1160 0 0 {name=MSNB0 l=4u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 700 1160 0 0 {name=l_MSNB0_g sig_type=std_logic lab=nb0}
 N 740 1160 840 1160 {lab=vdd}
@@ -282,9 +287,10 @@ N 740 1130 840 1130 {lab=xnb0}
 C {lab_pin.sym} 840 1130 0 1 {name=l_MSNB0_s sig_type=std_logic lab=xnb0}
 N 740 1190 840 1190 {lab=outn}
 C {lab_pin.sym} 840 1190 0 1 {name=l_MSNB0_d sig_type=std_logic lab=outn}
-T {bit 0 switches: one per unit (m=1), on when
-b0 = 1} 950 1115 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1380 1160 0 0 {name=MUNB1 l=10u w=2u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+T {bit 0 switch: one per bit, m=1 on the bit's
+shared drain node (a switch needs no
+matching); on when b0 = 1} 950 1115 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1380 1160 0 0 {name=MUNB1[1:0] l=10u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1360 1160 0 0 {name=l_MUNB1_g sig_type=std_logic lab=vbp1}
 N 1400 1160 1500 1160 {lab=vdd}
 C {lab_pin.sym} 1500 1160 0 1 {name=l_MUNB1_b sig_type=std_logic lab=vdd}
@@ -292,8 +298,8 @@ N 1400 1130 1500 1130 {lab=vdd}
 C {lab_pin.sym} 1500 1130 0 1 {name=l_MUNB1_s sig_type=std_logic lab=vdd}
 N 1400 1190 1500 1190 {lab=xnb1}
 C {lab_pin.sym} 1500 1190 0 1 {name=l_MUNB1_d sig_type=std_logic lab=xnb1}
-T {outn bit 1: 2 units as m=2 (first cut:
-mismatch draws are shared per m copy)} 1610 1115 0 0 0.25 0.25 {}
+T {outn bit 1: 2 unit(s) of LSB1, each its own
+instance (own mismatch draw)} 1610 1115 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2040 1160 0 0 {name=MSNB1 l=4u w=0.3u ng=1 m=2 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 1160 0 0 {name=l_MSNB1_g sig_type=std_logic lab=nb1}
 N 2060 1160 2160 1160 {lab=vdd}
@@ -302,9 +308,10 @@ N 2060 1130 2160 1130 {lab=xnb1}
 C {lab_pin.sym} 2160 1130 0 1 {name=l_MSNB1_s sig_type=std_logic lab=xnb1}
 N 2060 1190 2160 1190 {lab=outn}
 C {lab_pin.sym} 2160 1190 0 1 {name=l_MSNB1_d sig_type=std_logic lab=outn}
-T {bit 1 switches: one per unit (m=2), on when
-b1 = 1} 2270 1115 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2700 1160 0 0 {name=MUNB2 l=10u w=2u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
+T {bit 1 switch: one per bit, m=2 on the bit's
+shared drain node (a switch needs no
+matching); on when b1 = 1} 2270 1115 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 1160 0 0 {name=MUNB2[3:0] l=10u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2680 1160 0 0 {name=l_MUNB2_g sig_type=std_logic lab=vbp1}
 N 2720 1160 2820 1160 {lab=vdd}
 C {lab_pin.sym} 2820 1160 0 1 {name=l_MUNB2_b sig_type=std_logic lab=vdd}
@@ -312,8 +319,8 @@ N 2720 1130 2820 1130 {lab=vdd}
 C {lab_pin.sym} 2820 1130 0 1 {name=l_MUNB2_s sig_type=std_logic lab=vdd}
 N 2720 1190 2820 1190 {lab=xnb2}
 C {lab_pin.sym} 2820 1190 0 1 {name=l_MUNB2_d sig_type=std_logic lab=xnb2}
-T {outn bit 2: 4 units as m=4 (first cut:
-mismatch draws are shared per m copy)} 2930 1115 0 0 0.25 0.25 {}
+T {outn bit 2: 4 unit(s) of LSB1, each its own
+instance (own mismatch draw)} 2930 1115 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3360 1160 0 0 {name=MSNB2 l=4u w=0.3u ng=1 m=4 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 3340 1160 0 0 {name=l_MSNB2_g sig_type=std_logic lab=nb2}
 N 3380 1160 3480 1160 {lab=vdd}
@@ -322,9 +329,10 @@ N 3380 1130 3480 1130 {lab=xnb2}
 C {lab_pin.sym} 3480 1130 0 1 {name=l_MSNB2_s sig_type=std_logic lab=xnb2}
 N 3380 1190 3480 1190 {lab=outn}
 C {lab_pin.sym} 3480 1190 0 1 {name=l_MSNB2_d sig_type=std_logic lab=outn}
-T {bit 2 switches: one per unit (m=4), on when
-b2 = 1} 3590 1115 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 60 1420 0 0 {name=MUNB3 l=10u w=2u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
+T {bit 2 switch: one per bit, m=4 on the bit's
+shared drain node (a switch needs no
+matching); on when b2 = 1} 3590 1115 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 60 1420 0 0 {name=MUNB3[7:0] l=10u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 40 1420 0 0 {name=l_MUNB3_g sig_type=std_logic lab=vbp1}
 N 80 1420 180 1420 {lab=vdd}
 C {lab_pin.sym} 180 1420 0 1 {name=l_MUNB3_b sig_type=std_logic lab=vdd}
@@ -332,8 +340,8 @@ N 80 1390 180 1390 {lab=vdd}
 C {lab_pin.sym} 180 1390 0 1 {name=l_MUNB3_s sig_type=std_logic lab=vdd}
 N 80 1450 180 1450 {lab=xnb3}
 C {lab_pin.sym} 180 1450 0 1 {name=l_MUNB3_d sig_type=std_logic lab=xnb3}
-T {outn bit 3: 8 units as m=8 (first cut:
-mismatch draws are shared per m copy)} 290 1375 0 0 0.25 0.25 {}
+T {outn bit 3: 8 unit(s) of LSB1, each its own
+instance (own mismatch draw)} 290 1375 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 720 1420 0 0 {name=MSNB3 l=4u w=0.3u ng=1 m=8 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 700 1420 0 0 {name=l_MSNB3_g sig_type=std_logic lab=nb3}
 N 740 1420 840 1420 {lab=vdd}
@@ -342,9 +350,10 @@ N 740 1390 840 1390 {lab=xnb3}
 C {lab_pin.sym} 840 1390 0 1 {name=l_MSNB3_s sig_type=std_logic lab=xnb3}
 N 740 1450 840 1450 {lab=outn}
 C {lab_pin.sym} 840 1450 0 1 {name=l_MSNB3_d sig_type=std_logic lab=outn}
-T {bit 3 switches: one per unit (m=8), on when
-b3 = 1} 950 1375 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1380 1420 0 0 {name=MUNB4 l=10u w=2u ng=1 m=16 model=sg13_lv_pmos spiceprefix=X}
+T {bit 3 switch: one per bit, m=8 on the bit's
+shared drain node (a switch needs no
+matching); on when b3 = 1} 950 1375 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1380 1420 0 0 {name=MUNB4[15:0] l=10u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1360 1420 0 0 {name=l_MUNB4_g sig_type=std_logic lab=vbp1}
 N 1400 1420 1500 1420 {lab=vdd}
 C {lab_pin.sym} 1500 1420 0 1 {name=l_MUNB4_b sig_type=std_logic lab=vdd}
@@ -352,8 +361,8 @@ N 1400 1390 1500 1390 {lab=vdd}
 C {lab_pin.sym} 1500 1390 0 1 {name=l_MUNB4_s sig_type=std_logic lab=vdd}
 N 1400 1450 1500 1450 {lab=xnb4}
 C {lab_pin.sym} 1500 1450 0 1 {name=l_MUNB4_d sig_type=std_logic lab=xnb4}
-T {outn bit 4: 16 units as m=16 (first cut:
-mismatch draws are shared per m copy)} 1610 1375 0 0 0.25 0.25 {}
+T {outn bit 4: 16 unit(s) of LSB1, each its own
+instance (own mismatch draw)} 1610 1375 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2040 1420 0 0 {name=MSNB4 l=4u w=0.3u ng=1 m=16 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 1420 0 0 {name=l_MSNB4_g sig_type=std_logic lab=nb4}
 N 2060 1420 2160 1420 {lab=vdd}
@@ -362,5 +371,6 @@ N 2060 1390 2160 1390 {lab=xnb4}
 C {lab_pin.sym} 2160 1390 0 1 {name=l_MSNB4_s sig_type=std_logic lab=xnb4}
 N 2060 1450 2160 1450 {lab=outn}
 C {lab_pin.sym} 2160 1450 0 1 {name=l_MSNB4_d sig_type=std_logic lab=outn}
-T {bit 4 switches: one per unit (m=16), on when
-b4 = 1} 2270 1375 0 0 0.25 0.25 {}
+T {bit 4 switch: one per bit, m=16 on the bit's
+shared drain node (a switch needs no
+matching); on when b4 = 1} 2270 1375 0 0 0.25 0.25 {}
