@@ -1,0 +1,33 @@
+"""mismatch: f0, Q and peak gain of one fixed code under device mismatch (one sample a run).
+
+The specification, section 'How each row is measured': mismatch.f0_hz, the stretch row
+f0_sigma_mismatch (30 samples at the typical corner, sigma over mean <= 3%). The code is fixed here:
+the 4 kHz code of range 0 at the typical corner, the Q-nearest-2 code that the gain bench chooses at
+tt on the schematic (CODE below names that run). signoff runs this bench once a sample, each with its
+own fixed seed; the mismatch of every separate instance (DAC unit legs, pair halves, MIM units) is
+drawn by the kit's models. No search runs here: one AC sweep of one code."""
+
+from espira.bench import figure, main, note
+from espira.sim import SimulationError, corner, sweep
+
+# (n1, n4, rng): the 4 kHz Q-nearest-2 code of `signoff sim signoff/espira.toml gain --corner tt`
+# (schematic, 2026-12-23): f0 3793.1 Hz, Q 2.014, peak gain 12.11 dB.
+CODE = (10, 10, 0)
+
+
+def run():
+    c = corner()
+    if None in CODE:
+        raise SimulationError("the bench's fixed code is not set")
+    bp = sweep([CODE], c.folder / "ac")[CODE]
+    if isinstance(bp, str):
+        raise SimulationError(f"code n1 {CODE[0]} n4 {CODE[1]} range {CODE[2]}: {bp}")
+    note(f"code n1 {CODE[0]} n4 {CODE[1]} range {CODE[2]}: f0 {bp.f0_hz:.1f} Hz, Q {bp.q:.3f}, "
+         f"peak gain {bp.peak_gain_db:.2f} dB")
+    figure("f0_hz", bp.f0_hz)
+    figure("q", bp.q)
+    figure("peak_gain_db", bp.peak_gain_db)
+
+
+if __name__ == "__main__":
+    main(run)

@@ -79,6 +79,37 @@ on the xschem schematic netlists.
   not 2; the "Q nearest 2" codes lie off the diagonal (n4 > n1), which the rows allow. MIM per half:
   18.8 pF, about 12,600 um2.
 
+## The code grid (design review of the first cut, R1)
+
+### MIM units of at most 30 um
+- Failed: the first cut drew C1 as 4 units of 48 um and Cout as one of 58 um; the kit's generator
+  draws a cap_cmim of at most 30 x 30 um (tool notes, trial layout), and the kit's MIM mismatch
+  ignores m, so copies made with m would share one draw.
+- Fix: C1 is 11 separate units of 28.5 um (13.45 pF), Cout 4 such units (4.89 pF); the fixture's
+  load likewise (11 separate units). C2 stays one 4 um unit (its MIM part, 25 fF, is a fraction of
+  the C2 that sets Q, design review of the first cut, "Checked and found sound").
+
+### First steps of 41% and 22% at the foot of each range
+- Failed: with I = (n + 1) Iu in both DACs, `coverage` (tt, schematic) gave r0_worst_miss_pct 10.06
+  and r1_worst_miss_pct 9.85, and `qrange` (tt) q_worst_miss_2k_pct 23.2, q_worst_miss_16k_pct 23.4;
+  the design review of the first cut found 1 kHz 13% from any code at fast_hot.
+- Cause: f0 follows sqrt(I1 I4) and Q the ratio I4/I1, so the first code steps change f0 by
+  sqrt(2) and Q by up to a factor of 2.
+- Fix: an always-on offset in each DAC, I1 = (n1 + 3)/3 Iu1 and I4 = (n4 + 2)/2 Iu4 (architecture
+  plan, section 'Codes'), the 5 binary-weighted bits kept: each unit leg carries an LSB (Iu1/3 or
+  Iu4/2), code 0 keeps three and two LSBs, so the 1 nA rule holds at code 0 as before (Iu1 1.16 nA,
+  Iu4 1.22 nA at 27 C; the vbp1 diode is 57 LSB legs, the vbp4 diode 18 double legs, each a separate
+  instance). `dac`, tt: code 0 1.164 nA and 1.226 nA, code 31 within 0.7% of 34/3 Iu1 and 33/2 Iu4;
+  fast_hot: off legs 0.23% and 0.22% of the code-0 current. C1 and Cout were kept: the estimate
+  (f0 of the diagonal and the current ratio, from the first cut's own runs) put code 0 of range 0
+  under 900 Hz at fast_hot and code 31 above 9 kHz at slow_cold, and the runs confirm it.
+- Figures (`signoff sim signoff/espira.toml coverage|qrange --corner C`, schematic):
+  coverage r0/r1 worst miss 5.00/4.90% (tt), 5.01/4.89% (fast_hot), 5.00/4.90% (slow_cold), the worst
+  between diagonal codes 7 and 8 (only simulated codes count); range 0 from 838 Hz (fast_hot) to
+  9186 Hz (slow_cold), range 1 from 6599 Hz (fast_hot) to 68.4 kHz (slow_cold). qrange worst Q miss at
+  2/16 kHz 5.09/5.08% (tt), 6.94/6.90% (fast_hot), 7.09/5.48% (slow_cold); q_hi_2k and q_hi_16k at
+  fast_hot 3.87 and 3.90 (stretch rows q4: missed there, 4.38 and 4.29 at tt).
+
 ## Bias chain and DACs
 
 ### Thin-oxide NMOS chain: code-0 current 2.5 times nominal at fast_hot

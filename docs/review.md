@@ -15,7 +15,7 @@ run's `build/signoff/espira/spec/values.csv`.
 | DR-3 leaking DAC legs | off legs of code 0 leak under 1% of Iu at fast_hot; x8 range mirror likewise; coverage and drift at fast_hot | `dac` (dr3_offleg_i1, dr3_offleg_i4, dr3_offleg_range); `coverage`, `drift` | fast_hot | 0.245%, 0.438%, 0.0087%; 805 Hz; drift 0.48% | met |
 | DR-4 CMFB over 256:1 of current | vout's common mode against vcm at code 0 of range 0 and code 31 of range 1 | `cm` (dr4_cm_r0_code0, dr4_cm_r1_code31) | fast_hot (both ends) | +3.1 mV; +17.9 mV (slow_cold -6.4 mV; limit +-25 mV, the project's) | met |
 | DR-5 common-mode loop poles | phase margin >= 45 degrees at code 0 of range 0 and code 31 of range 1 | `cmloop_lo` (dr5_pm_r0_code0), `cmloop_hi` (dr5_pm_r1_code31); loop gain by voltage injection at ng | all three | 89.5 to 89.7 degrees; 90.2 (tt), 136.6 (slow_cold), 90.3 (fast_hot) | met; at slow_cold, code 31 of range 1 is saturated (listed by `coverage`) and its loop gain at 1 Hz is only 2.5 dB (tt 31.4 dB, fast_hot 29.2 dB), printed by `cmloop_hi` as t0_r1_code31_db: the loop barely regulates there, beyond the 64 kHz range |
-| DR-6 mismatch of the shared chain | 30 samples at tt, sigma/mean of f0 <= 3% (stretch) | mismatch bench | tt | - | not run yet: the bench is not built (pending); the chain is sized for sigma(Vt) about 0.5 mV (hv NMOS, 200 um2 a leg); a 200-sample Monte Carlo of the DAC block alone gave sigma 2.1% of the code-0 current (design notes) |
+| DR-6 mismatch of the shared chain | 30 samples at tt, sigma/mean of f0 <= 3% (stretch) | `mismatch` (f0_sigma_mismatch) | tt | sigma/mean 1.13% over 30 samples at the 4 kHz code n1 10 n4 10 of range 0 (f0 3705 to 3904 Hz, Q 1.979 to 2.048, gain 11.80 to 12.41 dB); `signoff sim signoff/espira.toml mismatch --corner tt`, schematic | met; every DAC unit leg, pair half and MIM unit is its own instance |
 | DR-7 headroom at slow_cold | the coverage sweep at slow_cold, with its list of codes that saturate | `coverage` | slow_cold | range 1 codes 26 to 31 listed as saturated (tail DAC under 80 mV); code 25, unsaturated, at 115.7 kHz | met: 64 kHz is reached well below saturation |
 | DR-8 M1's current swing | THD at all three corners | `thd` (thd_4k) | slow_cold | -49.9 dB (tt -51.0, fast_hot -51.7) | met |
 | DR-9 codes in the 2 kHz window | at least two codes with Q <= 0.9 and two with Q >= 3.3 in each window at every corner | `qrange` (dr9_q09_2k, dr9_q33_2k, dr9_q09_16k, dr9_q33_16k) | fast_hot | 2, 2, 2, 2 codes | met, from transistor simulations (the plan asked it of the model, which is not built yet) |
