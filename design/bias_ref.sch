@@ -221,3 +221,20 @@ N 2060 1190 2160 1190 {lab=vss}
 C {lab_pin.sym} 2160 1190 0 1 {name=l_MNC_s sig_type=std_logic lab=vss}
 T {vcm: about 1.9 nA sink at 27 C (W 1/5 of a
 chain unit)} 2270 1115 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 60 1420 0 0 {name=MST l=10u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 40 1420 0 0 {name=l_MST_g sig_type=std_logic lab=ibias}
+N 80 1420 180 1420 {lab=vss}
+C {lab_pin.sym} 180 1420 0 1 {name=l_MST_b sig_type=std_logic lab=vss}
+N 80 1390 180 1390 {lab=pd}
+C {lab_pin.sym} 180 1390 0 1 {name=l_MST_d sig_type=std_logic lab=pd}
+N 80 1450 180 1450 {lab=vcm}
+C {lab_pin.sym} 180 1450 0 1 {name=l_MST_s sig_type=std_logic lab=vcm}
+T {vcm start-up leg (R3), hv like MNC: beside MB
+from pd to vcm, gate at ibias as MNC's, same L.
+In the zero state (vcm near 0) it pulls 0.4 to
+0.5 nA out of pd, so MPD and MPA carry current
+and va rises; once vcm is up its Vgs is vcm
+lower than MNC's and it turns itself off (0.01
+to 0.6 pA, slow_cold to fast_hot), a current
+that joins MB's: no branch of its own. W 1u,
+half of MNC's: vcm up by 0.14 ms at slow_cold} 290 1375 0 0 0.25 0.25 {}
