@@ -135,6 +135,34 @@ on the xschem schematic netlists.
   0.278 V over the three corners; then 25 mV lower for the stack at slow_cold (above): 0.221 V
   (fast_hot) to 0.257 V (slow_cold), from `cm`.
 
+## Start-up of vcm's loop (design review of the first cut, R3)
+
+### Lowering gmin does not stop the first cut's loop at every corner
+- Failed: the plan was to lower the simulator's gmin until the first cut's vcm no longer starts
+  within 1 ms at every corner. Scratch runs of the powerup ramp on the first cut (ngspice -b on the
+  bench's deck, schematic) gave the same vcm at 1 ms, to three digits, for every gmin from 1e-9 to
+  1e-16 S (at slow_cold also at 1e-6 S).
+- Cause: the kit's PSP model gives every MOS device a fixed 1e-15 S drain-source conductance of its
+  own, which gmin does not reach; at tt the first cut starts on MB's own subthreshold current (about
+  0.1 nA at a Vgs near 20 mV), at fast_hot during the ramp. Only slow_cold keeps the zero state.
+- Kept: gmin 1e-18 S in the powerup bench (the lowest tried; the bench reads it back and fails
+  otherwise). Without the leg (the planted fault's patch on a copy): `powerup`, slow_cold, vcm 256.9 mV
+  from its settled value at 1 ms (tt 0.0032 mV, fast_hot 0.0010 mV); with the leg 0.0048 mV at
+  slow_cold. So the fault turns r3_powerup_vcm red at slow_cold only, which is enough for the fault.
+- The leg: MST, hv NMOS 1u/10u, gate at ibias, from pd to vcm: in the zero state it pulls 0.40 to
+  0.51 nA out of pd; once vcm is up its Vgs is vcm below MNC's and it carries 0.014 pA (slow_cold) to
+  0.59 pA (fast_hot), which joins MB's current; vcm moves by at most +0.009 mV (fast_hot).
+
+### vout's common mode cannot settle within 1 ms at code 0
+- Failed: `powerup`, code 0 of range 0: vout's common mode 13.7 mV (fast_hot) to 82.2 mV (slow_cold)
+  from its settled value at 1 ms, with the leg (43.8 to 132.9 mV without).
+- Cause: after the ramp only I4 (about 1.1 to 1.4 nA a half) charges vout and its capacitance from
+  0, at 0.20 to 0.32 V/ms; that is the core's slew at code 0, not a start-up fault (code 31 of range 1
+  settles by 0.17 ms at every corner, scratch run of the bench at that code).
+- Fix: the bench prints vocm_err_mv at 1 ms for information, and the project's row r3_powerup_vocm
+  reads the time to within 5 mV of the settled value (max 2.5 ms: 1.87 ms at slow_cold with the leg,
+  plus room for the wiring capacitance of the extraction).
+
 ## Benches
 
 ### ngspice's reset restores the deck's temperature
