@@ -1,8 +1,10 @@
 # Espira channel: netlists, simulations, sign-off and tests.
 #   make netlist                     xschem netlists of the leaf cells into build/netlist/
+#   make layout                      the drawn c4_core (Magic, layout/c4_core.tcl) into build/layout/
+#   make layout-png                  docs/c4_core_layout.png from that layout (KLayout)
 #   make tt                          every bench once at the typical corner (signoff sim)
 #   make sim BENCH=gain CORNER=tt    one bench at one corner (signoff sim)
-#   make signoff                     every bench at every corner (signoff run)
+#   make signoff                     every bench at every corner, and the drawn core (signoff run)
 #   make test                        the Python tests (pytest)
 #   make ci                          tests, netlists, sign-off and the pending list (.ci/run)
 PDK_ROOT ?= /opt/pdk
@@ -18,7 +20,7 @@ export PDK_ROOT
 export PDK := ihp-sg13g2
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: netlist tt sim signoff test ci clean
+.PHONY: netlist layout layout-png tt sim signoff test ci clean
 
 netlist: $(NETLISTS)
 
@@ -32,6 +34,21 @@ build/netlist/%.spice: design/%.sch $(wildcard design/*.sch design/*.sym)
 	@test -s $@ && grep -qi '^\.subckt $* ' $@ && ! grep -q 'IS MISSING' $@ \
 	  || { echo "xschem wrote no complete subcircuit $* into $@"; rm -f $@; exit 1; }
 
+# The drawn c4_core: Magic runs the script, which writes build/layout/c4_core.mag and the .mag of each
+# generated device (output, never committed). The script checks the dummy count of design/c4_core.sch.
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+
+layout: build/layout/c4_core.mag
+
+build/layout/c4_core.mag: layout/c4_core.tcl design/c4_core.sch
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/c4_core.tcl </dev/null
+	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
+
+# The picture of the layout (KLayout's Python module renders the GDS that Magic writes from it).
+layout-png: layout
+	$(PYTHON_EXE) layout/plot_c4_core.py docs/c4_core_layout.png
+
 sim: netlist
 	signoff sim signoff/espira.toml $(BENCH) --corner $(CORNER)
 
@@ -41,15 +58,17 @@ BENCHES = $(shell $(PYTHON) -c "import tomllib; print(' '.join(b['name'] for b i
 tt: netlist
 	@set -e; for b in $(BENCHES); do signoff sim signoff/espira.toml $$b --corner tt; done
 
-signoff: netlist
+signoff: netlist layout
 	signoff run signoff/espira.toml
+	signoff run signoff/c4_core.toml
 
 test:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
 # The README's test command: the tests, then the whole sign-off, then the pending list.
-ci: test netlist
+ci: test netlist layout
 	signoff run signoff/espira.toml
+	signoff run signoff/c4_core.toml
 	@echo "--- signoff/pending: what is not met or not built yet ---"
 	@cat signoff/pending
 

@@ -4,8 +4,8 @@ K {}
 V {}
 S {}
 E {}
-T {c4_core: two C4 halves, the CMFB and estimated wire-load capacitors} -560 -720 0 0 0.5 0.5 {}
-T {The wire-load capacitors are estimates, to be removed once the core is drawn and extracted.} -560 -660 0 0 0.25 0.25 {}
+T {c4_core: two C4 halves, the CMFB and the dummy devices of the drawn core} -560 -720 0 0 0.5 0.5 {}
+T {Drawn by layout/c4_core.tcl: the estimated wire loads went with the drawing, whose extraction holds the wires' capacitance. The dummies below are tied as drawn (every terminal on one net).} -560 -660 0 0 0.25 0.25 {}
 T {Ports} -560 -570 0 0 0.35 0.35 {}
 C {iopin.sym} -560 -520 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -560 -480 0 0 {name=p2 lab=vss}
@@ -71,57 +71,47 @@ C {lab_pin.sym} 1140 -410 0 1 {name=l22 sig_type=std_logic lab=ng}
 T {Xcm: common-mode feedback, drives
 the M3 loads of both halves through
 ng.} 900 -290 0 0 0.25 0.25 {}
-C {capa.sym} 0 -130 0 0 {name=Cwxp m=1 value=15f}
-N 0 -160 0 -180 {lab=vxp}
-C {lab_pin.sym} 0 -180 0 1 {name=l23 sig_type=std_logic lab=vxp}
+C {sg13g2_pr/cap_cmim.sym} 0 -130 0 0 {name=Cd[31:0] model=cap_cmim w=28.5e-6 l=28.5e-6 m=1 spiceprefix=X}
+N 0 -160 0 -180 {lab=vss}
+C {lab_pin.sym} 0 -180 0 1 {name=l23 sig_type=std_logic lab=vss}
 N 0 -100 0 -80 {lab=vss}
 C {lab_pin.sym} 0 -80 0 1 {name=l24 sig_type=std_logic lab=vss}
-T {Cwxp: estimated wire load
-on vxp; remove once the
-core is drawn and
-extracted.} -40 -50 0 0 0.25 0.25 {}
-C {capa.sym} 250 -130 0 0 {name=Cwxn m=1 value=15f}
-N 250 -160 250 -180 {lab=vxn}
-C {lab_pin.sym} 250 -180 0 1 {name=l25 sig_type=std_logic lab=vxn}
-N 250 -100 250 -80 {lab=vss}
-C {lab_pin.sym} 250 -80 0 1 {name=l26 sig_type=std_logic lab=vss}
-T {Cwxn: estimated wire load
-on vxn; remove once the
-core is drawn and
-extracted.} 210 -50 0 0 0.25 0.25 {}
-C {capa.sym} 500 -130 0 0 {name=Cwop m=1 value=10f}
-N 500 -160 500 -180 {lab=voutp}
-C {lab_pin.sym} 500 -180 0 1 {name=l27 sig_type=std_logic lab=voutp}
-N 500 -100 500 -80 {lab=vss}
-C {lab_pin.sym} 500 -80 0 1 {name=l28 sig_type=std_logic lab=vss}
-T {Cwop: estimated wire load
-on voutp; remove once the
-core is drawn and
-extracted.} 460 -50 0 0 0.25 0.25 {}
-C {capa.sym} 750 -130 0 0 {name=Cwon m=1 value=10f}
-N 750 -160 750 -180 {lab=voutn}
-C {lab_pin.sym} 750 -180 0 1 {name=l29 sig_type=std_logic lab=voutn}
-N 750 -100 750 -80 {lab=vss}
-C {lab_pin.sym} 750 -80 0 1 {name=l30 sig_type=std_logic lab=vss}
-T {Cwon: estimated wire load
-on voutn; remove once the
-core is drawn and
-extracted.} 710 -50 0 0 0.25 0.25 {}
-C {capa.sym} 1000 -130 0 0 {name=Cws m=1 value=5f}
-N 1000 -160 1000 -180 {lab=vs}
-C {lab_pin.sym} 1000 -180 0 1 {name=l31 sig_type=std_logic lab=vs}
-N 1000 -100 1000 -80 {lab=vss}
-C {lab_pin.sym} 1000 -80 0 1 {name=l32 sig_type=std_logic lab=vss}
-T {Cws: estimated wire load
-on vs; remove once the
-core is drawn and
-extracted.} 960 -50 0 0 0.25 0.25 {}
-C {capa.sym} 1250 -130 0 0 {name=Cwg m=1 value=5f}
-N 1250 -160 1250 -180 {lab=ng}
-C {lab_pin.sym} 1250 -180 0 1 {name=l33 sig_type=std_logic lab=ng}
-N 1250 -100 1250 -80 {lab=vss}
-C {lab_pin.sym} 1250 -80 0 1 {name=l34 sig_type=std_logic lab=vss}
-T {Cwg: estimated wire load
-on ng; remove once the
-core is drawn and
-extracted.} 1210 -50 0 0 0.25 0.25 {}
+T {Cd: dummy MIM units of the capacitor array, the
+same 28.5 um unit as C1 and Cout, both plates on vss:
+the ring around the array and its spare slots
+(32 with 11 C1 and 4 Cout units per half; the
+layout script prints the count and checks it here).} -60 -50 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -130 0 0 {name=Mdum4[1:0] l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 420 -160 420 -180 {lab=vdd}
+C {lab_pin.sym} 420 -180 0 1 {name=ld4_0 sig_type=std_logic lab=vdd}
+N 420 -100 420 -80 {lab=vdd}
+C {lab_pin.sym} 420 -80 0 1 {name=ld4_1 sig_type=std_logic lab=vdd}
+N 380 -130 340 -130 {lab=vdd}
+C {lab_pin.sym} 340 -130 0 0 {name=ld4_2 sig_type=std_logic lab=vdd}
+N 420 -130 500 -130 {lab=vdd}
+C {lab_pin.sym} 500 -130 0 1 {name=ld4_3 sig_type=std_logic lab=vdd}
+T {Mdum4: the end dummies of the M4 row (a finger
+of M4, 8u/2u), every terminal on vdd, the well.} 340 -50 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 750 -130 0 0 {name=Mdum1[1:0] l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 770 -160 770 -180 {lab=vxp}
+C {lab_pin.sym} 770 -180 0 1 {name=ld1_0 sig_type=std_logic lab=vxp}
+N 770 -100 770 -80 {lab=vxp}
+C {lab_pin.sym} 770 -80 0 1 {name=ld1_1 sig_type=std_logic lab=vxp}
+N 730 -130 690 -130 {lab=vxp}
+C {lab_pin.sym} 690 -130 0 0 {name=ld1_2 sig_type=std_logic lab=vxp}
+N 770 -130 850 -130 {lab=vxp}
+C {lab_pin.sym} 850 -130 0 1 {name=ld1_3 sig_type=std_logic lab=vxp}
+T {Mdum1: the end dummies of the M1 row (a finger
+of M1, 8u/1u), each in an outer well of M1 of the
+p half, every terminal on vxp, that well's net.} 690 -50 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 -130 0 0 {name=Mdum3[1:0] l=8u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 1120 -160 1120 -180 {lab=vss}
+C {lab_pin.sym} 1120 -180 0 1 {name=ld3_0 sig_type=std_logic lab=vss}
+N 1120 -100 1120 -80 {lab=vss}
+C {lab_pin.sym} 1120 -80 0 1 {name=ld3_1 sig_type=std_logic lab=vss}
+N 1080 -130 1040 -130 {lab=vss}
+C {lab_pin.sym} 1040 -130 0 0 {name=ld3_2 sig_type=std_logic lab=vss}
+N 1120 -130 1200 -130 {lab=vss}
+C {lab_pin.sym} 1200 -130 0 1 {name=ld3_3 sig_type=std_logic lab=vss}
+T {Mdum3: the end dummies of the row of M3 and the
+CMFB diodes (a 2u/8u finger), every terminal on vss.} 1040 -50 0 0 0.25 0.25 {}

@@ -84,3 +84,26 @@ N 960 -120 1040 -120 {lab=vss}
 C {lab_pin.sym} 1040 -120 0 1 {name=l24 sig_type=std_logic lab=vss}
 T {Md2, diode half: the second copy of M3,
 same size as M3.} 880 -40 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1360 -120 0 0 {name=Mdma[1:0] l=8u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 1380 -150 1380 -170 {lab=cmta}
+C {lab_pin.sym} 1380 -170 0 1 {name=lda0 sig_type=std_logic lab=cmta}
+N 1380 -90 1380 -70 {lab=cmta}
+C {lab_pin.sym} 1380 -70 0 1 {name=lda1 sig_type=std_logic lab=cmta}
+N 1340 -120 1300 -120 {lab=cmta}
+C {lab_pin.sym} 1300 -120 0 0 {name=lda2 sig_type=std_logic lab=cmta}
+N 1380 -120 1460 -120 {lab=cmta}
+C {lab_pin.sym} 1460 -120 0 1 {name=lda3 sig_type=std_logic lab=cmta}
+T {Mdma: the two end dummies of pair A (same
+0.5u/8u finger), every terminal on cmta, the
+pair's well.} 1300 -40 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1780 -120 0 0 {name=Mdmb[1:0] l=8u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 1800 -150 1800 -170 {lab=cmtb}
+C {lab_pin.sym} 1800 -170 0 1 {name=ldb0 sig_type=std_logic lab=cmtb}
+N 1800 -90 1800 -70 {lab=cmtb}
+C {lab_pin.sym} 1800 -70 0 1 {name=ldb1 sig_type=std_logic lab=cmtb}
+N 1760 -120 1720 -120 {lab=cmtb}
+C {lab_pin.sym} 1720 -120 0 0 {name=ldb2 sig_type=std_logic lab=cmtb}
+N 1800 -120 1880 -120 {lab=cmtb}
+C {lab_pin.sym} 1880 -120 0 1 {name=ldb3 sig_type=std_logic lab=cmtb}
+T {Mdmb: the two end dummies of pair B, every
+terminal on cmtb.} 1720 -40 0 0 0.25 0.25 {}
