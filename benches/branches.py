@@ -1,20 +1,31 @@
 """branches (design review DR-1; second review, case 1): the smallest current of any core branch at
 code 0 of range 0. The requirement: capacitors are sized so that no core branch carries less than
-1 nA at the lowest code; the worst corner is slow_cold, where the PTAT reference is 91 nA."""
+1 nA at the lowest code; the worst corner is slow_cold, where the PTAT reference is 91 nA.
+
+The core's devices are found by their nets in the netlist that signoff simulates (espira.probes,
+core_roles): one device a branch in the schematic, the fingers of each branch in the extraction of
+the drawn core, whose two CMFB diodes are merged (each is read as half of their sum)."""
 
 from espira.bench import figure, main, note
 from espira.extract import worst_case
-from espira.probes import CORE_BRANCHES, dev
-from espira.sim import corner, operating_point
+from espira.probes import core_roles, dev
+from espira.sim import SimulationError, corner, operating_point
 
 
 def run():
     c = corner()
-    probes = {label: dev(path, model, "ids") for label, path, model in CORE_BRANCHES}
-    vals = operating_point((0, 0, 0), list(probes.values()), c.folder / "op", "code0")
-    amps = {label: abs(vals[p]) for label, p in probes.items()}
+    try:
+        roles = core_roles(c.netlist.read_text())
+    except ValueError as err:
+        raise SimulationError(str(err)) from err
+    probes = {label: [dev(p, model, "ids") for p in paths] for label, (paths, model, _) in roles.items()}
+    vals = operating_point((0, 0, 0), [p for ps in probes.values() for p in ps], c.folder / "op", "code0")
+    # Each finger's current in magnitude: the extraction may name a finger's drain and source the
+    # other way round.
+    amps = {label: sum(abs(vals[p]) for p in ps) / roles[label][2] for label, ps in probes.items()}
     for label, a in sorted(amps.items()):
-        note(f"code 0, range 0: {label} carries {a * 1e9:.3f} nA")
+        each = " (each)" if roles[label][2] > 1 else ""
+        note(f"code 0, range 0: {label} carries {a * 1e9:.3f} nA{each}, {len(probes[label])} finger(s)")
     label, lo = worst_case(amps, "min")
     if lo < 1e-9:
         note(f"miss: {label} carries {lo * 1e9:.3f} nA, under 1 nA")

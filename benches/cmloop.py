@@ -2,8 +2,8 @@
 of range 1, by voltage injection (Middlebrook) at ng, the CMFB's diode output that drives both loads.
 
 Each end is its own [[bench]] (the tag as argument), so that a loop with no gain at one end does
-not void the other's figure. The probe is written into a copy of the netlist in the run folder: in c4_core the CMFB's ng pin is
-renamed ng_drv and a source Vinj (ac 1) joins ng_drv to ng. The diode drives ng at about 1/gm while
+not void the other's figure. The probe is written into a copy of the netlist in the run folder: in c4_core the CMFB's output is
+renamed ng_drv and a source Vinj (ac 1) joins ng_drv to ng (probed_netlist). The diode drives ng at about 1/gm while
 the load gates are capacitive, so T = -v(ng_drv)/v(ng) is the loop gain. The input's AC is set to
 zero. The figures are 180 + phase(T) at |T| = 1, in degrees, and the loop gain at 1 Hz, in dB."""
 
@@ -13,6 +13,7 @@ import sys
 import numpy as np
 
 from espira.bench import figure, main, note
+from espira.probes import core_roles
 from espira.rawfile import read_raw
 from espira.sim import SimulationError, corner, deck_head, run_deck, set_code
 
@@ -20,21 +21,43 @@ CODES = {"r0_code0": (0, 0, 0), "r1_code31": (31, 31, 1)}
 
 
 def probed_netlist(text: str) -> str:
-    """The netlist with the injection source at ng inside c4_core."""
+    """The netlist with the injection source at ng inside c4_core.
+
+    In the schematic the CMFB instance's ng pin becomes ng_drv. In the extraction of the drawn core
+    (flat, devices found by their nets: espira.probes) the ng terminal of the CMFB's diodes and of the
+    drains of Ma2 and Mb2 becomes ng_drv; the loads' gates and the wiring capacitance of ng stay on
+    ng, the side that the diode drives."""
     m = re.search(r"(?ims)^\.subckt\s+c4_core\b.*?^\.ends\b", text)
     if not m:
         raise SimulationError("the netlist has no subcircuit c4_core")
     block = m.group(0)
     lines = block.splitlines()
     hits = [i for i, ln in enumerate(lines) if re.search(r"\scmfb\s*$", ln.strip().lower()) and ln.lower().startswith("x")]
-    if len(hits) != 1:
+    if len(hits) == 1:
+        words = lines[hits[0]].split()
+        if words[-2].lower() != "ng":
+            raise SimulationError(f"the cmfb instance's last pin is {words[-2]}, expected ng")
+        words[-2] = "ng_drv"
+        lines[hits[0]] = " ".join(words)
+        lines.insert(hits[0] + 1, "Vinj ng ng_drv dc 0 ac 1")
+        return text[:m.start()] + "\n".join(lines) + text[m.end():]
+    if hits:
         raise SimulationError(f"c4_core holds {len(hits)} cmfb instances, expected 1")
-    words = lines[hits[0]].split()
-    if words[-2].lower() != "ng":
-        raise SimulationError(f"the cmfb instance's last pin is {words[-2]}, expected ng")
-    words[-2] = "ng_drv"
-    lines[hits[0]] = " ".join(words)
-    lines.insert(hits[0] + 1, "Vinj ng ng_drv dc 0 ac 1")
+    try:
+        roles = core_roles(text)
+    except ValueError as err:
+        raise SimulationError(f"c4_core holds no cmfb instance and its devices are not understood: {err}") from err
+    drive = {p.split(".", 1)[1] for label in ("CMFB Ma2", "CMFB Mb2", "CMFB Md1+Md2") for p in roles[label][0]}
+    moved = 0
+    for i, ln in enumerate(lines):
+        words = ln.split()
+        if words and words[0].lower() in drive:
+            words[1:5] = ["ng_drv" if w.lower() == "ng" else w for w in words[1:5]]
+            lines[i] = " ".join(words)
+            moved += 1
+    if moved != len(drive):
+        raise SimulationError(f"moved {moved} of the {len(drive)} CMFB devices onto ng_drv")
+    lines.insert(len(lines) - 1, "Vinj ng ng_drv dc 0 ac 1")
     return text[:m.start()] + "\n".join(lines) + text[m.end():]
 
 

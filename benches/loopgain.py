@@ -1,27 +1,38 @@
 """loopgain (design review DR-2): A = gm4 / go at vout, go = gds4 + gds3 (the only conductances on
-vout), at code 0 and code 31 of each range, both halves. The plan asks A >= 150 at every corner."""
+vout), at code 0 and code 31 of each range, both halves. The plan asks A >= 150 at every corner.
+
+M4 and M3 of each half are found by their nets (espira.probes, core_roles): one device each in the
+schematic, the sum over their fingers in the extraction of the drawn core."""
 
 from espira.bench import figure, main, note
 from espira.extract import worst_case
-from espira.probes import HALVES, dev
-from espira.sim import corner, operating_point
+from espira.probes import HALVES, core_roles, dev
+from espira.sim import SimulationError, corner, operating_point
 
 CODES = {"r0_code0": (0, 0, 0), "r0_code31": (31, 31, 0), "r1_code0": (0, 0, 1), "r1_code31": (31, 31, 1)}
 
 
 def run():
     c = corner()
+    try:
+        roles = core_roles(c.netlist.read_text())
+    except ValueError as err:
+        raise SimulationError(str(err)) from err
+
+    def params(label: str, param: str) -> list[str]:
+        paths, model, _ = roles[label]
+        return [dev(p, model, param) for p in paths]
+
     for tag, code in CODES.items():
-        probes = {}
-        for h in HALVES:
-            probes[h] = (dev(f"xcore.{h}.xm4", "sg13_lv_pmos", "gm"), dev(f"xcore.{h}.xm4", "sg13_lv_pmos", "gds"),
-                         dev(f"xcore.{h}.xm3", "sg13_hv_nmos", "gds"))
-        vals = operating_point(code, [p for t in probes.values() for p in t], c.folder / "op", tag)
+        probes = {h: (params(f"M4 {h}", "gm"), params(f"M4 {h}", "gds"), params(f"M3 {h}", "gds")) for h in HALVES}
+        vals = operating_point(code, [p for t in probes.values() for ps in t for p in ps], c.folder / "op", tag)
         gains = {}
-        for h, (gm4, gds4, gds3) in probes.items():
-            gains[h] = vals[gm4] / (vals[gds4] + vals[gds3])
-            note(f"{tag} half {h}: gm4 {vals[gm4] * 1e9:.2f} nS, gds4 {vals[gds4] * 1e9:.4f} nS, "
-                 f"gds3 {vals[gds3] * 1e9:.4f} nS, A {gains[h]:.1f}")
+        for h, lists in probes.items():
+            # sums over the fingers, each in magnitude (a finger's drain and source may be swapped)
+            gm4, gds4, gds3 = (sum(abs(vals[p]) for p in ps) for ps in lists)
+            gains[h] = gm4 / (gds4 + gds3)
+            note(f"{tag} half {h}: gm4 {gm4 * 1e9:.2f} nS, gds4 {gds4 * 1e9:.4f} nS, "
+                 f"gds3 {gds3 * 1e9:.4f} nS, A {gains[h]:.1f}")
         h, a = worst_case(gains, "min")
         if a < 150:
             note(f"miss: {tag} half {h} has A {a:.1f}, under 150")
