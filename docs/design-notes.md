@@ -163,6 +163,51 @@ on the xschem schematic netlists.
   reads the time to within 5 mV of the settled value (max 2.5 ms: 1.87 ms at slow_cold with the leg,
   plus room for the wiring capacitance of the extraction).
 
+## Layout of the core (layout/c4_core.tcl)
+
+Floorplan: one 9 x 7 MIM array of 28.5 um units, about 328 x 300 um in all: 5 x 7 active slots
+with C2p and C2n in the centre slot, C1p and C1n interleaved on the groups nearest the centre, Cout
+on the outermost symmetric groups, 4 spare slots and the outer ring as dummies (32, both plates on
+vss); the script checks that the centroids coincide and that design/c4_core.sch holds as many
+dummies. One row of transistors below it, each group in the kit's guard ring: M1 as A | B B | A in
+three wells (each at its own vx), M4 dummy A B B A dummy (well at vdd), M3 with the CMFB diodes dummy
+A B C C C C B A dummy, each CMFB pair dummy A B dummy (wells at cmta, cmtb). vx runs on TopMetal2
+between the rows, vout on Metal3 under the bottom plates, which shield it; the two cross only, four
+levels apart. `signoff run signoff/c4_core.toml`: DRC (KLayout), LVS and PEX pass, and the core's
+own row (f0 of code 0 of range 0 with ideal bias currents, `core_f0`) is met at every corner:
+727.5 Hz (tt), 664.7 Hz (slow_cold), 806.0 Hz (fast_hot) extracted, against 742.9, 677.5 and
+825.4 Hz on the schematic.
+
+Extracted capacitance (`python3 layout/caps_c4_core.py` on that run's extraction; capacitance only):
+the MIM parts equal the schematic's (13,477 fF on vx, 4,916 fF on vout, 24.6 fF for C2); the wiring
+adds 191.6 / 188.9 fF on vxp / vxn (126 / 122 fF of it to vss, 28.4 fF to its own input, 18.1 fF
+vxp to vxn), 141.9 / 147.8 fF on voutp / voutn (101.7 / 109.5 fF to vss, 13.3 fF between them), and
+6.4 / 6.2 fF across C2 (vx to vout of the same half; 3.7 fF vx to vout across the halves). About
+2.7 fF of the 6.4 fF looks counted twice: an extraction of one generated M1 alone gives 1.33 fF of
+gate to well per finger, which the transistor model already holds. The wire-load estimates of the
+first cut (15 fF on vx, 10 fF on vout, 5 fF on vs and ng) are gone from the schematic.
+
+Failures on the way (each a `signoff run signoff/c4_core.toml` or a Magic batch run of the script):
+- The array came out 7 x 7: the sort keys of the slot assignment were reversed; fixed, 5 x 7.
+- LVS short between vdd and vs: a dummy's via landed on the vs bar; moved to the vdd bar's height.
+- DRC minimum area on Metal2 and Metal3: 0.3 um square pads and the generator's own 0.2 x 0.44 um
+  Metal2 strips on the 0.5 um CMFB fingers; pads now 0.2 x 0.75 um, the CMFB devices drawn with
+  `viagate 0` and their strips lengthened on Metal2.
+- pSD.i: the generator's one-contact variants (`botc 0`, `topc 0`) fail it on these PMOS; both gate
+  contacts kept.
+- V1.c and V1.c1: a Via1 on the 0.21 um gate-contact Metal1; that Metal1 widened.
+- Two Metal3 spacings (a ring via stack beside strip stubs, a drain jog beside a gate stub): moved.
+- Coupling: voutp to voutn was 37.8 fF with the buses 2 um apart (13.3 fF at 4 um, the p and n lines
+  under opposite sides of the units); vx to vout of a half 7.4 / 7.9 fF (6.4 / 6.2 fF with Cout moved
+  outward and vout under the plates).
+- The LVS check refuses ideal elements, so the wire-load capacitors had to leave the schematic.
+- With the layout key, `branches`, `loopgain` and `cmloop_lo` failed ("no such device
+  xcore.xp.xm1", "c4_core holds 0 cmfb instances"): the extraction is flat and its devices are
+  renumbered. Fix: the benches find each device by its model and nets (espira.probes, core_roles),
+  summing over fingers; `cmloop` moves the CMFB's side of ng onto the injection source the same way.
+  `signoff sim ... --corner tt` on the extracted core: min_branch_na 1.164, A 1075.5 / 689.9 / 867.4 /
+  378.7, phase margins 89.4 and 90.5 degrees.
+
 ## Benches
 
 ### ngspice's reset restores the deck's temperature
