@@ -110,6 +110,25 @@ on the xschem schematic netlists.
   2/16 kHz 5.09/5.08% (tt), 6.94/6.90% (fast_hot), 7.09/5.48% (slow_cold); q_hi_2k and q_hi_16k at
   fast_hot 3.87 and 3.90 (stretch rows q4: missed there, 4.38 and 4.29 at tt).
 
+### Q reaching 4 at fast_hot (stretch rows q4_2k, q4_16k): attempts
+The highest Q of each window is the code with I1 at code 0 and the largest I4 whose f0 still lies
+under 1.1 times the target, so it is set by code 0's f0 at fast_hot against the window's top.
+1. The offset-DAC grid on the extracted core (`signoff sim signoff/espira.toml qrange --corner
+   tt,slow_cold,fast_hot`, extracted c4_core): q_hi_2k 3.986 (n1 0, n4 12, 2152 Hz), q_hi_16k 3.980
+   (n1 0, n4 13, 17305 Hz) at fast_hot, against 3.875 and 3.904 on the schematic; the next codes,
+   about 2228 Hz and 17873 Hz, lie 1.3% and 1.5% over the windows' tops.
+2. C1 of 12 units (and the fixture's load likewise) with the unit currents raised to hold f0 (vbp1
+   diode 55 legs, vbp4 diode 17), so that CT/CO and with it every Q rise by about 4%: `qrange
+   --corner fast_hot --schematic` gave q_hi_2k 4.065 and q_hi_16k 4.081, but q_worst_miss_2k_pct
+   9.28 (Q 1.000 between n1 11 n4 0, Q 0.865, and n1 10 n4 1, Q 1.093), against 6.94 before: the
+   locked row q_steps_2k would keep 0.7% of margin for a stretch row. Not kept (scratch worktree,
+   not committed); coverage at slow_cold was unchanged (range 1 up to 68.4 kHz).
+3. Analysed, not run: code 0's f0 lowered by 1.7% at fast_hot through Iu1 alone (vbp1 diode 59
+   legs) would let both next codes in, but it leaves Iu1 at about 1.019 nA at slow_cold (1.9% over
+   the 1 nA rule, under one sigma of the chain's mismatch) and range 1's top at slow_cold near
+   66.2 kHz. Not tried.
+The stretch rows stay pending with the best figures of attempt 1.
+
 ## Bias chain and DACs
 
 ### Thin-oxide NMOS chain: code-0 current 2.5 times nominal at fast_hot
