@@ -6,9 +6,11 @@ coupled current conveyor (C4) without floating gates. Its centre frequency and Q
 bias codes over two ranges, 1 to 8 kHz and 8 to 64 kHz, from a 100 nA PTAT reference; it is guaranteed
 from 1.08 to 1.32 V and from 0 to 70 C. Codes and the range bit are static pins; there is no logic.
 
-This is the first cut: every block is in transistors (xschem leaf cells, SPICE top level), every row of
-the specification has its bench, and every row is judged on the schematic netlists. Nothing is drawn
-yet; what is not met or not built is in `signoff/pending`.
+Every block is in transistors (xschem leaf cells, SPICE top level) and every row of the specification
+has its bench. The C4 core with its common-mode feedback (c4_core) is drawn (`layout/c4_core.tcl`,
+Magic) and the benches simulate its extraction (capacitance only); the bias chain, the DACs and the
+output followers are still their schematics. What is not met or not built is in `signoff/pending`:
+the Python model and its row, the datasheet, and the stretch rows of Q reaching 4 at fast_hot.
 
 ## Block diagram
 
@@ -38,7 +40,8 @@ yet; what is not met or not built is in `signoff/pending`.
 
 Top level `espira_channel` (`spice/espira_channel.spice`), pins
 `vdd vss inp inn outp outn ibias i1b0 i1b1 i1b2 i1b3 i1b4 i4b0 i4b1 i4b2 i4b3 i4b4 rng`.
-I1 = (n1 + 1) x 1.16 nA and I4 = (n4 + 1) x 1.22 nA at 27 C in range 0, eight times that in range 1.
+I1 = (n1 + 3)/3 x 1.16 nA and I4 = (n4 + 2)/2 x 1.22 nA at 27 C in range 0 (an always-on part of
+3 and 2 LSB legs beside the 5 binary-weighted bits), eight times that in range 1.
 
 ## Results
 
@@ -77,8 +80,8 @@ bench as saturated.
 
 - The main job at the typical corner (every bench once at tt, with the netlists made first):
   `make tt`
-- The tests (the command CI runs: pytest, the netlists, the whole sign-off, then the pending list):
-  `make ci`
+- The tests (the command CI runs: pytest, the netlists, the layout of c4_core, the whole sign-off of
+  the channel and of the drawn core, then the pending list): `make ci`
 
 One bench at one corner while designing: `make sim BENCH=gain CORNER=tt` (that is
 `signoff sim signoff/espira.toml gain --corner tt`).
@@ -93,13 +96,20 @@ One bench at one corner while designing: `make sim BENCH=gain CORNER=tt` (that i
 ## Layout of the repository
 
 - `design/`: xschem leaf cells, one block a file (c4_half, cmfb, c4_core, bias_ref, dac_i1, dac_i4,
-  out_buffer), each device's size with its reason beside it; c4_core holds estimated wire-load
-  capacitors, marked as such, until it is drawn.
+  out_buffer), each device's size with its reason beside it; c4_core and cmfb hold the layout's
+  dummy devices as instances tied as drawn.
 - `spice/espira_channel.spice`: the hand-written top level.
+- `layout/`: `c4_core.tcl`, the Magic script that places the kit's generated devices of c4_core and
+  draws its wires (`make layout` writes the .mag files into build/layout/); `caps_c4_core.py`, the
+  extracted capacitance of vx and vout; `plot_c4_core.py`, the generator of docs/c4_core_layout.png.
 - `benches/`: `fixture.spice` (supply, PTAT reference, 1 kohm sources, C1-copy loads, code pins), the
-  plain decks (`coverage.sp`, `dac.sp`) and the command benches with their trim searches (Python).
+  plain decks (`coverage.sp`, `dac.sp`, `core_f0.sp`) and the command benches with their trim
+  searches (Python).
 - `espira/`: the product code: raw-file reader, f0/Q/gain/THD/noise extraction, worst-case picker,
-  the shared code search and the simulation runner.
-- `tests/`: pytest; `tests/cases/` holds the inputs the project writes itself.
-- `signoff/`: `espira.toml`, the locked `espira.limits.toml` (an equal copy), `pending`.
-- `docs/`: design notes and the review table.
+  the shared code search, the code law (codes.py), the core's devices by their nets (probes.py) and
+  the simulation runner.
+- `tests/`: pytest; `tests/cases/` holds the inputs the project writes itself; `tests/faults/` the
+  planted fault's patch (no start-up leg).
+- `signoff/`: `espira.toml`, the locked `espira.limits.toml` (an equal copy), `c4_core.toml` (the
+  drawn core alone: DRC, LVS, PEX and one row), `pending`.
+- `docs/`: design notes, the review table and the picture of the drawn core.
