@@ -14,6 +14,7 @@ C {iopin.sym} 560 -60 0 0 {name=p5 lab=vbp1}
 C {iopin.sym} 700 -60 0 0 {name=p6 lab=vbp4}
 C {iopin.sym} 840 -60 0 0 {name=p7 lab=vbpb}
 C {iopin.sym} 980 -60 0 0 {name=p8 lab=vcm}
+C {iopin.sym} 1120 -60 0 0 {name=p9 lab=vbnb}
 C {sg13g2_pr/sg13_hv_nmos.sym} 60 120 0 0 {name=MN0 l=10u w=10.06u ng=1 m=9 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 40 120 0 0 {name=l_MN0_g sig_type=std_logic lab=ibias}
 N 80 120 180 120 {lab=vss}
@@ -158,7 +159,7 @@ C {lab_pin.sym} 840 870 0 1 {name=l_MNB_d sig_type=std_logic lab=vbpb}
 N 740 930 840 930 {lab=vss}
 C {lab_pin.sym} 840 930 0 1 {name=l_MNB_s sig_type=std_logic lab=vss}
 T {vbpb feed: 5 chain units, W +1.2% trim: 56
-nA gives 0.45 uA per follower at 27 C} 950 855 0 0 0.25 0.25 {}
+nA gives 0.41 uA per follower pull-up at 27 C} 950 855 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1380 900 0 0 {name=MPB l=2u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1360 900 0 0 {name=l_MPB_g sig_type=std_logic lab=vbpb}
 N 1400 900 1500 900 {lab=vdd}
@@ -167,8 +168,8 @@ N 1400 870 1500 870 {lab=vdd}
 C {lab_pin.sym} 1500 870 0 1 {name=l_MPB_s sig_type=std_logic lab=vdd}
 N 1400 930 1500 930 {lab=vbpb}
 C {lab_pin.sym} 1500 930 0 1 {name=l_MPB_d sig_type=std_logic lab=vbpb}
-T {vbpb diode: 1:10 copy of the follower source
-4u/2u (same L)} 1610 855 0 0 0.25 0.25 {}
+T {vbpb diode: 1:9 copy of the follower pull-up
+MB 3.6u/2u (same L)} 1610 855 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2040 900 0 0 {name=MPD l=10u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 900 0 0 {name=l_MPD_g sig_type=std_logic lab=pd}
 N 2060 900 2160 900 {lab=vdd}
@@ -238,3 +239,26 @@ lower than MNC's and it turns itself off (0.01
 to 0.6 pA, slow_cold to fast_hot), a current
 that joins MB's: no branch of its own. W 1u,
 half of MNC's: vcm up by 0.14 ms at slow_cold} 290 1375 0 0 0.25 0.25 {}
+T {vbnb: the followers' sink gate line (vbpb leg). One branch for both out_buffer sinks, so its noise
+reaches both outputs alike and cancels in the differential output.} 0 1860 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 60 1940 0 0 {name=MPBN l=4u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 40 1940 0 0 {name=l_MPBN_g sig_type=std_logic lab=vbpb}
+N 80 1940 180 1940 {lab=vdd}
+C {lab_pin.sym} 180 1940 0 1 {name=l_MPBN_b sig_type=std_logic lab=vdd}
+N 80 1910 180 1910 {lab=vdd}
+C {lab_pin.sym} 180 1910 0 1 {name=l_MPBN_s sig_type=std_logic lab=vdd}
+N 80 1970 180 1970 {lab=vbnb}
+C {lab_pin.sym} 180 1970 0 1 {name=l_MPBN_d sig_type=std_logic lab=vbnb}
+T {vbnb feed, about 30 nA: MPB's width at twice
+its length} 290 1895 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 1940 0 0 {name=MNBN l=8u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 700 1940 0 0 {name=l_MNBN_g sig_type=std_logic lab=vbnb}
+N 740 1940 840 1940 {lab=vss}
+C {lab_pin.sym} 840 1940 0 1 {name=l_MNBN_b sig_type=std_logic lab=vss}
+N 740 1910 840 1910 {lab=vbnb}
+C {lab_pin.sym} 840 1910 0 1 {name=l_MNBN_d sig_type=std_logic lab=vbnb}
+N 740 1970 840 1970 {lab=vss}
+C {lab_pin.sym} 840 1970 0 1 {name=l_MNBN_s sig_type=std_logic lab=vss}
+T {vbnb diode: the unit of each follower's sink MS
+(0.5u/8u, 4 units there, about 0.14 uA); L 8u:
+little DIBL, so the sinks' gds stays low} 950 1895 0 0 0.25 0.25 {}

@@ -8,15 +8,15 @@ V {}
 S {}
 E {}
 L 4 -80 -50 80 -50 {}
-L 4 80 -50 80 50 {}
-L 4 -80 50 80 50 {}
-L 4 -80 -50 -80 50 {}
+L 4 80 -50 80 70 {}
+L 4 -80 70 80 70 {}
+L 4 -80 -50 -80 70 {}
 L 4 0 -70 0 -50 {}
 T {vdd} -10 -45 0 0 0.2 0.2 {}
 B 5 -2.5 -72.5 2.5 -67.5 {name=vdd dir=inout}
-L 4 0 50 0 70 {}
-T {vss} -10 31 0 0 0.2 0.2 {}
-B 5 -2.5 67.5 2.5 72.5 {name=vss dir=inout}
+L 4 0 70 0 90 {}
+T {vss} -10 51 0 0 0.2 0.2 {}
+B 5 -2.5 87.5 2.5 92.5 {name=vss dir=inout}
 L 4 -100 -20 -80 -20 {}
 T {in} -75 -27 0 0 0.2 0.2 {}
 B 5 -102.5 -22.5 -97.5 -17.5 {name=in dir=inout}
@@ -26,5 +26,8 @@ B 5 97.5 -22.5 102.5 -17.5 {name=out dir=inout}
 L 4 -100 20 -80 20 {}
 T {vbpb} -75 13 0 0 0.2 0.2 {}
 B 5 -102.5 17.5 -97.5 22.5 {name=vbpb dir=inout}
+L 4 -100 50 -80 50 {}
+T {vbnb} -75 43 0 0 0.2 0.2 {}
+B 5 -102.5 47.5 -97.5 52.5 {name=vbnb dir=inout}
 T {@symname} -80 -95 0 0 0.3 0.3 {}
 T {@name} 105 -95 0 0 0.3 0.3 {}

@@ -1,18 +1,19 @@
 * Espira channel, top level (hand-written SPICE above the xschem leaf cells).
 * One fully differential C4 bandpass channel: bias chain, two 5-bit current DACs, the C4 core with
-* its common-mode feedback, and two PMOS output followers. Pins as in the architecture plan,
-* section 'Block diagram'. Codes and the range bit are static pins; there is no logic.
+* its common-mode feedback, and two PMOS output followers with shunt feedback. Pins as in the
+* architecture plan, section 'Block diagram'. Codes and the range bit are static pins; there is no logic.
 .subckt espira_channel vdd vss inp inn outp outn ibias
 + i1b0 i1b1 i1b2 i1b3 i1b4 i4b0 i4b1 i4b2 i4b3 i4b4 rng
-* Reference chain: unit-current gate lines for both DACs (x8 in range 1), follower bias, vcm.
-Xbias vdd vss ibias rng vbp1 vbp4 vbpb vcm bias_ref
+* Reference chain: unit-current gate lines for both DACs (x8 in range 1), the followers' pull-up
+* (vbpb) and sink (vbnb) gate lines, vcm.
+Xbias vdd vss ibias rng vbp1 vbp4 vbpb vcm vbnb bias_ref
 * I1 = (n1 + 3)/3 Iu1 into each vx node (an always-on part of 3 LSB legs and 5 binary bits).
 Xdac1 vdd vss vbp1 i1b0 i1b1 i1b2 i1b3 i1b4 vxp vxn dac_i1
 * 2 I4 into the pair sources vs, and 2 I4 into each CMFB pair tail, I4 = (n4 + 2)/2 Iu4.
 Xdac4 vdd vss vbp4 i4b0 i4b1 i4b2 i4b3 i4b4 vs cmta cmtb dac_i4
 * The C4 core: two halves and the CMFB.
 Xcore vdd vss inp inn voutp voutn vxp vxn vs cmta cmtb vcm c4_core
-* PMOS followers, wells at their sources.
-Xbufp vdd vss voutp outp vbpb out_buffer
-Xbufn vdd vss voutn outn vbpb out_buffer
+* PMOS followers, wells at their sources, each with shunt feedback; both sinks share vbnb.
+Xbufp vdd vss voutp outp vbpb vbnb out_buffer
+Xbufn vdd vss voutn outn vbpb vbnb out_buffer
 .ends espira_channel
