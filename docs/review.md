@@ -44,6 +44,6 @@ figures come from `signoff sim signoff/espira.toml BENCH --corner CORNER` on the
 | finding | what must be shown | bench (row) | corner | figure | result |
 |---|---|---|---|---|---|
 | R1 the code grid | every frequency of both ranges within 10% of a code, every Q from 1 to 3 within 10% at 2 and 16 kHz, peak gain of the eight Q-nearest-2 codes 10 to 14 dB, at every corner | `coverage` (range0_full, range1_full), `qrange` (q_steps_2k, q_steps_16k), `gain` (peak_gain_q2_min, peak_gain_q2_max) | all three | worst coverage miss 5.01% (range 0, fast_hot) and 4.90% (range 1, slow_cold and tt); worst Q miss 7.09% (2 kHz, slow_cold) and 6.90% (16 kHz, fast_hot); peak gain 10.28 dB (1 kHz code n1 1 n4 1, slow_cold) to 12.86 dB (1 kHz code, tt) | met on the schematic: offset DACs I1 = (n1 + 3)/3 Iu1, I4 = (n4 + 2)/2 Iu4 (design notes) |
-| R2 the output follower | peak gain of the 64 kHz Q-nearest-2 code inside 10 to 14 dB with margin; THD of 20 mVpp at that code <= -40 dB (r2_thd_64k) | `gain` (peak_gain_q2_min), `thd64` (r2_thd_64k) | all three | with the first cut's follower: 10.54 dB (tt, code n1 29 n4 28), 10.74 dB (fast_hot), 10.92 dB (slow_cold) | open: the follower is being redesigned; pending |
+| R2 the output follower | peak gain of the 64 kHz Q-nearest-2 code inside 10 to 14 dB with margin; THD of 20 mVpp at that code <= -40 dB (r2_thd_64k) | `gain` (peak_gain_q2_min), `thd64` (r2_thd_64k), `idd` | all three, extracted core | 64 kHz code: 12.01 dB at fast_hot (code n1 25 n4 26), against 10.74 dB with the first cut's follower; THD -51.5 dB (slow_cold), -52.8 dB (fast_hot), -52.8 dB (tt, schematic core); supply current 1.64 uA (slow_cold process), 1.33 uA (fast_hot process) | met: a follower with shunt feedback (design notes); the sign-off run gives every corner |
 | R3 start-up of vcm | from the zero state with gmin 1e-18 S, vcm within 2 mV of its settled value 1 ms after a 100 us supply ramp (r3_powerup_vcm), vout's common mode within 5 mV by 2.5 ms (r3_powerup_vocm); a planted fault without the leg turns r3_powerup_vcm red | `powerup` (r3_powerup_vcm, r3_powerup_vocm); fault no_startup_leg | slow_cold | 0.0048 mV, 1.87 ms (tt 0.0030 mV, 1.57 ms; fast_hot 0.0010 mV, 1.24 ms); without the leg 256.9 mV at slow_cold | met: start-up leg MST in bias_ref (design notes) |
 | R4 a second channel in cascade | no change to the rows; THD against amplitude and the cascade's figures go into the datasheet | - | - | - | no change now; for the datasheet (not built) |
