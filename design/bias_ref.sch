@@ -260,5 +260,5 @@ C {lab_pin.sym} 840 1910 0 1 {name=l_MNBN_d sig_type=std_logic lab=vbnb}
 N 740 1970 840 1970 {lab=vss}
 C {lab_pin.sym} 840 1970 0 1 {name=l_MNBN_s sig_type=std_logic lab=vss}
 T {vbnb diode: the unit of each follower's sink MS
-(0.5u/8u, 4 units there, about 0.14 uA); L 8u:
+(0.5u/8u, 4 units there, 0.12 to 0.15 uA); L 8u:
 little DIBL, so the sinks' gds stays low} 950 1895 0 0 0.25 0.25 {}

@@ -27,8 +27,9 @@ T {MB pull-up, about 0.41 uA from vbpb: L 2u as
 bias_ref's vbpb diode MPB (0.4u/2u), 9:1. It
 carries I(MF) + I(MSH) and feeds the rising edge:
 0.41 uA against 0.11 uA for 20 mV at 64 kHz into
-13.45 pF. W 3.6u, not 4u: keeps both followers
-and the vbnb feed within the 1 uA budget.} -60 -400 0 0 0.25 0.25 {}
+13.45 pF. W 3.6u, 0.9 of the first cut: both
+followers and the vbnb feed draw 0.85 uA, under
+the first cut's 0.90 uA.} -60 -400 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -120 0 0 {name=MF l=8u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 20 -150 20 -170 {lab=out}
 C {lab_pin.sym} 20 -170 0 1 {name=l5 sig_type=std_logic lab=out}
@@ -41,8 +42,8 @@ C {lab_pin.sym} 100 -120 0 1 {name=l8 sig_type=std_logic lab=out}
 T {MF follower, well at its source, drain at X,
 about 0.13 to 0.16 uA. W/L 1/4 raises its Vsg so
 that Vsd = out - X (X is MD's hv Vgs) stays near
-0.19 V at slow_cold; L 8u halves its gds
-against 1u/4u: DC loss 0.07 to 0.10 dB.} -60 -40 0 0 0.25 0.25 {}
+0.19 V at slow_cold; L 8u: a third less gds
+than 1u/4u, DC loss 0.07 to 0.10 dB.} -60 -40 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 -480 0 0 {name=MSH l=0.5u w=2u ng=1 m=20 model=sg13_hv_nmos spiceprefix=X}
 N 620 -510 620 -530 {lab=out}
 C {lab_pin.sym} 620 -530 0 1 {name=l9 sig_type=std_logic lab=out}
@@ -66,7 +67,7 @@ N 580 -120 540 -120 {lab=x}
 C {lab_pin.sym} 540 -120 0 0 {name=l15 sig_type=std_logic lab=x}
 N 620 -120 700 -120 {lab=vss}
 C {lab_pin.sym} 700 -120 0 1 {name=l16 sig_type=std_logic lab=vss}
-T {MD diode at X, about 11 nA: its gm (0.3 to 0.4
+T {MD diode at X, about 11 nA: its gm (about 0.3
 uS) is most of X's conductance and puts X's pole
 above the loop's unity gain (no peaking at any
 corner). hv: X sits at 0.35 to 0.57 V, above the

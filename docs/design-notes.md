@@ -154,6 +154,47 @@ The stretch rows stay pending with the best figures of attempt 1.
   0.278 V over the three corners; then 25 mV lower for the stack at slow_cold (above): 0.221 V
   (fast_hot) to 0.257 V (slow_cold), from `cm`.
 
+## The output follower (design review of the first cut, R2)
+
+The follower keeps MF, a PMOS source follower with its well at its source, and gets its output
+conductance from shunt feedback: MF's drain current into a node X with an hv diode MD (2u/0.5u, about
+11 nA) and a sink MS (lv 0.5u/8u x 4, 0.12 to 0.15 uA, gate line vbnb from one shared branch in
+bias_ref), mirrored x20 by MSH onto the output, which sinks the load's current (0.24 to 0.27 uA); MB
+(3.6u/2u) pulls up 0.41 uA. Output conductance about gm(MF) x (1 + 25 dB of loop gain). Both
+followers and the vbnb feed draw 0.845 uA at tt (first cut 0.90 uA), within the 1 uA budget.
+Figures on the schematic, `signoff sim signoff/espira.toml BENCH --corner C` (the follower's branch):
+peak gain of the 64 kHz code 11.84 dB (tt), 11.89 (slow_cold), 11.99 (fast_hot), against 10.54 dB
+(tt) with the first cut's follower; thd64 -52.8, -51.7, -53.9 dB; idd 1.508, 1.637, 1.335 uA; at tt
+thd -51.19 dB and noise 160.65 uV. Scratch decks on the committed netlist (not benches of the
+project): -3 dB at 684 kHz (tt), 622 kHz (slow_cold), 708 kHz (fast_hot) into 13.45 pF, peaking at
+most 0.06 dB; loop gain 24.8 to 25.2 dB, unity at 401 to 420 kHz, phase margin 64 to 73 degrees. With
+the extracted core: 64 kHz code 12.01 dB at fast_hot, 11.85 dB at slow_cold; thd64 -51.5 (slow_cold)
+and -52.8 dB (fast_hot).
+
+Not kept (scratch runs at code n1 29 n4 28 of range 1):
+- Bias that follows rng: 0.9 uA a follower gives a pole of 240 to 245 kHz, 1.35 uA with MF 16u/0.5u
+  414 to 435 kHz: about 2.7 uA for both followers in range 1, where idd is measured.
+- A PMOS flipped follower: MF sits in triode (Vsd 1 to 14 mV) on a 0.25 V input; gain -12.5 to
+  -53.3 dB.
+- Class AB: not simulated; by hand it at most doubles gm per current (about 330 to 370 kHz at tt),
+  and a complementary follower cannot sit on a 0.22 to 0.26 V input without a level shifter.
+- A super source follower without the diode at X: 7.7 dB of peaking at tt, 8.4 dB at slow_cold,
+  near 2 MHz.
+- A resistor sink at X: the pole falls to 261 kHz at fast_hot.
+
+Failures on the way:
+- An lv NMOS diode at X: X at 0.064 V at fast_hot, the sink in triode, the pole at 440 kHz (lv NMOS
+  need only 0.06 to 0.10 V at 10 nA on ff at 70 C). Fix: the hv diode and shunt.
+- MF 0.5u/1u: 0.2 dB of DC loss from its output conductance. Fix: MF 2u/8u (0.07 to 0.10 dB).
+- A sink bias branch inside each follower: noise 236.5 uV (`noise`, tt), 47% of the output noise
+  power from that branch (ngspice's per-device summary). Fix: one vbnb branch for both followers,
+  whose noise reaches both outputs alike (164.4 uV), then MF 2u/8u (160.65 uV).
+- MD and MSH 4u/1u: 1.3 to 2.0 dB of peaking; a shunt ratio of 25 or 30: 1.1 and 2.4 dB at
+  fast_hot. Not kept.
+- THD at the 64 kHz code rose from -56.3 dB (the first cut's follower at the same code, scratch) to
+  -52.8 dB (tt): the old follower's 139 kHz pole filtered the core's third harmonic; the new one
+  passes the core's own -53.1 dB.
+
 ## Start-up of vcm's loop (design review of the first cut, R3)
 
 ### Lowering gmin does not stop the first cut's loop at every corner
