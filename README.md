@@ -32,8 +32,8 @@ the Python model and its row, the datasheet, and the stretch rows of Q reaching 
                                           voutp|                     voutn|
                                    +-----------v------+        +----------v-------+
                                    | out_buffer: PMOS |        | out_buffer: PMOS |
-                                   | follower, well at|        | follower, well at|
-                                   | source, 0.45 uA  |        | source, 0.45 uA  |
+                                   | follower, shunt  |        | follower, shunt  |
+                                   | feedback, 0.41 uA|        | feedback, 0.41 uA|
                                    +-----------+------+        +----------+-------+
                                           outp |                     outn |
 ```
