@@ -99,14 +99,18 @@ def run_deck(text: str, folder: Path, name: str) -> str:
 
 
 def _ac_batch(c: Corner, codes: list[Code], folder: Path, tag: str, temp: float | None) -> None:
-    lines = [deck_head(c, f"AC sweep of {len(codes)} codes"), ".control", "set filetype=binary"]
+    # Only the vectors read back are kept, and each code's plots are destroyed once written: one
+    # ngspice process sweeps up to a hundred codes or more, and with every node kept it grew past 2.9 GB
+    # and was killed for memory in a whole sign-off run (design notes).
+    lines = [deck_head(c, f"AC sweep of {len(codes)} codes"), ".save v(outp) v(outn) v(tsense)", ".control",
+             "set filetype=binary"]
     for code in codes:
         # reset brings back the header's .temp, so a temperature of the bench's own is set after it
         # and read back from the simulator before each sweep.
         lines.append(set_code(code).rstrip())
         if temp is not None:
             lines += [f"set temp = {temp}", "op", "print v(tsense)"]
-        lines += [AC_SWEEP, f"write {code_name(code)}.raw v(outp) v(outn)"]
+        lines += [AC_SWEEP, f"write {code_name(code)}.raw v(outp) v(outn)", "destroy all"]
     lines += [".endc", ".end", ""]
     out = run_deck("\n".join(lines), folder, tag)
     if temp is not None:

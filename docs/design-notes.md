@@ -294,6 +294,22 @@ Failures on the way (each a `signoff run signoff/c4_core.toml` or a Magic batch 
 - Fix: each end is its own bench (`cmloop_lo`, `cmloop_hi`), the same script with the code as its
   argument.
 
+### One AC batch grew past 2.9 GB and was killed for memory
+- Failed: the whole sign-off on a clean clone (`.ci/run`, 2026-12-23): gain at tt and drift at
+  slow_cold gave no figure, "ngspice failed ... exit -9"; the kernel's log shows the out-of-memory
+  killer taking an ngspice of 2.9 GB.
+- Cause: one ngspice process sweeps a whole batch of codes (137 in the 32 kHz window of range 1), and
+  each AC plot kept every node of the extracted core: 204 MB after 8 codes.
+- Fix: the AC batches save only v(outp), v(outn) and v(tsense) and destroy each code's plots once
+  written: 33 MB after the same 8 codes (ngspice -b on that run's deck, /usr/bin/time -v).
+
+### The planted fault's patch no longer applied
+- Failed: the same run: "no_startup_leg: patch exited with 1: 1 out of 1 hunk FAILED".
+- Cause: the patch was written before the follower's vbnb branch was added at the end of
+  design/bias_ref.sch, so its context no longer matched.
+- Fix: the patch written again against the current schematic; on a copy with it applied, `powerup`
+  at slow_cold gives vcm 256.9 mV from its settled value at 1 ms (row r3_powerup_vcm red).
+
 ### ngspice writes an operating point's scale again
 - Failed: `coverage`, slow_cold: the reader refused coverage_op_r0.raw, 'variable v(vdd) listed
   twice'.
