@@ -45,36 +45,60 @@ I1 = (n1 + 3)/3 x 1.16 nA and I4 = (n4 + 2)/2 x 1.22 nA at 27 C in range 0 (an a
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/espira.toml` (the whole sign-off, every
-bench at every corner) on the schematic netlists that `make netlist` writes from `design/*.sch`, on
-2026-12-23. Corners: tt (tt, 1.20 V, 27 C), slow_cold (ss, wcs, 1.08 V, 0 C), fast_hot (ff, bcs, 1.32 V,
-70 C); the supply-current row runs at 1.2 V and 27 C at each corner's process. The verdict of that run
-is SIGNOFF OPEN: every failing item is on the pending list.
+Every figure below comes from one run of `.ci/run` (`make ci`: `signoff run signoff/espira.toml`, every
+bench at every corner) on a clean clone of commit 24610f6, 2026-12-23, with c4_core drawn and
+extracted (capacitance only) and the other blocks as schematics. Corners: tt (1.20 V, 27 C),
+slow_cold (ss, 1.08 V, 0 C), fast_hot (ff, 1.32 V, 70 C); the supply-current row runs at 1.2 V and
+27 C at each corner's process. Verdict: SIGNOFF OPEN (only model_f0, not built, fails; it is pending);
+`signoff run signoff/c4_core.toml`: SIGNOFF PASS (DRC, LVS, PEX, the core's row). The table is the
+output of `python3 docs/results_table.py` on that run. Noise on the schematic core: 160.81 uV
+(`signoff sim signoff/espira.toml noise --corner tt --schematic`) against 158.45 uV extracted.
+The lowest peak gain, 10.03 dB at tt, has only 0.03 dB of margin: it is the thinnest row.
 
-| row (figure) | limit | tt | slow_cold | fast_hot | status |
-|---|---|---|---|---|---|
-| range 0 lowest f0 (coverage.r0_f0_lowest_hz) | <= 1000 Hz | 721 | 656 | 805 | met (schematic) |
-| range 0 highest f0 (coverage.r0_f0_highest_hz) | >= 8000 Hz | 22710 | 20597 | 25363 | met (schematic) |
-| range 1 lowest f0 (coverage.r1_f0_lowest_hz) | <= 8000 Hz | 5759 | 5229 | 6389 | met (schematic) |
-| range 1 highest f0 (coverage.r1_f0_highest_hz) | >= 64000 Hz | 154406 | 136980 | 170286 | met (schematic) |
-| lowest Q near 2 kHz (qrange.q_lo_2k) | <= 1.0 | 0.583 | 0.523 | 0.672 | met (schematic) |
-| highest Q near 2 kHz (qrange.q_hi_2k) | >= 3.0 (stretch 4.0) | 4.47 | 4.82 | 3.996 | met (schematic), stretch missed at fast_hot |
-| lowest Q near 16 kHz (qrange.q_lo_16k) | <= 1.0 | 0.604 | 0.525 | 0.686 | met (schematic) |
-| highest Q near 16 kHz (qrange.q_hi_16k) | >= 3.0 (stretch 4.0) | 4.30 | 4.72 | 3.91 | met (schematic), stretch missed at fast_hot |
-| peak gain, 4 kHz code (gain.peak_gain_db) | 10 to 14 dB | 12.16 | 12.02 | 12.87 | met (schematic) |
-| f0 drift 0 to 70 C (drift.f0_drift_pct) | <= 8 % | 0.44 | 0.44 | 0.48 | met (schematic) |
-| THD, 20 mVpp, 4 kHz code (thd.thd_db) | <= -40 dB | -51.0 | -49.9 | -51.8 | met (schematic) |
-| output noise, 100 Hz to 100 kHz (noise.vn_uvrms) | <= 400 uV, tt | 157 | - | - | met (schematic) |
-| supply current, 16 kHz code (idd.idd_ua) | <= 4 uA at 1.2 V, 27 C | 1.55 | 1.65 | 1.37 | met (schematic) |
-| model f0 error (model.f0_error_pct) | <= 5 % | - | - | - | not built: pending |
-| f0 sigma/mean under mismatch (mismatch.f0_hz) | <= 0.03, stretch | - | - | - | not built: pending |
-
-The codes found by the trim searches in that run: the 4 kHz code is n1 4, n4 6 (tt and slow_cold) and
-n1 3, n4 5 (fast_hot); the 16 kHz code is n1 2, n4 2 of range 1 (tt, slow_cold) and n1 1, n4 2
-(fast_hot). The design review's findings and the project's own rows are in `docs/review.md`; the
-design failures met on the way in `docs/design-notes.md`. At slow_cold, range 1 codes 26 to 31 (f0
-above 116 kHz, beyond the 64 kHz range) leave the tail DAC under 80 mV and are listed by the coverage
-bench as saturated.
+| row (figure) | limit | tt | slow_cold | fast_hot | worst (corner) | margin | status |
+|---|---|---|---|---|---|---|---|
+| range0_low_edge (coverage.r0_f0_lowest_hz) | <= 1000 Hz | 730.2 | 664.8 | 819.9 | 819.9 (fast_hot) | 180.1 Hz | met |
+| range0_high_edge (coverage.r0_f0_highest_hz) | >= 8000 Hz | 9937 | 9028 | 11141 | 9028 (slow_cold) | 1028 Hz | met |
+| range1_low_edge (coverage.r1_f0_lowest_hz) | <= 8000 Hz | 5831 | 5301 | 6459 | 6459 (fast_hot) | 1541 Hz | met |
+| range1_high_edge (coverage.r1_f0_highest_hz) | >= 64000 Hz | 75295 | 68144 | 83431 | 68144 (slow_cold) | 4144 Hz | met |
+| range0_full (coverage.r0_worst_miss_pct) | <= 10 % | 5.005 | 5.001 | 5.007 | 5.007 (fast_hot) | 4.993 % | met |
+| range1_full (coverage.r1_worst_miss_pct) | <= 10 % | 4.916 | 4.913 | 4.918 | 4.918 (fast_hot) | 5.082 % | met |
+| q_low_2k (qrange.q_lo_2k) | <= 1  | 0.5801 | 0.5281 | 0.6642 | 0.6642 (fast_hot) | 0.3358 | met |
+| q_high_2k (qrange.q_hi_2k) | >= 3  | 4.465 | 4.809 | 3.987 | 3.987 (fast_hot) | 0.987 | met |
+| q_low_16k (qrange.q_lo_16k) | <= 1  | 0.5828 | 0.5159 | 0.6509 | 0.6509 (fast_hot) | 0.3491 | met |
+| q_high_16k (qrange.q_hi_16k) | >= 3  | 4.359 | 4.647 | 3.987 | 3.987 (fast_hot) | 0.9871 | met |
+| q_steps_2k (qrange.q_worst_miss_2k_pct) | <= 10 % | 7.068 | 5.326 | 6.950 | 7.068 (tt) | 2.932 % | met |
+| q_steps_16k (qrange.q_worst_miss_16k_pct) | <= 10 % | 6.986 | 4.886 | 6.935 | 6.986 (tt) | 3.014 % | met |
+| peak_gain_q2_min (gain.peak_gain_min_db) | >= 10 dB | 10.03 | 11.30 | 11.31 | 10.03 (tt) | 0.0337 dB | met |
+| peak_gain_q2_max (gain.peak_gain_max_db) | <= 14 dB | 12.35 | 12.46 | 12.64 | 12.64 (fast_hot) | 1.363 dB | met |
+| f0_drift (drift.f0_drift_pct) | <= 8 % | 0.4958 | 0.4595 | 0.8505 | 0.8505 (fast_hot) | 7.149 % | met |
+| thd_4k (thd.thd_db) | <= -40 dB | -51.60 | -50.31 | -53.69 | -50.31 (slow_cold) | 10.31 dB | met |
+| output_noise (noise.vn_uvrms) | <= 400 uV | 158.4 | - | - | 158.4 (tt) | 241.6 uV | met |
+| supply_current (idd.idd_ua) | <= 4 uA | 1.508 | 1.637 | 1.329 | 1.637 (slow_cold) | 2.363 uA | met |
+| model_f0 (model.f0_error_pct) | <= 5 % | - | - | - | - | - | not measured |
+| f0_sigma_mismatch (mismatch.f0_hz) | <= 0.03  | 0.01032 | - | - | 0.01032 (tt) | 0.01968 | met (stretch) |
+| q4_2k (qrange.q_hi_2k) | >= 4  | 4.465 | 4.809 | 3.987 | 3.987 (fast_hot) | -0.01305 | missed (stretch) |
+| q4_16k (qrange.q_hi_16k) | >= 4  | 4.359 | 4.647 | 3.987 | 3.987 (fast_hot) | -0.01287 | missed (stretch) |
+| dr1_min_branch (branches.min_branch_na) | >= 1 nA | 1.164 | 1.055 | 1.341 | 1.055 (slow_cold) | 0.05503 nA | met |
+| dr2_a_r0_code0 (loopgain.a_r0_code0) | >= 150  | 1073 | 1423 | 313.8 | 313.8 (fast_hot) | 163.8 | met |
+| dr2_a_r0_code31 (loopgain.a_r0_code31) | >= 150  | 689.7 | 741.9 | 522.2 | 522.2 (fast_hot) | 372.2 | met |
+| dr2_a_r1_code0 (loopgain.a_r1_code0) | >= 150  | 866.9 | 952.1 | 590.4 | 590.4 (fast_hot) | 440.4 | met |
+| dr2_a_r1_code31 (loopgain.a_r1_code31) | >= 150  | 378.7 | 419.2 | 283.7 | 283.7 (fast_hot) | 133.7 | met |
+| dr4_cm_r0_code0 (cm.cm_err_r0_code0_mv) | >= -25 and <= 25 mV | 0.949 | 0.6917 | 4.417 | 4.417 (fast_hot) | 20.58 mV | met |
+| dr4_cm_r1_code31 (cm.cm_err_r1_code31_mv) | >= -25 and <= 25 mV | 9.116 | 5.600 | 12.63 | 12.63 (fast_hot) | 12.37 mV | met |
+| dr5_pm_r0_code0 (cmloop_lo.pm_r0_code0_deg) | >= 45 deg | 89.45 | 89.48 | 89.63 | 89.45 (tt) | 44.45 deg | met |
+| dr5_pm_r1_code31 (cmloop_hi.pm_r1_code31_deg) | >= 45 deg | 90.43 | 94.51 | 90.34 | 90.34 (fast_hot) | 45.34 deg | met |
+| review2_vsd4 (headroom.vsd4_min_v) | >= 0.16 V | 0.3887 | 0.5064 | 0.2288 | 0.2288 (fast_hot) | 0.06881 V | met |
+| r2_thd_64k (thd64.thd_64k_db) | <= -40 dB | -52.23 | -51.55 | -52.84 | -51.55 (slow_cold) | 11.55 dB | met |
+| dr9_q09_2k (qrange.n_q09_2k) | >= 2  | 11.00 | 16.00 | 7.000 | 7.000 (fast_hot) | 5.000 | met |
+| dr9_q33_2k (qrange.n_q33_2k) | >= 2  | 8.000 | 13.00 | 5.000 | 5.000 (fast_hot) | 3.000 | met |
+| dr9_q09_16k (qrange.n_q09_16k) | >= 2  | 11.00 | 18.00 | 7.000 | 7.000 (fast_hot) | 5.000 | met |
+| dr9_q33_16k (qrange.n_q33_16k) | >= 2  | 10.00 | 14.00 | 5.000 | 5.000 (fast_hot) | 3.000 | met |
+| dr3_offleg_i1 (dac.offleg_i1_pct) | <= 1 % | 0.004387 | 0.0001948 | 0.2317 | 0.2317 (fast_hot) | 0.7683 % | met |
+| dr3_offleg_i4 (dac.offleg_i4_pct) | <= 1 % | 0.002912 | -0.0006443 | 0.2166 | 0.2166 (fast_hot) | 0.7834 % | met |
+| dr3_offleg_range (dac.offleg_range_pct) | <= 1 % | 8.761e-05 | 1.528e-06 | 0.00873 | 0.00873 (fast_hot) | 0.9913 % | met |
+| r3_powerup_vcm (powerup.vcm_err_mv) | <= 2 mV | 0.00446 | 0.00888 | 0.001733 | 0.00888 (slow_cold) | 1.991 mV | met |
+| r3_powerup_vocm (powerup.t_vocm_ms) | <= 2.5 ms | 1.553 | 1.848 | 1.225 | 1.848 (slow_cold) | 0.6521 ms | met |
 
 ## Commands
 
