@@ -13,7 +13,7 @@ import sys
 import numpy as np
 
 from espira.bench import figure, main, note
-from espira.probes import core_roles
+from espira.probes import core_block, core_roles
 from espira.rawfile import read_raw
 from espira.sim import SimulationError, corner, deck_head, run_deck, set_code
 
@@ -27,10 +27,11 @@ def probed_netlist(text: str) -> str:
     (flat, devices found by their nets: espira.probes) the ng terminal of the CMFB's diodes and of the
     drains of Ma2 and Mb2 becomes ng_drv; the loads' gates and the wiring capacitance of ng stay on
     ng, the side that the diode drives."""
-    m = re.search(r"(?ims)^\.subckt\s+c4_core\b.*?^\.ends\b", text)
-    if not m:
-        raise SimulationError("the netlist has no subcircuit c4_core")
-    block = m.group(0)
+    try:
+        block = core_block(text)
+    except ValueError as err:
+        raise SimulationError(str(err)) from err
+    start = text.index(block)
     lines = block.splitlines()
     hits = [i for i, ln in enumerate(lines) if re.search(r"\scmfb\s*$", ln.strip().lower()) and ln.lower().startswith("x")]
     if len(hits) == 1:
@@ -40,7 +41,7 @@ def probed_netlist(text: str) -> str:
         words[-2] = "ng_drv"
         lines[hits[0]] = " ".join(words)
         lines.insert(hits[0] + 1, "Vinj ng ng_drv dc 0 ac 1")
-        return text[:m.start()] + "\n".join(lines) + text[m.end():]
+        return text[:start] + "\n".join(lines) + text[start + len(block):]
     if hits:
         raise SimulationError(f"c4_core holds {len(hits)} cmfb instances, expected 1")
     try:
@@ -58,7 +59,7 @@ def probed_netlist(text: str) -> str:
     if moved != len(drive):
         raise SimulationError(f"moved {moved} of the {len(drive)} CMFB devices onto ng_drv")
     lines.insert(len(lines) - 1, "Vinj ng ng_drv dc 0 ac 1")
-    return text[:m.start()] + "\n".join(lines) + text[m.end():]
+    return text[:start] + "\n".join(lines) + text[start + len(block):]
 
 
 def run():
