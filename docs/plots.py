@@ -22,7 +22,7 @@ bench (spec/BENCH/CORNER/ or spec/BENCH/tt_sample_N/):
 - docs/ac_codes.png: coverage at tt, |H| of the diagonal codes 0, 8, 16, 24 and 31 of both ranges from
   coverage_r0.raw and coverage_r1.raw (32 AC plots each, code 0 first; the AC input is 1 V
   differential).
-Each title names the run folder, the bench, the corner and the netlist, which it reads from the
+Each caption names the run folder, the bench, the corner and the netlist, which it reads from the
 bench's cells.spice (a cell that signoff extracted is marked there "extracted by Magic"). A file that
 is missing or holds less than the plot needs ends the script with exit status 1 and the reason; no
 plot is drawn from part of its data.
