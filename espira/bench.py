@@ -19,6 +19,13 @@ def figure(name: str, value: float) -> None:
     print(f"{name} = {value:.6g}", flush=True)
 
 
+def bandpass_figures(bp) -> None:
+    """Print the three figures of one code's bandpass (espira.extract.Bandpass): f0_hz, q, peak_gain_db."""
+    figure("f0_hz", bp.f0_hz)
+    figure("q", bp.q)
+    figure("peak_gain_db", bp.peak_gain_db)
+
+
 def note(text: str) -> None:
     print(f"# {text}", flush=True)
 
