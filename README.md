@@ -45,15 +45,24 @@ I1 = (n1 + 3)/3 x 1.16 nA and I4 = (n4 + 2)/2 x 1.22 nA at 27 C in range 0 (an a
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` (`make ci`: `signoff run signoff/espira.toml`, every
-bench at every corner) on a clean clone of commit 24610f6, 2026-12-23, with c4_core drawn and
-extracted (capacitance only) and the other blocks as schematics. Corners: tt (1.20 V, 27 C),
-slow_cold (ss, 1.08 V, 0 C), fast_hot (ff, 1.32 V, 70 C); the supply-current row runs at 1.2 V and
-27 C at each corner's process. Verdict: SIGNOFF OPEN (only model_f0, not built, fails; it is pending);
-`signoff run signoff/c4_core.toml`: SIGNOFF PASS (DRC, LVS, PEX, the core's row). The table is the
-output of `python3 docs/results_table.py` on that run. Noise on the schematic core: 160.81 uV
-(`signoff sim signoff/espira.toml noise --corner tt --schematic`) against 158.45 uV extracted.
-The lowest peak gain, 10.03 dB at tt, has only 0.03 dB of margin: it is the thinnest row.
+Every figure below comes from one sign-off run, `make signoff` (`signoff run signoff/espira.toml`,
+every bench at every corner, then `signoff run signoff/c4_core.toml`), on commit 19ebe1c in the
+project's tree, 2026-12-23. c4_core was drawn and extracted (capacitance only); the other blocks were
+schematics. The clean-clone run of `.ci/run` that closes the issue is named in its closing note.
+
+Corners: tt (1.20 V, 27 C), slow_cold (ss, 1.08 V, 0 C), fast_hot (ff, 1.32 V, 70 C). The
+supply-current row runs at 1.2 V and 27 C at each corner's process.
+
+Verdicts: SIGNOFF PASS for espira, with the stretch rows q4_2k and q4_16k printed as missed (they
+stay on the pending list), and SIGNOFF PASS for c4_core (DRC, LVS, PEX, the core's row).
+
+The table is the output of `python3 docs/results_table.py` on that run. Two points stand out:
+- The model's largest f0 error is 0.63% (slow_cold), against the limit of 5%.
+- The lowest peak gain, 10.03 dB at tt (code 1, 1 of range 1, 8230 Hz), has only 0.03 dB of
+  margin: it is the thinnest row.
+
+The datasheet (`docs/datasheet.md`) gives these rows with the code tables, the plots and the limits of
+use.
 
 | row (figure) | limit | tt | slow_cold | fast_hot | worst (corner) | margin | status |
 |---|---|---|---|---|---|---|---|
@@ -75,7 +84,7 @@ The lowest peak gain, 10.03 dB at tt, has only 0.03 dB of margin: it is the thin
 | thd_4k (thd.thd_db) | <= -40 dB | -51.60 | -50.31 | -53.69 | -50.31 (slow_cold) | 10.31 dB | met |
 | output_noise (noise.vn_uvrms) | <= 400 uV | 158.4 | - | - | 158.4 (tt) | 241.6 uV | met |
 | supply_current (idd.idd_ua) | <= 4 uA | 1.508 | 1.637 | 1.329 | 1.637 (slow_cold) | 2.363 uA | met |
-| model_f0 (model.f0_error_pct) | <= 5 % | - | - | - | - | - | not measured |
+| model_f0 (model.f0_error_pct) | <= 5 % | 0.2466 | 0.6252 | 0.23 | 0.6252 (slow_cold) | 4.375 % | met |
 | f0_sigma_mismatch (mismatch.f0_hz) | <= 0.03  | 0.01032 | - | - | 0.01032 (tt) | 0.01968 | met (stretch) |
 | q4_2k (qrange.q_hi_2k) | >= 4  | 4.465 | 4.809 | 3.987 | 3.987 (fast_hot) | -0.01305 | missed (stretch) |
 | q4_16k (qrange.q_hi_16k) | >= 4  | 4.359 | 4.647 | 3.987 | 3.987 (fast_hot) | -0.01287 | missed (stretch) |
@@ -90,6 +99,10 @@ The lowest peak gain, 10.03 dB at tt, has only 0.03 dB of margin: it is the thin
 | dr5_pm_r1_code31 (cmloop_hi.pm_r1_code31_deg) | >= 45 deg | 90.43 | 94.51 | 90.34 | 90.34 (fast_hot) | 45.34 deg | met |
 | review2_vsd4 (headroom.vsd4_min_v) | >= 0.16 V | 0.3887 | 0.5064 | 0.2288 | 0.2288 (fast_hot) | 0.06881 V | met |
 | r2_thd_64k (thd64.thd_64k_db) | <= -40 dB | -52.23 | -51.55 | -52.84 | -51.55 (slow_cold) | 11.55 dB | met |
+| dr9_model_q09_2k (model.dr9_q09_2k) | >= 2  | 11.00 | 16.00 | 7.000 | 7.000 (fast_hot) | 5.000 | met |
+| dr9_model_q33_2k (model.dr9_q33_2k) | >= 2  | 8.000 | 13.00 | 5.000 | 5.000 (fast_hot) | 3.000 | met |
+| dr9_model_q09_16k (model.dr9_q09_16k) | >= 2  | 11.00 | 17.00 | 8.000 | 8.000 (fast_hot) | 6.000 | met |
+| dr9_model_q33_16k (model.dr9_q33_16k) | >= 2  | 10.00 | 14.00 | 5.000 | 5.000 (fast_hot) | 3.000 | met |
 | dr9_q09_2k (qrange.n_q09_2k) | >= 2  | 11.00 | 16.00 | 7.000 | 7.000 (fast_hot) | 5.000 | met |
 | dr9_q33_2k (qrange.n_q33_2k) | >= 2  | 8.000 | 13.00 | 5.000 | 5.000 (fast_hot) | 3.000 | met |
 | dr9_q09_16k (qrange.n_q09_16k) | >= 2  | 11.00 | 18.00 | 7.000 | 7.000 (fast_hot) | 5.000 | met |
@@ -110,12 +123,23 @@ The lowest peak gain, 10.03 dB at tt, has only 0.03 dB of margin: it is the thin
 One bench at one corner while designing: `make sim BENCH=gain CORNER=tt` (that is
 `signoff sim signoff/espira.toml gain --corner tt`).
 
+A code for a wanted f0 and Q, from the model's map of a corner, with the transistors' figures of that
+code beside it: `python3 -m espira.choose --f0 4000 --q 2 --corner tt --simulate`. One code on the
+transistors by hand: `signoff sim signoff/espira.toml point --corner tt --at n1=3 --at n4=7 --at rng=1`
+(one `--at` a parameter: `--at n1=3,n4=7` sweeps n1 over both values).
+
+The datasheet's maps and plots, from a whole sign-off run (`make signoff`):
+`python3 docs/maps.py --run build/signoff/espira` (the code maps in `docs/maps/`, the heat maps and the
+Q-against-ratio curve) and `python3 docs/plots.py --run build/signoff/espira` (AC responses, noise
+spectrum, THD against amplitude, mismatch histogram). Both need matplotlib, which CI does not use.
+
 ## Tools this project needs
 
 - `signoff`: the project's sign-off. Only a run whose last line is SIGNOFF PASS is signed off;
   SIGNOFF OPEN means that everything failing is on `signoff/pending`.
 - ngspice with the OSDI models of the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, xschem (netlists of
-  the leaf cells), GNU make, Python 3 with numpy and pytest (`.ci/run` installs the Python packages).
+  the leaf cells), Magic (the drawn core), GNU make, Python 3 with numpy and pytest (`.ci/run` installs
+  the Python packages); matplotlib for the datasheet's plots only.
 
 ## Layout of the repository
 
@@ -128,12 +152,16 @@ One bench at one corner while designing: `make sim BENCH=gain CORNER=tt` (that i
   extracted capacitance of vx and vout; `plot_c4_core.py`, the generator of docs/c4_core_layout.png.
 - `benches/`: `fixture.spice` (supply, PTAT reference, 1 kohm sources, C1-copy loads, code pins), the
   plain decks (`coverage.sp`, `dac.sp`, `core_f0.sp`) and the command benches with their trim
-  searches (Python).
+  searches (Python); `model.py` is the model's bench (its block simulations, its maps and its check
+  against the transistors), `point.py` one code, `thd_amp.py` THD against the input amplitude.
 - `espira/`: the product code: raw-file reader, f0/Q/gain/THD/noise extraction, worst-case picker,
-  the shared code search, the code law (codes.py), the core's devices by their nets (probes.py) and
-  the simulation runner.
+  the shared code search, the code law (codes.py), the core's devices by their nets (probes.py), the
+  simulation runner, the core's netlist flattened (netlist.py), the C4 model (model.py) and the code
+  chooser (choose.py).
 - `tests/`: pytest; `tests/cases/` holds the inputs the project writes itself; `tests/faults/` the
   planted fault's patch (no start-up leg).
 - `signoff/`: `espira.toml`, the locked `espira.limits.toml` (an equal copy), `c4_core.toml` (the
   drawn core alone: DRC, LVS, PEX and one row), `pending`.
-- `docs/`: design notes, the review table and the picture of the drawn core.
+- `docs/`: the datasheet, design notes, the review table, the model's code maps (`docs/maps/`, written
+  by `docs/maps.py`), the plots with their generators (`maps.py`, `plots.py`, `layout/plot_c4_core.py`)
+  and the README's results table (`results_table.py`).

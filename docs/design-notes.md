@@ -316,3 +316,78 @@ Failures on the way (each a `signoff run signoff/c4_core.toml` or a Magic batch 
 - Cause: `write` puts the plot's scale first, and an operating point's scale is its first node,
   v(vdd), which the deck also named.
 - Fix: the deck writes two computed vectors (tail_vsd, cm_err) whose names cannot be the scale.
+
+## The C4 model (espira/model.py, benches/model.py)
+
+What the model is: the nodal solution of the core's differential half circuit (vx and vout). It
+reduces to equation (7) of "A Low-Power Programmable Bandpass Filter Section for Higher Order Filter
+Applications" when go, g1 and the input-to-output capacitance are zero. The output followers are
+added as a fitted low-pass. Its inputs come from block simulations of the run's own netlist:
+- the DAC currents of every code, from bias_ref with both DACs;
+- the operating point of every core finger on vx or vout, with the core fed by ideal sources at those
+  currents;
+- each MIM unit's value from an AC simulation of one unit;
+- the extraction's wiring capacitors, read from the netlist;
+- the followers' response and input capacitance, from the two followers with bias_ref.
+
+Figures of the model bench below come from `signoff sim signoff/espira.toml model --corner C`, with
+c4_core extracted.
+
+### The follower is not one pole
+- Failing case: a one-pole fit a / (1 + s/wp) of the follower's AC response misfit it by 15% up to
+  300 kHz. It gave a = 1.000 against the simulated 0.990. Every code's model peak gain then stood
+  0.09 to 0.10 dB above the transistors' (tt).
+- Cause: the shunt feedback of the follower gives a pair of poles near 700 kHz with Q 0.68. The
+  magnitude is flat to 0.06% at 64 kHz while the phase is already at -7.8 degrees.
+- Fix: a second-order fit a / (1 + s/(wp qp) + s^2/wp^2), least squares on 1/H up to 1 MHz. The misfit
+  is 2.7 to 2.9%, near 1 MHz only. The largest gain error fell to 0.025 dB (tt). The fit at first
+  worked in rad/s and failed at fast_hot ("fits no second-order low-pass"): its columns differed by
+  10^13 and least squares lost the constant term. It now fits in w/wmax.
+
+### One follower's noise counted the bias lines twice
+- Failing case: the model's output noise of the 4 kHz code was 281 uV against 158.45 uV from
+  .noise of the channel (tt). Of that, 241.6 uV was "followers".
+- Cause: the block simulated one follower and doubled its noise. That noise includes the noise of the
+  followers' bias lines (vbpb, vbnb), which the two followers of the channel share. It moves both
+  outputs alike and leaves the differential output.
+- Fix: the block holds both followers on one bias_ref, with the fixture's loads, and takes .noise of
+  v(outp, outn). The model then gave 157.87 uV against 158.45 uV (tt). The check against .noise is
+  printed by the bench as noise_error_pct.
+
+### 1024 operating points a range took too long as one .op each
+- Failing case: one .op per code, with about 320 printed quantities each, did not finish the 2048
+  codes of both ranges in 17 minutes, at 14 MB of deck per batch.
+- Fix: one DC sweep of an index source steps the core's ideal current sources through the codes. Each
+  source is a pwl table of the index, exact at whole steps. The fingers' quantities are saved with
+  .save and read from the raw file. All 2048 codes take under a second of simulation. Two figures of
+  ngspice's raw file are named as a voltage or a current (v(@...[sid]), i(@...[ids])), and the reader
+  accepts both forms.
+- The bench's codes moved by 0.03% of f0 between the .op and the sweep: 0.226% became 0.247% at
+  (31, 31, 1) (tt). That is the operating points' convergence, not the model.
+
+### The model against the transistors
+`model_f0` was met at every corner on the first build, well inside the aim of 2%. The figures below
+come from the model bench of the sign-off run `make signoff` of commit 19ebe1c (extracted c4_core):
+
+| corner | f0 error | Q error | gain error | noise error |
+|---|---|---|---|---|
+| tt | 0.247% | 0.278% | 0.025 dB | 0.36% |
+| slow_cold | 0.625% | 0.463% | 0.100 dB | 0.35% |
+| fast_hot | 0.230% | 0.392% | 0.048 dB | 0.41% |
+
+The largest f0 error is always at (31, 31) of range 1, near 75 kHz. There the follower's fit and the
+fingers' non-quasi-static charge matter most.
+
+What the model leaves out, each below 0.3% of f0 by its size:
+- the DACs' output capacitance and conductance on vx: about 34 switch drains, against 13.8 pF;
+- the CMFB pairs' tails, taken to follow half of their output and no more;
+- the 1 kohm input resistors of the fixture: a pole near 12 MHz;
+- the charge matrix's small asymmetry, taken as the mean of the two C2 rows: up to 15 fF at the top of
+  range 1.
+
+### `--at n1=3,n4=7` runs three codes
+- Failing case: `signoff sim signoff/espira.toml point --at n1=3,n4=7,rng=1` started three runs (n1 = 3,
+  then n1 = n4 = 7, then n1 = rng = 1) instead of one code.
+- Cause: signoff reads the commas inside one --at as a sweep of that parameter.
+- Fix: one --at for each parameter (`--at n1=3 --at n4=7 --at rng=1`). The chooser builds its command
+  that way.

@@ -19,7 +19,7 @@ schematics; the worst corner is named, the others are in the run's
 | DR-6 mismatch of the shared chain | 30 samples at tt, sigma/mean of f0 <= 3% (stretch) | `mismatch` (f0_sigma_mismatch) | tt | sigma/mean 1.03% over 30 samples at the fixed 4 kHz code n1 10 n4 10 of range 0 (chosen at tt on the schematic, where it gives 3793 Hz) | met; every DAC unit leg, pair half and MIM unit is its own instance |
 | DR-7 headroom at slow_cold | the coverage sweep at slow_cold, with its list of codes that saturate | `coverage` | slow_cold | no code of either range saturates (the tail DAC stays above 80 mV up to code 31 of range 1, 68.1 kHz) | met |
 | DR-8 M1's current swing | THD at all three corners | `thd` (thd_4k) | slow_cold | -50.3 dB (tt -51.6, fast_hot -53.7) | met |
-| DR-9 codes in the 2 kHz window | at least two codes with Q <= 0.9 and two with Q >= 3.3 in each window at every corner | `qrange` (dr9_q09_2k, dr9_q33_2k, dr9_q09_16k, dr9_q33_16k) | fast_hot | 7, 5, 7, 5 codes | met, from transistor simulations (the plan asked it of the model, which is not built yet) |
+| DR-9 codes in the 2 kHz window | at least two codes with Q <= 0.9 and two with Q >= 3.3 in each window at every corner | `qrange` (dr9_q09_2k, dr9_q33_2k, dr9_q09_16k, dr9_q33_16k) and `model` (dr9_model_q09_2k, dr9_model_q33_2k, dr9_model_q09_16k, dr9_model_q33_16k) | fast_hot | transistors 7, 5, 7, 5 codes; model 7, 5, 8, 5 codes | met, on the transistors and in the model (sign-off run of commit 19ebe1c) |
 | second review, case 1: the split load | every core branch >= 1 nA at code 0, M3c included | `branches` (dr1_min_branch) | slow_cold | 1.055 nA | fixed: there is no main load M3m; M3 carries all of I4 from the CMFB, whose pairs have tails of 2 I4 and whose diode (two copies of M3) mirrors 2:1 onto each M3, so every CMFB branch carries I4 |
 | second review, case 2: M4's Vsd at fast_hot | Vsg1 + Vsg4 >= 0.16 V at I1 code 0 with I4 code 4 and 5 (range 0) | `headroom` (review2_vsd4) | fast_hot | 0.229 V | fixed: M4's well is at vdd (body effect); the W/L of M1 and M4 were chosen from both ends (design notes) |
 
@@ -49,4 +49,4 @@ another run; the worst corner is named first.
 | R1 the code grid | every frequency of both ranges within 10% of a code, every Q from 1 to 3 within 10% at 2 and 16 kHz, peak gain of the eight Q-nearest-2 codes 10 to 14 dB, at every corner | `coverage` (range0_full, range1_full), `qrange` (q_steps_2k, q_steps_16k), `gain` (peak_gain_q2_min, peak_gain_q2_max) | all three | worst coverage miss 5.007% (range 0) and 4.918% (range 1), both fast_hot; worst Q miss 7.07% (2 kHz) and 6.99% (16 kHz), both tt; peak gain 10.03 dB (tt) to 12.64 dB (fast_hot), 0.03 dB of margin at tt | met: offset DACs I1 = (n1 + 3)/3 Iu1, I4 = (n4 + 2)/2 Iu4 (design notes); with the first cut's DACs the coverage miss was 10.06% and the Q miss 23.2% (tt) |
 | R2 the output follower | peak gain of the 64 kHz Q-nearest-2 code inside 10 to 14 dB with margin; THD of 20 mVpp at that code <= -40 dB (r2_thd_64k) | `gain` (peak_gain_q2_min), `thd64` (r2_thd_64k), `idd` | all three, extracted core | 64 kHz code: 12.01 dB at fast_hot (code n1 25 n4 26), against 10.74 dB with the first cut's follower; THD -51.5 dB (slow_cold), -52.8 dB (fast_hot), -52.8 dB (tt, schematic core); supply current 1.64 uA (slow_cold process), 1.33 uA (fast_hot process) | met: a follower with shunt feedback (design notes); the sign-off run gives every corner |
 | R3 start-up of vcm | from the zero state with gmin 1e-18 S, vcm within 2 mV of its settled value 1 ms after a 100 us supply ramp (r3_powerup_vcm), vout's common mode within 5 mV by 2.5 ms (r3_powerup_vocm); a planted fault without the leg turns r3_powerup_vcm red | `powerup` (r3_powerup_vcm, r3_powerup_vocm); fault no_startup_leg | slow_cold | 0.0048 mV, 1.87 ms (tt 0.0030 mV, 1.57 ms; fast_hot 0.0010 mV, 1.24 ms); without the leg 256.9 mV at slow_cold | met: start-up leg MST in bias_ref (design notes) |
-| R4 a second channel in cascade | no change to the rows; THD against amplitude and the cascade's figures go into the datasheet | - | - | - | no change now; for the datasheet (not built) |
+| R4 a second channel in cascade | no change to the rows; THD against amplitude and the cascade's figures go into the datasheet | `thd_amp` (no row) | tt | THD -40 dB at 45.6 mVpp input; a second channel stays at -40 dB for a first-channel input up to 11.65 mVpp | THD against amplitude and both limits of use in the datasheet (section 'Limits of use'); the cascade's own figures wait for the fourth-order mode |
