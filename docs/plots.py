@@ -1,15 +1,12 @@
 """The datasheet's transistor figures as PNGs in docs/, drawn from sign-off run folders.
 
 The committed PNGs were made by these commands, from the project's root (c4_core extracted, the other
-cells schematic, typical corner):
+cells schematic, typical corner), from the sign-off run of commit 19ebe1c and one run of thd_amp (a
+bench that `signoff run` leaves out, since no row reads it):
 
-    make layout netlist
-    ESPIRA_JOBS=1 signoff sim signoff/espira.toml mismatch --corner tt --samples 30 --out build/runs/ds_mm
-    ESPIRA_JOBS=1 signoff sim signoff/espira.toml noise --corner tt --out build/runs/ds_noise
-    signoff sim signoff/espira.toml coverage --corner tt --out build/runs/ds_cov
+    make signoff
     signoff sim signoff/espira.toml thd_amp --corner tt --out build/runs/ds_thd
-    python3 docs/plots.py --run build/runs/ds_thd --run build/runs/ds_noise \
-        --run build/runs/ds_cov --run build/runs/ds_mm
+    python3 docs/plots.py --run build/runs/ds_thd --run build/signoff/espira
 
 Each --run is a folder that `signoff sim ... --out` wrote; a plot reads the first run that holds its
 bench (spec/BENCH/CORNER/ or spec/BENCH/tt_sample_N/):

@@ -5,7 +5,7 @@ SG13G2. It is built as a capacitively coupled current conveyor (C4), as in "A Lo
 Bandpass Filter Section for Higher Order Filter Applications", without floating gates. Two 5-bit bias
 codes and a range bit set its centre frequency f0 and its Q:
 - range 0 covers 1 to 8 kHz and range 1 covers 8 to 64 kHz;
-- Q runs from below 1 to above 3 at any f0 of either range;
+- Q runs from below 1 to above 3 at 2 kHz and at 16 kHz, the specification's two points;
 - at Q 2 the peak gain is 12 dB, within 2 dB.
 
 It runs from one supply of 1.08 to 1.32 V, from 0 to 70 C, on about 1.5 uA, from a 100 nA PTAT
@@ -314,8 +314,9 @@ THD of the 4 kHz code against the differential input amplitude (**extracted**, t
 - A second channel fed by the first, as in the planned fourth-order cascade, sees the first's output.
   To keep the second channel at -40 dB, the first channel's input must stay under 11.65 mVpp. This
   is taken from the measured output amplitude; two channels in cascade have not been simulated.
-- Higher Q raises the in-band gain (about Q^2 times C1/CT at the peak) and lowers these input limits
-  in proportion.
+- Higher Q raises the in-band gain (about Q^2 times C1/CT at the peak) and so lowers these input
+  limits; that was not simulated here.
+- THD against amplitude was simulated at tt only. The THD row at 20 mVpp holds at every corner.
 
 ### Load and source
 The followers are sized for the fixture's load: 13.5 pF on each output, the copy of one channel's
