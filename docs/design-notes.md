@@ -391,3 +391,16 @@ What the model leaves out, each below 0.3% of f0 by its size:
 - Cause: signoff reads the commas inside one --at as a sweep of that parameter.
 - Fix: one --at for each parameter (`--at n1=3 --at n4=7 --at rng=1`). The chooser builds its command
   that way.
+
+### drift ran out of its 30 minutes in a clean-clone run
+- Failing case: `.ci/run` on a clean clone of 63e2463 ended SIGNOFF FAIL. The bench drift had not
+  finished after 30 minutes at any corner, so row f0_drift gave no value. Every other row passed.
+- Cause: drift searches the eight Q-nearest-2 codes: each range's diagonal, then every candidate
+  within 20% of each target. It then sweeps the eight codes at 0 and 70 C. With signoff running every
+  bench side by side, this took 24 to 29 minutes a corner in the sign-off run of 19ebe1c (gain 24
+  minutes, drift 24 to 29). The clean-clone run crossed 30 minutes.
+- Fix: the bench's time-out (minutes = 60) for gain and drift in signoff/espira.toml. The bench and
+  its codes are unchanged.
+- Not done: letting the model choose the candidates, which would cut the search to a few codes a
+  target. The model is now exact enough for that (0.63% at worst); the search stays as it was for this
+  issue.
