@@ -13,8 +13,8 @@ figure of a whole-channel AC run enters the model.
 3. The capacitors of the core, from the netlist: the MIM units (each unit's value from an AC
    simulation of one unit at the corner) and, in the extraction of the drawn core, its wiring
    capacitors.
-4. The output follower (bias_ref and out_buffer alone, the fixture's load, its input at the core's
-   output voltage): its gain and poles (a second-order fit of its AC response) and its input
+4. The two output followers (bias_ref and two out_buffer, the fixture's loads, their inputs at the
+   core's mean output voltage in the range): its gain and poles (a second-order fit of its AC response) and its input
    capacitance; the two followers' own differential output noise (.noise).
 espira.model turns these into the C4 half circuit (gm1, g1, gm4, go, C1, C2, CW, CL) and the model's
 f0, Q and peak gain, taken from its response by the benches' own extraction.
@@ -27,8 +27,10 @@ The codes are fixed here (CODES): in each range code 0, code 31 and codes from Q
 near 2 kHz (16 kHz), the span that the qrange bench finds; the bench fails if the transistors' Q of
 a range does not reach 1 and 3.
 
-With the argument 'maps' the bench also fills the model's 1024 codes of each range and writes them to
-maps.csv in its run folder (the model's figures only: docs/maps.py copies them into docs/maps/).
+Every run also fills the model's 1024 codes of each range and writes them to maps.csv in its run
+folder (the model's figures only: docs/maps.py copies them into docs/maps/), prints DR-9's counts from
+the model (dr9_q09_2k, dr9_q33_2k, dr9_q09_16k, dr9_q33_16k), and lists the Q-nearest-2 codes that the
+model finds outside 10 to 14 dB. The bench takes no argument.
 """
 
 from __future__ import annotations

@@ -404,3 +404,11 @@ What the model leaves out, each below 0.3% of f0 by its size:
 - Not done: letting the model choose the candidates, which would cut the search to a few codes a
   target. The model is now exact enough for that (0.63% at worst); the search stays as it was for this
   issue.
+
+### The DAC's noise run found no noise plot
+- Failing case: the model bench's DAC block ran 64 operating points and then .noise in one deck.
+  ngspice stopped with "Noise input source vop has no AC value" and then "no such plot named noise1".
+- Cause: the noise input source had no AC value. ngspice also numbers plots across analyses, so after
+  64 operating points the noise plots were noise64 and noise65, not noise1.
+- Fix: a deck of its own for the DAC's noise, with an AC value on the input source, whose first noise
+  plot is noise1.
