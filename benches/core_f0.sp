@@ -2,8 +2,8 @@
 * The core's own bench, for its drawn-block configuration (signoff/c4_core.toml): no DAC, no reference
 * chain and no follower, so that the row judges the core's transistors and capacitors (schematic or
 * extracted) and nothing else. Ideal sources stand for the rest of the channel:
-* - I1 = (n1 + 3)/3 x 1.16 nA into each vx, 2 I4 = (n4 + 2) x 1.22 nA into vs and into each CMFB tail
-*   (the code law of the DACs, architecture plan, section 'Codes'), at n1 = n4 = 0 of range 0, and
+* - I1 = (n1 + 3)/3 x 1.227 nA into each vx, 2 I4 = 2 (n4 + 3)/3 x 1.578 nA into vs and into each
+*   CMFB tail (the code law of the DACs, espira/codes.py), at n1 = n4 = 0 of range 0, and
 *   PTAT like the 100 nA reference: x (T + 273.15)/300.15 at the circuit temperature T;
 * - vcm from an ideal 0.25 V source (bias_ref gives 0.221 to 0.257 V over the corners);
 * - inputs from ideal sources through 1 kohm, common mode 0.6 V, AC 1 V differential (the fixture's);
@@ -14,11 +14,11 @@
 .param n1 = 0 n4 = 0
 Btemp tsense 0 V = temper
 Vdd vdd 0 {vdd}
-Bi1p vdd vxp I = 1.16n*(n1 + 3)/3*(temper + 273.15)/300.15
-Bi1n vdd vxn I = 1.16n*(n1 + 3)/3*(temper + 273.15)/300.15
-Bi4s vdd vs I = 1.22n*(n4 + 2)*(temper + 273.15)/300.15
-Bi4a vdd cmta I = 1.22n*(n4 + 2)*(temper + 273.15)/300.15
-Bi4b vdd cmtb I = 1.22n*(n4 + 2)*(temper + 273.15)/300.15
+Bi1p vdd vxp I = 1.227n*(n1 + 3)/3*(temper + 273.15)/300.15
+Bi1n vdd vxn I = 1.227n*(n1 + 3)/3*(temper + 273.15)/300.15
+Bi4s vdd vs I = 1.578n*2*(n4 + 3)/3*(temper + 273.15)/300.15
+Bi4a vdd cmta I = 1.578n*2*(n4 + 3)/3*(temper + 273.15)/300.15
+Bi4b vdd cmtb I = 1.578n*2*(n4 + 3)/3*(temper + 273.15)/300.15
 Vcm vcm 0 0.25
 Vcmi cmi 0 0.6
 Vip sp cmi dc 0 ac 0.5

@@ -2,9 +2,9 @@
 * An off leg must not leak: the off legs of code 0 together must leak under 1% of a unit current at
 * fast_hot; likewise the x8 range mirror's off legs. Outputs are held at 0.55 V (I1 outputs), 0.7 V
 * (tail) and 0.65 V (CMFB tails); 100 nA PTAT into ibias at the circuit temperature.
-* The grid (architecture plan, section 'Codes'): I1 = (n1 + 3)/3 x Iu1 into each I1 output and
-* 2 I4 = (n4 + 2) x Iu4 into each I4 output, Iu1 = 1.16 nA and Iu4 = 1.22 nA at 27 C (PTAT), so the
-* nominal code-0 currents are I1 = Iu1 and I4 = Iu4, and code 31 gives 34/3 Iu1 and 33/2 Iu4.
+* The code law (espira/codes.py): I1 = (n1 + 3)/3 x Iu1 into each I1 output and 2 I4 = 2 (n4 + 3)/3
+* x Iu4 into each I4 output, Iu1 = 1.227 nA and Iu4 = 1.578 nA at 27 C (PTAT), so the nominal
+* code-0 currents are I1 = Iu1 and I4 = Iu4, and code 31 gives 34/3 of each.
 * Off-leg share of an output = output current - the always-on part's own current (its switch's
 * channel current less the switch's drain junction current; one switch carries the whole part),
 * as a share of Iu1 (I1, the code-0 current) or of Iu4 (an I4 output, which carries 2 Iu4 at
@@ -31,8 +31,8 @@ Vb cmtb 0 0.65
 .control
 op
 let ptat = (v(tsense)+273.15)/300.15
-let iu1 = 1.16e-9*ptat
-let iu4 = 1.22e-9*ptat
+let iu1 = 1.227e-9*ptat
+let iu4 = 1.578e-9*ptat
 let i1p = i(vop)
 let i1n = i(von)
 let i4t = i(vt)
@@ -62,7 +62,7 @@ echo "offleg_i1_pct = $&offleg_i1_pct"
 echo "offleg_i4_pct = $&offleg_i4_pct"
 echo "offleg_range_pct = $&offleg_range_pct"
 let i1_code31_nom_na = 1e9*iu1*34/3
-let i4_code31_nom_na = 1e9*iu4*33/2
+let i4_code31_nom_na = 1e9*iu4*34/3
 * code 31: every bit pin at vdd; the nominal currents stay in the first operating point's plot, op1
 let vhi = v(vdd)
 alter @vb0[dc] = $&vhi

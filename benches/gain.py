@@ -6,13 +6,13 @@ The specification, section 'How each row is measured': gain.peak_gain_min_db and
 
 from espira.bench import figure, main, note
 from espira.extract import worst_case
-from espira.search import EIGHT_TARGETS, CodeSearch
+from espira.search import EIGHT_TARGETS, searcher
 from espira.sim import corner
 
 
 def run():
     c = corner()
-    search = CodeSearch(c.folder / "search")
+    search = searcher(c, "search")
     gains = {}
     for target, rng in EIGHT_TARGETS:
         code, bp = search.q_nearest_2(target, rng)

@@ -18,7 +18,7 @@ def run():
     c = corner()
     if abs(c.vdd - 1.2) > 1e-9 or abs(c.temp - 27.0) > 1e-9:
         raise SimulationError(f"idd runs at 1.2 V and 27 C; this run is at {c.vdd} V and {c.temp} C")
-    code, bp = q_nearest_2(16000.0, 1, c.folder / "i16k")
+    code, bp = q_nearest_2(16000.0, 1, c, "i16k")
     plot = transient(code, 0.0, 1e3, TSTOP, TSTEP, "i(vdd)", c.folder / "tran", "idd")
     t, i = plot.scale, -np.real(plot["i(vdd)"])
     keep = t >= TSTOP - 1e-3

@@ -10,7 +10,7 @@ from espira.sim import corner, output_noise
 
 def run():
     c = corner()
-    code, bp = q_nearest_2(4000.0, 0, c.folder / "n4k")
+    code, bp = q_nearest_2(4000.0, 0, c, "n4k")
     f, density = output_noise(code, c.folder / "noise", "noise")
     vn = integrated_noise(f, density, 100.0, 100e3)
     note(f"code n1 {code[0]} n4 {code[1]} (f0 {bp.f0_hz:.1f} Hz, Q {bp.q:.2f}): {vn * 1e6:.1f} uVrms, 100 Hz to 100 kHz")

@@ -9,7 +9,7 @@ it also counts the codes with Q <= 0.9 and with Q >= 3.3 in each window."""
 
 from espira.bench import figure, main, note
 from espira.extract import worst_case, worst_miss
-from espira.search import CodeSearch
+from espira.search import searcher
 from espira.sim import corner
 
 Q_SPAN = (1.0, 3.0)
@@ -17,8 +17,9 @@ Q_SPAN = (1.0, 3.0)
 
 def run():
     c = corner()
+    search = searcher(c, "q")
     for target, rng, tag in ((2000.0, 0, "2k"), (16000.0, 1, "16k")):
-        inside = CodeSearch(c.folder / f"q{tag}").window(target, rng)
+        inside = search.window(target, rng)
         qs = {code: bp.q for code, bp in inside.items()}
         lo_code, lo = worst_case(qs, "min")
         hi_code, hi = worst_case(qs, "max")

@@ -25,7 +25,7 @@ def run():
     if tag not in TARGETS or len(sys.argv) > 2:
         raise SimulationError(f"unknown argument {sys.argv[1:]}; the targets are {list(TARGETS)}")
     target, rng, name = TARGETS[tag]
-    code, bp = q_nearest_2(target, rng, c.folder / f"t{tag}")
+    code, bp = q_nearest_2(target, rng, c, f"t{tag}")
     f0 = bp.f0_hz
     plot = transient(code, VIN_PP, f0, (SETTLE + WINDOW) / f0, 1.0 / (f0 * POINTS),
                      "v(outp) v(outn)", c.folder / "tran", f"thd_{tag}")

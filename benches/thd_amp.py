@@ -79,7 +79,7 @@ def limits_of_use(amps, thd, vout) -> tuple[float, float]:
 
 def run():
     c = corner()
-    code, bp = q_nearest_2(4000.0, 0, c.folder / "t4k")
+    code, bp = q_nearest_2(4000.0, 0, c, "t4k")
     f0 = bp.f0_hz
     note(f"the 4 kHz code: n1 {code[0]} n4 {code[1]} range {code[2]}, f0 {f0:.1f} Hz, Q {bp.q:.3f}, "
          f"peak gain {bp.peak_gain_db:.2f} dB")

@@ -36,8 +36,8 @@ N 740 90 840 90 {lab=n1a}
 C {lab_pin.sym} 840 90 0 1 {name=l_MN1A_d sig_type=std_logic lab=n1a}
 N 740 150 840 150 {lab=vss}
 C {lab_pin.sym} 840 150 0 1 {name=l_MN1A_s sig_type=std_logic lab=vss}
-T {I1 leg, range 0: 2 chain units = 22 nA = 19
-x Iu1 = 57 x LSB1; 200 um2, sigma(Vt) 0.49 mV} 950 75 0 0 0.25 0.25 {}
+T {I1 leg, range 0: 2 chain units = 22 nA =
+54 x LSB1; 200 um2, sigma(Vt) 0.49 mV} 950 75 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1380 120 0 0 {name=MS1A l=1u w=0.3u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1360 120 0 0 {name=l_MS1A_g sig_type=std_logic lab=vdd}
 N 1400 120 1500 120 {lab=vss}
@@ -68,7 +68,7 @@ N 80 410 180 410 {lab=n1b}
 C {lab_pin.sym} 180 410 0 1 {name=l_MS1B_s sig_type=std_logic lab=n1b}
 T {range switch, gate rng; hv: off leak about 2
 pA at fast_hot} 290 335 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 380 0 0 {name=MP1 l=10u w=2u ng=1 m=57 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 380 0 0 {name=MP1 l=10u w=2u ng=1 m=54 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 700 380 0 0 {name=l_MP1_g sig_type=std_logic lab=vbp1}
 N 740 380 840 380 {lab=vdd}
 C {lab_pin.sym} 840 380 0 1 {name=l_MP1_b sig_type=std_logic lab=vdd}
@@ -76,13 +76,12 @@ N 740 350 840 350 {lab=vdd}
 C {lab_pin.sym} 840 350 0 1 {name=l_MP1_s sig_type=std_logic lab=vdd}
 N 740 410 840 410 {lab=x1}
 C {lab_pin.sym} 840 410 0 1 {name=l_MP1_d sig_type=std_logic lab=x1}
-T {vbp1 diode: 57 = 3 x 19 copies of the dac_i1
-unit: a unit carries LSB1 = Iu1/3, and Iu1 =
-1.16 nA, 5% over the plan's 1.1 nA, so code 0
-(3 units) stays above 1 nA at 0 C under the
-chain's mismatch (sigma about 2%); m: the
-kit's mismatch scales with m x W x L here} 950 335 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1380 380 0 0 {name=MP1S l=4u w=0.3u ng=1 m=57 model=sg13_hv_pmos spiceprefix=X}
+T {vbp1 diode: 54 copies of the dac_i1 unit
+(LSB1 = Iu1/3, Iu1 1.23 nA at 27 C); 54 sets
+every f0 5.6% over the first cut's 57 (grid
+of the foot, design notes); m: the kit's
+mismatch scales with m x W x L here} 950 335 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1380 380 0 0 {name=MP1S l=4u w=0.3u ng=1 m=54 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1360 380 0 0 {name=l_MP1S_g sig_type=std_logic lab=vss}
 N 1400 380 1500 380 {lab=vdd}
 C {lab_pin.sym} 1500 380 0 1 {name=l_MP1S_b sig_type=std_logic lab=vdd}
@@ -90,7 +89,7 @@ N 1400 350 1500 350 {lab=x1}
 C {lab_pin.sym} 1500 350 0 1 {name=l_MP1S_s sig_type=std_logic lab=x1}
 N 1400 410 1500 410 {lab=vbp1}
 C {lab_pin.sym} 1500 410 0 1 {name=l_MP1S_d sig_type=std_logic lab=vbp1}
-T {57 copies of the unit series switch, gate at
+T {54 copies of the unit series switch, gate at
 vss: the diode is built like the DAC legs} 1610 335 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2040 380 0 0 {name=MN4A l=10u w=10u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 380 0 0 {name=l_MN4A_g sig_type=std_logic lab=ibias}
@@ -100,8 +99,8 @@ N 2060 350 2160 350 {lab=n4a}
 C {lab_pin.sym} 2160 350 0 1 {name=l_MN4A_d sig_type=std_logic lab=n4a}
 N 2060 410 2160 410 {lab=vss}
 C {lab_pin.sym} 2160 410 0 1 {name=l_MN4A_s sig_type=std_logic lab=vss}
-T {I4 leg, range 0: 2 chain units = 22 nA = 18
-x Iu4 = 36 x LSB4 (Iu4/Iu1 = 19/18)} 2270 335 0 0 0.25 0.25 {}
+T {I4 leg, range 0: 2 chain units = 22 nA =
+21 double units = 42 x LSB4} 2270 335 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 60 640 0 0 {name=MS4A l=1u w=0.3u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 40 640 0 0 {name=l_MS4A_g sig_type=std_logic lab=vdd}
 N 80 640 180 640 {lab=vss}
@@ -129,7 +128,7 @@ C {lab_pin.sym} 1500 610 0 1 {name=l_MS4B_d sig_type=std_logic lab=vbp4}
 N 1400 670 1500 670 {lab=n4b}
 C {lab_pin.sym} 1500 670 0 1 {name=l_MS4B_s sig_type=std_logic lab=n4b}
 T {range switch, gate rng} 1610 595 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2040 640 0 0 {name=MP4 l=10u w=2u ng=1 m=18 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2040 640 0 0 {name=MP4 l=10u w=2u ng=1 m=21 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 640 0 0 {name=l_MP4_g sig_type=std_logic lab=vbp4}
 N 2060 640 2160 640 {lab=vdd}
 C {lab_pin.sym} 2160 640 0 1 {name=l_MP4_b sig_type=std_logic lab=vdd}
@@ -137,10 +136,11 @@ N 2060 610 2160 610 {lab=vdd}
 C {lab_pin.sym} 2160 610 0 1 {name=l_MP4_s sig_type=std_logic lab=vdd}
 N 2060 670 2160 670 {lab=x4}
 C {lab_pin.sym} 2160 670 0 1 {name=l_MP4_d sig_type=std_logic lab=x4}
-T {vbp4 diode: 18 copies of the dac_i4 double
-unit (Iu4 = 2 LSB4, the step of each 2 I4
-output): Iu4 1.22 nA as in the first cut} 2270 595 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 60 900 0 0 {name=MP4S l=4u w=0.3u ng=1 m=18 model=sg13_hv_pmos spiceprefix=X}
+T {vbp4 diode: 21 copies of the dac_i4 double
+unit (2 LSB4, the step of each 2 I4 output):
+Iu4 = 3 LSB4 = 1.58 nA, Iu4/Iu1 = 27/21 x
+54/57 = 1.218 times the first cut's ratio} 2270 595 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 60 900 0 0 {name=MP4S l=4u w=0.3u ng=1 m=21 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 40 900 0 0 {name=l_MP4S_g sig_type=std_logic lab=vss}
 N 80 900 180 900 {lab=vdd}
 C {lab_pin.sym} 180 900 0 1 {name=l_MP4S_b sig_type=std_logic lab=vdd}
@@ -148,7 +148,7 @@ N 80 870 180 870 {lab=x4}
 C {lab_pin.sym} 180 870 0 1 {name=l_MP4S_s sig_type=std_logic lab=x4}
 N 80 930 180 930 {lab=vbp4}
 C {lab_pin.sym} 180 930 0 1 {name=l_MP4S_d sig_type=std_logic lab=vbp4}
-T {18 copies of the unit series switch, gate at
+T {21 copies of the unit series switch, gate at
 vss} 290 855 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 720 900 0 0 {name=MNB l=10u w=10.12u ng=1 m=5 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 700 900 0 0 {name=l_MNB_g sig_type=std_logic lab=ibias}

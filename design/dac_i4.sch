@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {dac_i4: 3 outputs, each 2 I4 = (n+2) x Iu4, I4 = (n+2) x LSB4; one lv pmos instance per double unit (Iu4 = 2 LSB4) at vbp4, hv pmos series switch per bit} 0 -160 0 0 0.35 0.35 {}
+T {dac_i4: 3 outputs, each 2 I4 = (n+3) double units, I4 = (n+3) x LSB4 = (n+3)/3 x Iu4; one lv pmos instance per double unit (2 LSB4) at vbp4, hv pmos series switch per bit} 0 -160 0 0 0.35 0.35 {}
 T {Connections by net labels on pin points. Device sizes and reasons are in the notes beside each device.} 0 -120 0 0 0.25 0.25 {}
 C {iopin.sym} 0 -60 0 0 {name=p1 lab=vdd}
 C {iopin.sym} 140 -60 0 0 {name=p2 lab=vss}
@@ -117,7 +117,7 @@ N 2060 410 2160 410 {lab=vss}
 C {lab_pin.sym} 2160 410 0 1 {name=l_MIN4_s sig_type=std_logic lab=vss}
 T {bit 4 inverter, hv 0.3u/0.45u, near minimum
 (static)} 2270 335 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2700 380 0 0 {name=MUT0[1:0] l=10u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 380 0 0 {name=MUT0[2:0] l=10u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2680 380 0 0 {name=l_MUT0_g sig_type=std_logic lab=vbp4}
 N 2720 380 2820 380 {lab=vdd}
 C {lab_pin.sym} 2820 380 0 1 {name=l_MUT0_b sig_type=std_logic lab=vdd}
@@ -125,12 +125,12 @@ N 2720 350 2820 350 {lab=vdd}
 C {lab_pin.sym} 2820 350 0 1 {name=l_MUT0_s sig_type=std_logic lab=vdd}
 N 2720 410 2820 410 {lab=xt0}
 C {lab_pin.sym} 2820 410 0 1 {name=l_MUT0_d sig_type=std_logic lab=xt0}
-T {tail always-on: 2 double units (4 LSB4),
-separate instances MUT0[1:0]: code 0
-keeps 2 Iu4 (1 nA rule); 2u/10u lv pmos
-unit: 20 um2, sigma(Vt) 0.49 mV; a double
-unit because each output steps by 2 LSB4} 2930 335 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3360 380 0 0 {name=MST0 l=4u w=0.3u ng=1 m=2 model=sg13_hv_pmos spiceprefix=X}
+T {tail always-on: 3 double units (6 LSB4),
+separate instances MUT0[2:0]; an offset of
+3 whole legs keeps the first step at
+sqrt(4/3) in f0 and joins the unit array;
+2u/10u lv pmos, 20 um2, sigma(Vt) 0.49 mV} 2930 335 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3360 380 0 0 {name=MST0 l=4u w=0.3u ng=1 m=3 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 3340 380 0 0 {name=l_MST0_g sig_type=std_logic lab=vss}
 N 3380 380 3480 380 {lab=vdd}
 C {lab_pin.sym} 3480 380 0 1 {name=l_MST0_b sig_type=std_logic lab=vdd}
@@ -139,7 +139,7 @@ C {lab_pin.sym} 3480 350 0 1 {name=l_MST0_s sig_type=std_logic lab=xt0}
 N 3380 410 3480 410 {lab=tail}
 C {lab_pin.sym} 3480 410 0 1 {name=l_MST0_d sig_type=std_logic lab=tail}
 T {always-on switch, gate at vss, one per part
-like the bits (m=2); hv pmos 0.3u/4u: off
+like the bits (m=3); hv pmos 0.3u/4u: off
 leak about 0.1 pA a copy at fast_hot; on
 drop < 10 mV} 3590 335 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 60 640 0 0 {name=MUTB0 l=10u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -247,7 +247,7 @@ C {lab_pin.sym} 2160 930 0 1 {name=l_MSTB4_d sig_type=std_logic lab=tail}
 T {bit 4 switch: one per bit, m=16 on the bit's
 shared drain node (a switch needs no
 matching); on when b4 = 1} 2270 855 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2700 900 0 0 {name=MUA0[1:0] l=10u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 900 0 0 {name=MUA0[2:0] l=10u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2680 900 0 0 {name=l_MUA0_g sig_type=std_logic lab=vbp4}
 N 2720 900 2820 900 {lab=vdd}
 C {lab_pin.sym} 2820 900 0 1 {name=l_MUA0_b sig_type=std_logic lab=vdd}
@@ -255,12 +255,12 @@ N 2720 870 2820 870 {lab=vdd}
 C {lab_pin.sym} 2820 870 0 1 {name=l_MUA0_s sig_type=std_logic lab=vdd}
 N 2720 930 2820 930 {lab=xa0}
 C {lab_pin.sym} 2820 930 0 1 {name=l_MUA0_d sig_type=std_logic lab=xa0}
-T {cmta always-on: 2 double units (4 LSB4),
-separate instances MUA0[1:0]: code 0
-keeps 2 Iu4 (1 nA rule); 2u/10u lv pmos
-unit: 20 um2, sigma(Vt) 0.49 mV; a double
-unit because each output steps by 2 LSB4} 2930 855 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3360 900 0 0 {name=MSA0 l=4u w=0.3u ng=1 m=2 model=sg13_hv_pmos spiceprefix=X}
+T {cmta always-on: 3 double units (6 LSB4),
+separate instances MUA0[2:0]; an offset of
+3 whole legs keeps the first step at
+sqrt(4/3) in f0 and joins the unit array;
+2u/10u lv pmos, 20 um2, sigma(Vt) 0.49 mV} 2930 855 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3360 900 0 0 {name=MSA0 l=4u w=0.3u ng=1 m=3 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 3340 900 0 0 {name=l_MSA0_g sig_type=std_logic lab=vss}
 N 3380 900 3480 900 {lab=vdd}
 C {lab_pin.sym} 3480 900 0 1 {name=l_MSA0_b sig_type=std_logic lab=vdd}
@@ -269,7 +269,7 @@ C {lab_pin.sym} 3480 870 0 1 {name=l_MSA0_s sig_type=std_logic lab=xa0}
 N 3380 930 3480 930 {lab=cmta}
 C {lab_pin.sym} 3480 930 0 1 {name=l_MSA0_d sig_type=std_logic lab=cmta}
 T {always-on switch, gate at vss, one per part
-like the bits (m=2); hv pmos 0.3u/4u: off
+like the bits (m=3); hv pmos 0.3u/4u: off
 leak about 0.1 pA a copy at fast_hot; on
 drop < 10 mV} 3590 855 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 60 1160 0 0 {name=MUAB0 l=10u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -377,7 +377,7 @@ C {lab_pin.sym} 2160 1450 0 1 {name=l_MSAB4_d sig_type=std_logic lab=cmta}
 T {bit 4 switch: one per bit, m=16 on the bit's
 shared drain node (a switch needs no
 matching); on when b4 = 1} 2270 1375 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2700 1420 0 0 {name=MUB0[1:0] l=10u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 1420 0 0 {name=MUB0[2:0] l=10u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2680 1420 0 0 {name=l_MUB0_g sig_type=std_logic lab=vbp4}
 N 2720 1420 2820 1420 {lab=vdd}
 C {lab_pin.sym} 2820 1420 0 1 {name=l_MUB0_b sig_type=std_logic lab=vdd}
@@ -385,12 +385,12 @@ N 2720 1390 2820 1390 {lab=vdd}
 C {lab_pin.sym} 2820 1390 0 1 {name=l_MUB0_s sig_type=std_logic lab=vdd}
 N 2720 1450 2820 1450 {lab=xb0}
 C {lab_pin.sym} 2820 1450 0 1 {name=l_MUB0_d sig_type=std_logic lab=xb0}
-T {cmtb always-on: 2 double units (4 LSB4),
-separate instances MUB0[1:0]: code 0
-keeps 2 Iu4 (1 nA rule); 2u/10u lv pmos
-unit: 20 um2, sigma(Vt) 0.49 mV; a double
-unit because each output steps by 2 LSB4} 2930 1375 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3360 1420 0 0 {name=MSB0 l=4u w=0.3u ng=1 m=2 model=sg13_hv_pmos spiceprefix=X}
+T {cmtb always-on: 3 double units (6 LSB4),
+separate instances MUB0[2:0]; an offset of
+3 whole legs keeps the first step at
+sqrt(4/3) in f0 and joins the unit array;
+2u/10u lv pmos, 20 um2, sigma(Vt) 0.49 mV} 2930 1375 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3360 1420 0 0 {name=MSB0 l=4u w=0.3u ng=1 m=3 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 3340 1420 0 0 {name=l_MSB0_g sig_type=std_logic lab=vss}
 N 3380 1420 3480 1420 {lab=vdd}
 C {lab_pin.sym} 3480 1420 0 1 {name=l_MSB0_b sig_type=std_logic lab=vdd}
@@ -399,7 +399,7 @@ C {lab_pin.sym} 3480 1390 0 1 {name=l_MSB0_s sig_type=std_logic lab=xb0}
 N 3380 1450 3480 1450 {lab=cmtb}
 C {lab_pin.sym} 3480 1450 0 1 {name=l_MSB0_d sig_type=std_logic lab=cmtb}
 T {always-on switch, gate at vss, one per part
-like the bits (m=2); hv pmos 0.3u/4u: off
+like the bits (m=3); hv pmos 0.3u/4u: off
 leak about 0.1 pA a copy at fast_hot; on
 drop < 10 mV} 3590 1375 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 60 1680 0 0 {name=MUBB0 l=10u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}

@@ -461,3 +461,19 @@ def worst_miss(values: Mapping | Iterable, lo: float, hi: float) -> Miss:
     over = [k for k, val in pairs if val > best_x]
     return Miss(pct=100.0 * best, at=best_x, below=under[-1] if under else None,
                 above=over[0] if over else None)
+
+
+def dnl_lsb(currents: Any) -> np.ndarray:
+    """Differential non-linearity of a DAC, in LSB, from its output at codes 0, 1, ... N-1.
+
+    The LSB is the end-point step (I(N-1) - I(0)) / (N - 1); DNL(n) = (I(n+1) - I(n)) / LSB - 1 for
+    n = 0 .. N-2. Fewer than three codes, a value that is not finite, or outputs that do not rise from
+    the first code to the last raise ExtractionError.
+    """
+    i = _vector("currents", currents)
+    if len(i) < 3:
+        raise ExtractionError(f"currents: at least 3 codes are needed, got {len(i)}")
+    lsb = (i[-1] - i[0]) / (len(i) - 1)
+    if not lsb > 0:
+        raise ExtractionError(f"currents: the output does not rise from the first code to the last ({i[0]:g} to {i[-1]:g})")
+    return np.diff(i) / lsb - 1.0

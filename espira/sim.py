@@ -53,6 +53,8 @@ class Corner:
     header: Path
     netlist: Path
     folder: Path
+    # a temperature of the bench's own, set in each deck's control block (None: the header's)
+    settemp: float | None = None
 
 
 def corner() -> Corner:
