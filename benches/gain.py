@@ -4,17 +4,26 @@ range 0 and of 8, 16, 32 and 64 kHz in range 1 whose Q is nearest 2.
 The specification, section 'How each row is measured': gain.peak_gain_min_db and peak_gain_max_db
 ("at Q of 2", which names no f0). Prints each code with its f0, Q and gain."""
 
+import sys
+
 from espira.bench import figure, main, note
 from espira.extract import worst_case
 from espira.search import EIGHT_TARGETS, searcher
-from espira.sim import corner
+from espira.sim import SimulationError, corner
+
+# The foot of each range alone, for the crossings (make crossings)
+FOOT = ((1000.0, 0), (8000.0, 1))
 
 
 def run():
     c = corner()
+    args = sys.argv[1:]
+    if args not in ([], ["foot"]):
+        raise SimulationError(f"unknown argument {args}; the bench takes none or 'foot'")
+    targets = FOOT if args else EIGHT_TARGETS
     search = searcher(c, "search")
     gains = {}
-    for target, rng in EIGHT_TARGETS:
+    for target, rng in targets:
         code, bp = search.q_nearest_2(target, rng)
         gains[(rng, target)] = bp.peak_gain_db
         note(f"{target / 1000:g} kHz, range {rng}: code n1 {code[0]} n4 {code[1]}, f0 {bp.f0_hz:.1f} Hz, "
