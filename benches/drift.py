@@ -7,7 +7,7 @@ temperature itself and prints it back from the simulator, with the PTAT referenc
 
 from espira.bench import figure, main, note
 from espira.extract import Bandpass, worst_case
-from espira.search import EIGHT_TARGETS, searcher
+from espira.search import EIGHT_TARGETS, full_search, searcher
 from espira.sim import SimulationError, corner, reference_at, sweep
 
 TEMPS = (27.0, 0.0, 70.0)
@@ -21,7 +21,7 @@ def run():
              f"(PTAT: {100 * (tsim + 273.15) / 300.15:.2f} nA)")
         if abs(tsim - t) > 0.01 or abs(iref / (100e-9 * (tsim + 273.15) / 300.15) - 1) > 1e-3:
             raise SimulationError(f"the circuit does not run at {t} C with the PTAT reference")
-    search = searcher(c, "search", temp=27.0)
+    search = searcher(c, "search", temp=27.0, full=full_search())
     chosen = [search.q_nearest_2(target, rng)[0] for target, rng in EIGHT_TARGETS]
     base = search.sims
     drifts = {}

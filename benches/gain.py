@@ -8,7 +8,7 @@ import sys
 
 from espira.bench import figure, main, note
 from espira.extract import worst_case
-from espira.search import EIGHT_TARGETS, searcher
+from espira.search import EIGHT_TARGETS, full_search, searcher
 from espira.sim import SimulationError, corner
 
 # The foot of each range alone, for the crossings (make crossings)
@@ -21,7 +21,7 @@ def run():
     if args not in ([], ["foot"]):
         raise SimulationError(f"unknown argument {args}; the bench takes none or 'foot'")
     targets = FOOT if args else EIGHT_TARGETS
-    search = searcher(c, "search")
+    search = searcher(c, "search", full=full_search())
     gains = {}
     for target, rng in targets:
         code, bp = search.q_nearest_2(target, rng)

@@ -11,6 +11,7 @@ whole widened window.
 
 from __future__ import annotations
 
+import os
 from pathlib import Path
 
 from .blocks import at_temperature, build
@@ -29,6 +30,9 @@ Q_MARGIN = 0.02
 # The eight Q-nearest-2 codes of the gain and drift rows: (target f0 in Hz, range).
 EIGHT_TARGETS = ((1000.0, 0), (2000.0, 0), (4000.0, 0), (8000.0, 0),
                  (8000.0, 1), (16000.0, 1), (32000.0, 1), (64000.0, 1))
+
+# A full search (for a comparison run) simulates every code whose model f0 lies within 20% of its target
+FULL_SPAN = 0.20
 
 # The f0 scan of the model bench: every f0 of a map times 0.95 to 1.05 in steps of 0.25%.
 SCAN = tuple(0.95 + 0.0025 * k for k in range(41))
@@ -83,11 +87,13 @@ def model_figures(c: Corner, folder: Path, log, temp: float | None = None) -> di
 class CodeSearch:
     """Simulated codes of one bench run at one temperature (None: the corner's own), chosen by the model."""
 
-    def __init__(self, folder: Path, model: dict[Code, Bandpass], temp: float | None = None, log=print):
+    def __init__(self, folder: Path, model: dict[Code, Bandpass], temp: float | None = None, log=print,
+                 full: bool = False):
         self.folder = folder
         self.model = model
         self.temp = temp
         self.log = log
+        self.full = full
         self.sims: dict[Code, Bandpass | str] = {}
 
     def simulate(self, codes: list[Code], tag: str) -> None:
@@ -118,7 +124,10 @@ class CodeSearch:
 
     def q_nearest_2(self, target: float, rng: int) -> tuple[Code, Bandpass]:
         """The code within 10% of target whose Q is nearest 2, and its figures."""
-        chosen = candidates(self.model, target, rng)
+        if self.full:
+            chosen = sorted(in_window(self.model, target, rng, FULL_SPAN))
+        else:
+            chosen = candidates(self.model, target, rng)
         self.simulate(chosen, f"cand_r{rng}_{int(target)}")
         inside = {k: self.sims[k] for k in chosen if isinstance(self.sims[k], Bandpass)
                   and within(self.sims[k].f0_hz, target)}
@@ -128,7 +137,8 @@ class CodeSearch:
             self.simulate(wide, f"wide_r{rng}_{int(target)}")
             inside = {k: self.sims[k] for k in wide if isinstance(self.sims[k], Bandpass)
                       and within(self.sims[k].f0_hz, target)}
-        self.log(f"# window {target:.0f} Hz, range {rng}: {len(chosen)} candidates from the model, "
+        self.log(f"# window {target:.0f} Hz, range {rng}: {len(chosen)} candidates from the model"
+                 f"{' (full search, model within 20%)' if self.full else ''}, "
                  f"{len(inside)} simulated codes within 10%")
         self._show(inside)
         if not inside:
@@ -140,12 +150,21 @@ class CodeSearch:
         return code, bp
 
 
-def searcher(c: Corner, tag: str, log=print, temp: float | None = None) -> CodeSearch:
+def searcher(c: Corner, tag: str, log=print, temp: float | None = None, full: bool = False) -> CodeSearch:
     """A code search of this run: the model at the run's corner (at temp, where given), then the search."""
     model = model_figures(c, c.folder / f"{tag}_model", lambda s: log(f"# model: {s}"), temp)
-    return CodeSearch(c.folder / tag, model, temp, log)
+    return CodeSearch(c.folder / tag, model, temp, log, full)
 
 
 def q_nearest_2(target: float, rng: int, c: Corner, tag: str, log=print) -> tuple[Code, Bandpass]:
     """The code within 10% of target whose Q is nearest 2, and its figures (one search)."""
     return searcher(c, tag, log).q_nearest_2(target, rng)
+
+
+def full_search() -> bool:
+    """True where the run asks for a full search (`signoff sim ... --at full=1`), for a comparison."""
+    value = os.environ.get("SIGNOFF_FULL", "0")
+    try:
+        return float(value) != 0
+    except ValueError as err:
+        raise SimulationError(f"SIGNOFF_FULL is {value!r}, not a number") from err
