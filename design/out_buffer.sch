@@ -90,3 +90,18 @@ more supply current. L 8u: low gds at X, so the
 loop gain stays high. Its gate line is shared by
 both followers, so that line's noise cancels in
 the differential output.} 1140 -40 0 0 0.25 0.25 {}
+C {capa.sym} 0 330 0 0 {name=Cwx m=1 value=5f}
+N 0 300 0 280 {lab=x}
+C {lab_pin.sym} 0 280 0 1 {name=l_Cwx_a sig_type=std_logic lab=x}
+N 0 360 0 380 {lab=vss}
+C {lab_pin.sym} 0 380 0 1 {name=l_Cwx_b sig_type=std_logic lab=vss}
+T {Cwx: estimated wire load
+MF drain to MD and the x20 MSH
+gates, 50 um at about 0.1 fF/um of Metal2} 30 310 0 0 0.25 0.25 {}
+C {capa.sym} 500 330 0 0 {name=Cwo m=1 value=5f}
+N 500 300 500 280 {lab=out}
+C {lab_pin.sym} 500 280 0 1 {name=l_Cwo_a sig_type=std_logic lab=out}
+N 500 360 500 380 {lab=vss}
+C {lab_pin.sym} 500 380 0 1 {name=l_Cwo_b sig_type=std_logic lab=vss}
+T {Cwo: estimated wire load
+follower output to its pin, 50 um} 530 310 0 0 0.25 0.25 {}

@@ -16,4 +16,19 @@ Xcore vdd vss inp inn voutp voutn vxp vxn vs cmta cmtb vcm c4_core
 * PMOS followers, wells at their sources, each with shunt feedback; both sinks share vbnb.
 Xbufp vdd vss voutp outp vbpb vbnb out_buffer
 Xbufn vdd vss voutn outn vbpb vbnb out_buffer
+* Estimated wire loads of the nets between blocks (about 0.1 fF/um of Metal2, the route lengths of
+* a floorplan with the DACs beside the core and bias_ref beside the DACs); they go as blocks are drawn
+* and the top level is extracted.
+Cwvxp vxp vss 15f
+Cwvxn vxn vss 15f
+Cwvs vs vss 15f
+Cwcta cmta vss 15f
+Cwctb cmtb vss 15f
+Cwop voutp vss 10f
+Cwon voutn vss 10f
+Cwvcm vcm vss 15f
+Cwbp1 vbp1 vss 20f
+Cwbp4 vbp4 vss 20f
+Cwbpb vbpb vss 20f
+Cwbnb vbnb vss 20f
 .ends espira_channel
