@@ -10,9 +10,8 @@ zero. The figures are 180 + phase(T) at |T| = 1, in degrees, and the loop gain a
 import re
 import sys
 
-import numpy as np
-
 from espira.bench import figure, main, note
+from espira.extract import ExtractionError, phase_margin
 from espira.probes import core_block, core_roles
 from espira.rawfile import read_raw
 from espira.sim import SimulationError, corner, deck_head, run_deck, set_code
@@ -79,24 +78,17 @@ def run():
                 + f"ac dec 50 1 10e6\nwrite {tag}.raw v(xdut.xcore.ng) v(xdut.xcore.ng_drv)\n.endc\n.end\n")
         run_deck(text, folder, tag)
         plot = read_raw(folder / f"{tag}.raw")[-1]
-        f = plot.scale
         t = -plot["v(xdut.xcore.ng_drv)"] / plot["v(xdut.xcore.ng)"]
-        mag = np.abs(t)
-        if mag[0] <= 1:
-            raise SimulationError(f"{tag}: the loop gain is {mag[0]:.3g} at {f[0]:.3g} Hz, under 1")
-        below = np.nonzero(mag < 1)[0]
-        if len(below) == 0:
-            raise SimulationError(f"{tag}: the loop gain does not fall below 1 by {f[-1]:.3g} Hz")
-        i = below[0]
-        x = np.interp(0.0, [np.log10(mag[i]), np.log10(mag[i - 1])], [np.log10(f[i]), np.log10(f[i - 1])])
-        ph = np.unwrap(np.angle(t))
-        phase = np.degrees(np.interp(x, np.log10(f), ph))
-        pm = 180.0 + phase
-        note(f"{tag}: DC loop gain {20 * np.log10(mag[0]):.1f} dB, unity at {10 ** x:.1f} Hz, phase margin {pm:.1f} degrees")
+        try:
+            loop = phase_margin(plot.scale, t)
+        except ExtractionError as err:
+            raise SimulationError(f"{tag}: {err}") from err
+        pm = loop.pm_deg
+        note(f"{tag}: DC loop gain {loop.dc_gain_db:.1f} dB, unity at {loop.ugf_hz:.1f} Hz, phase margin {pm:.1f} degrees")
         if pm < 45:
             note(f"miss: {tag} phase margin {pm:.1f} degrees under 45")
         figure(f"pm_{tag}_deg", pm)
-        figure(f"t0_{tag}_db", 20 * np.log10(mag[0]))
+        figure(f"t0_{tag}_db", loop.dc_gain_db)
 
 
 if __name__ == "__main__":

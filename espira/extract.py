@@ -11,6 +11,13 @@
   of a whole number of periods after at least 10 periods of settling.
 - Output noise: sqrt(integral of the output noise power density from 100 Hz
   to 100 kHz).
+- Loop gain by injection: T = (Tv Ti - 1) / (Tv + Ti + 2) from a voltage
+  injection (Tv) and a current injection (Ti) at one break (Middlebrook's
+  double injection), exact whatever the impedances on either side.
+- Phase margin: 180 + phase(T) in degrees where |T| first falls through 1,
+  that frequency interpolated linearly in log10|T| against log10(f).
+- Bandwidth: where |H| first falls 3.0103 dB below its value at the
+  sweep start, interpolated linearly in dB against log10(f).
 - Worst miss of a span [lo, hi] (coverage: "fully covered"; Q steps:
   "programmable from 1 to 3"): max over x in [lo, hi] of min over the codes
   of |v(code) / x - 1|, in percent.
@@ -33,7 +40,11 @@ __all__ = [
     "Bandpass",
     "ExtractionError",
     "HALF_POWER_DB",
+    "Loop",
     "bandpass",
+    "double_injection",
+    "lowpass_bandwidth",
+    "phase_margin",
     "integrated_noise",
     "nearest",
     "thd_db",
@@ -55,6 +66,7 @@ HALF_POWER_DB = 10.0 * math.log10(0.5)
 
 AC_POINTS_PER_DECADE = 100
 NOISE_POINTS_PER_DECADE = 50
+LOOP_POINTS_PER_DECADE = 50
 THD_HARMONICS = (2, 3, 4, 5)
 
 # Relative slack on grid checks, for the rounding in simulator sweeps.
@@ -208,6 +220,112 @@ def bandpass(freq: Any, h: Any) -> Bandpass:
     f_lo = 10.0**x_lo
     f_hi = 10.0**x_hi
     return Bandpass(f0_hz=f0, q=f0 / (f_hi - f_lo), peak_gain_db=yv, f_lo_hz=f_lo, f_hi_hz=f_hi)
+
+
+@dataclass(frozen=True)
+class Loop:
+    """A feedback loop's figures: unity-gain frequency in Hz, phase margin in degrees, gain at the
+    sweep start in dB."""
+
+    ugf_hz: float
+    pm_deg: float
+    dc_gain_db: float
+
+
+def _loop_sweep(freq: Any, t: Any, what: str) -> tuple[np.ndarray, np.ndarray]:
+    f = _vector("frequency", freq)
+    tv = _vector(what, t, allow_complex=True)
+    _same_length(f, tv, f"frequency and {what}")
+    if f.size < 3:
+        raise ExtractionError(f"the sweep has {f.size} points; at least 3 are needed")
+    _increasing("frequency", f, positive=True)
+    ppd = _points_per_decade(f)
+    if ppd < LOOP_POINTS_PER_DECADE * (1.0 - _GRID_SLACK):
+        raise ExtractionError(
+            f"the sweep has {ppd:.1f} points a decade at its coarsest; "
+            f"at least {LOOP_POINTS_PER_DECADE} are required"
+        )
+    return f, tv
+
+
+def double_injection(tv: Any, ti: Any) -> np.ndarray:
+    """The loop gain T from a voltage injection and a current injection at the same break.
+
+    Tv = -v(driving side) / v(driven side) with a series voltage source; Ti = -i(from the driving
+    side) / i(into the driven side) with a shunt current source. With r = Zs / Zl at the break,
+    Tv = T (1 + r) + r and Ti = T (1 + 1/r) + 1/r, so T = (Tv Ti - 1) / (Tv + Ti + 2) for any r.
+    """
+    v = _vector("Tv", tv, allow_complex=True).astype(np.complex128)
+    i = _vector("Ti", ti, allow_complex=True).astype(np.complex128)
+    _same_length(v, i, "Tv and Ti")
+    if v.size == 0:
+        raise ExtractionError("Tv and Ti are empty")
+    den = v + i + 2.0
+    if np.any(den == 0.0):
+        k = int(np.flatnonzero(den == 0.0)[0])
+        raise ExtractionError(f"Tv + Ti + 2 is zero at index {k}; the two injections do not make a loop")
+    return (v * i - 1.0) / den
+
+
+def phase_margin(freq: Any, t: Any) -> Loop:
+    """Unity-gain frequency, phase margin and gain at the sweep start of a loop gain T.
+
+    T is complex and taken with negative feedback as positive: its phase at the sweep start must lie
+    within 90 degrees of 0 (a loop with a sign slip or positive feedback has no margin). At the first
+    index i with |T| < 1, log10(f_u) is interpolated linearly in log10|T| between points i - 1 and i;
+    the unwrapped phase of T is interpolated linearly in log10(f) at f_u, and the margin is
+    180 + phase in degrees (a phase above 0 there is an error). |T| must exceed 1 at the sweep start and fall below 1 inside the sweep,
+    with at least 50 points a decade.
+    """
+    f, tv = _loop_sweep(freq, t, "loop gain")
+    if not np.iscomplexobj(np.asarray(t)):
+        raise ExtractionError("the loop gain must be complex; a magnitude has no phase")
+    mag = np.abs(tv)
+    if np.any(mag == 0.0):
+        k = int(np.flatnonzero(mag == 0.0)[0])
+        raise ExtractionError(f"|T| is zero at {f[k]:g} Hz")
+    if mag[0] <= 1.0:
+        raise ExtractionError(f"the loop gain is {mag[0]:.3g} at {f[0]:.3g} Hz and never reaches 1")
+    start = math.degrees(float(np.angle(tv[0])))
+    if abs(start) >= 90.0:
+        raise ExtractionError(
+            f"the loop gain's phase is {start:.1f} degrees at {f[0]:.3g} Hz, not near 0: "
+            "positive feedback or a sign slip"
+        )
+    below = np.flatnonzero(mag < 1.0)
+    if below.size == 0:
+        raise ExtractionError(f"the loop gain does not fall below 1 by {f[-1]:.3g} Hz")
+    i = int(below[0])
+    x = np.log10(f)
+    xu = float(np.interp(0.0, [np.log10(mag[i]), np.log10(mag[i - 1])], [x[i], x[i - 1]]))
+    phase = math.degrees(float(np.interp(xu, x, np.unwrap(np.angle(tv)))))
+    # A gain falling through 1 comes with phase lag; a lead there is a slip in the phase's sign.
+    if phase > 0.0:
+        raise ExtractionError(f"the loop gain's phase is +{phase:.1f} degrees at unity ({10.0**xu:.3g} Hz): a sign slip")
+    return Loop(ugf_hz=10.0**xu, pm_deg=180.0 + phase, dc_gain_db=20.0 * math.log10(mag[0]))
+
+
+def lowpass_bandwidth(freq: Any, h: Any) -> float:
+    """The -3 dB frequency of a low-pass response, in Hz.
+
+    y = 20 log10 |H|; the level is y at the sweep start less 3.0103 dB (half power). At the first
+    index i with y < level, log10(f) is interpolated linearly in y between points i - 1 and i, so a
+    response that peaks first is read past its peak. The level must be crossed inside the sweep,
+    which needs at least 50 points a decade.
+    """
+    f, hv = _loop_sweep(freq, h, "response")
+    mag = np.abs(hv)
+    if np.any(mag == 0.0):
+        k = int(np.flatnonzero(mag == 0.0)[0])
+        raise ExtractionError(f"|H| is zero at {f[k]:g} Hz; its dB value is not finite")
+    y = 20.0 * np.log10(mag)
+    level = y[0] + HALF_POWER_DB
+    below = np.flatnonzero(y < level)
+    if below.size == 0:
+        raise ExtractionError(f"|H| stays within 3 dB of its low-frequency value up to {f[-1]:g} Hz")
+    i = int(below[0])
+    x = np.log10(f)
+    return float(10.0 ** (x[i - 1] + (level - y[i - 1]) * (x[i] - x[i - 1]) / (y[i] - y[i - 1])))
 
 
 def thd_db(

@@ -10,8 +10,11 @@ from espira.extract import (
     Bandpass,
     ExtractionError,
     bandpass,
+    double_injection,
     integrated_noise,
+    lowpass_bandwidth,
     nearest,
+    phase_margin,
     thd_db,
     within,
     worst_case,
@@ -321,3 +324,122 @@ def test_worst_miss_rejects_bad_values():
         worst_miss({}, 1.0, 3.0)
     with pytest.raises(ExtractionError, match="positive"):
         worst_miss({1: -1.0, 2: 2.0}, 1.0, 3.0)
+
+
+# Loop gain, phase margin and bandwidth. The sweeps run 1 Hz to 100 MHz at 50 points a decade, as
+# the follower bench's.
+LOOP_SWEEP = log_sweep(1.0, 8, 50)
+
+
+def two_pole(f, t0, f1, f2):
+    """T(s) = T0 / ((1 + s/w1)(1 + s/w2)) at s = j 2 pi f."""
+    return t0 / ((1 + 1j * f / f1) * (1 + 1j * f / f2))
+
+
+def test_phase_margin_of_a_two_pole_loop():
+    """T0 = 100, poles at 1 kHz and 100 kHz. |T| = 1 where (1 + u/1e6)(1 + u/1e10) = 1e4, u = f^2:
+    the positive root of 1e-16 u^2 + 1.0001e-6 u - 9999 = 0 gives f = 78.61 kHz, and the margin is
+    180 - atan(78.61) - atan(0.7861) = 52.56 degrees."""
+    loop = phase_margin(LOOP_SWEEP, two_pole(LOOP_SWEEP, 100.0, 1e3, 1e5))
+    assert loop.ugf_hz == pytest.approx(78.61e3, rel=0.005)
+    assert loop.pm_deg == pytest.approx(52.56, abs=0.3)
+    assert loop.dc_gain_db == pytest.approx(40.0, abs=0.01)
+
+
+def test_phase_margin_of_a_one_pole_loop():
+    """T0 = 1000, pole at 100 Hz: unity at 100 Hz x sqrt(1e6 - 1) = 100.0 kHz, margin 90.06 degrees."""
+    loop = phase_margin(LOOP_SWEEP, two_pole(LOOP_SWEEP, 1000.0, 100.0, 1e12))
+    assert loop.ugf_hz == pytest.approx(100.0e3, rel=0.005)
+    assert loop.pm_deg == pytest.approx(90.06, abs=0.3)
+
+
+def test_phase_margin_of_a_loop_that_never_reaches_one_raises():
+    with pytest.raises(ExtractionError, match="never reaches 1"):
+        phase_margin(LOOP_SWEEP, two_pole(LOOP_SWEEP, 0.8, 1e3, 1e5))
+
+
+def test_phase_margin_needs_the_crossing_inside_the_sweep():
+    f = log_sweep(1.0, 4, 50)
+    with pytest.raises(ExtractionError, match="does not fall below 1"):
+        phase_margin(f, two_pole(f, 100.0, 1e3, 1e5))
+
+
+@pytest.mark.parametrize("slip", [lambda t: -t, np.conj])
+def test_phase_margin_rejects_a_sign_slip(slip):
+    """An inverted loop (positive feedback) or a phase of the wrong sign gives no margin."""
+    with pytest.raises(ExtractionError, match="sign slip"):
+        phase_margin(LOOP_SWEEP, slip(two_pole(LOOP_SWEEP, 100.0, 1e3, 1e5)))
+
+
+@pytest.mark.parametrize("case", ["magnitude", "nan", "length", "unsorted", "coarse"])
+def test_phase_margin_rejects_garbled_input(case):
+    f = LOOP_SWEEP.copy()
+    t = two_pole(f, 100.0, 1e3, 1e5)
+    if case == "magnitude":
+        t = np.abs(t)
+    elif case == "nan":
+        t[100] = np.nan
+    elif case == "length":
+        t = t[:-1]
+    elif case == "unsorted":
+        f[[10, 11]] = f[[11, 10]]
+    else:
+        f = log_sweep(1.0, 8, 10)
+        t = two_pole(f, 100.0, 1e3, 1e5)
+    with pytest.raises(ExtractionError):
+        phase_margin(f, t)
+
+
+def test_double_injection_recovers_the_loop():
+    """With r = Zs/Zl, a voltage injection reads Tv = T (1 + r) + r and a current injection
+    Ti = T (1 + 1/r) + 1/r. The combination gives T back, while Tv alone reads a wrong margin."""
+    t = two_pole(LOOP_SWEEP, 18.0, 50e3, 1e6)
+    r = 0.02 + 1j * LOOP_SWEEP / 1.2e6
+    tv = t * (1 + r) + r
+    ti = t * (1 + 1 / r) + 1 / r
+    assert np.allclose(double_injection(tv, ti), t, rtol=1e-9, atol=0)
+    assert np.allclose(double_injection(ti, tv), t, rtol=1e-9, atol=0)
+    assert phase_margin(LOOP_SWEEP, tv).pm_deg - phase_margin(LOOP_SWEEP, t).pm_deg > 10.0
+
+
+def test_double_injection_rejects_garbled_input():
+    tv = np.array([2.0 + 0j, 1.0])
+    with pytest.raises(ExtractionError, match="length"):
+        double_injection(tv, tv[:1])
+    with pytest.raises(ExtractionError, match="non-finite"):
+        double_injection(tv, np.array([np.inf, 1.0]))
+    with pytest.raises(ExtractionError, match="zero"):
+        double_injection(tv, np.array([-4.0, 1.0]))
+
+
+def second_order(f, fn, q, gain=1.0):
+    s = 1j * np.asarray(f) / fn
+    return gain / (s * s + s / q + 1)
+
+
+def test_bandwidth_of_a_butterworth_pair_is_its_natural_frequency():
+    f = log_sweep(1.0, 8, 50)
+    assert lowpass_bandwidth(f, second_order(f, 680e3, 1 / math.sqrt(2), 0.99)) == pytest.approx(680e3, rel=0.005)
+
+
+def test_bandwidth_of_one_pole():
+    f = log_sweep(1.0, 8, 50)
+    assert lowpass_bandwidth(f, 1 / (1 + 1j * f / 50e3)) == pytest.approx(50e3, rel=0.005)
+
+
+def test_bandwidth_is_read_past_a_peak():
+    """Q = 2 (zeta 0.25): f3 = fn sqrt(1 - 2 zeta^2 + sqrt(4 zeta^4 - 4 zeta^2 + 2)) = 1.4845 fn."""
+    f = log_sweep(1.0, 8, 50)
+    assert lowpass_bandwidth(f, second_order(f, 100e3, 2.0)) == pytest.approx(148.45e3, rel=0.005)
+
+
+def test_bandwidth_rejects_bad_input():
+    f = log_sweep(1.0, 4, 50)
+    with pytest.raises(ExtractionError, match="within 3 dB"):
+        lowpass_bandwidth(f, second_order(f, 680e3, 0.7))
+    h = second_order(LOOP_SWEEP, 680e3, 0.7)
+    h[5] = np.nan
+    with pytest.raises(ExtractionError, match="non-finite"):
+        lowpass_bandwidth(LOOP_SWEEP, h)
+    with pytest.raises(ExtractionError, match="zero"):
+        lowpass_bandwidth(LOOP_SWEEP, np.where(LOOP_SWEEP > 1e3, 0.0, 1.0))
