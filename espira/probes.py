@@ -3,7 +3,8 @@
 The fixture instantiates the channel as xdut; the top level names its blocks xbias, xdac1, xdac4,
 xcore, xbufp, xbufn; c4_core names its halves xp and xn and the CMFB xcm. Device parameters are read
 through the kit's OSDI instance inside each MOS subcircuit (n.<path>.n<model>). Where c4_core is
-the extraction of its layout, core_roles finds its devices by their nets."""
+the extraction of its layout, core_roles finds its devices by their nets; buffer_roles does the same
+for the output follower out_buffer, in its schematic or in a flat extraction."""
 
 import re
 
@@ -84,12 +85,12 @@ def _lines(block: str) -> list[str]:
     return out
 
 
-def mos_fingers(block: str) -> list[tuple[str, list[str], str]]:
-    """(instance name, [d, g, s, b], model) of every MOS instance in a subcircuit's text."""
+def mos_fingers(block: str, models: tuple[str, ...] = _MOS) -> list[tuple[str, list[str], str]]:
+    """(instance name, [d, g, s, b], model) of every MOS instance of the given models in a subcircuit's text."""
     found = []
     for ln in _lines(block):
         words = ln.split()
-        model = next((w for w in words if w.lower() in _MOS), None)
+        model = next((w for w in words if w.lower() in models), None)
         if model is None or not words[0].lower().startswith("x"):
             continue
         i = words.index(model)
@@ -122,3 +123,38 @@ def core_roles(netlist_text: str) -> dict[str, tuple[list[str], str, int]]:
 def role_sum(paths: list[str], model: str, param: str) -> str:
     """An ngspice expression: the sum of one parameter over a role's fingers."""
     return " + ".join(dev(p, model, param) for p in paths)
+
+
+# The output follower's devices by their nets: (role, model, gate net, {drain, source}). The
+# schematic gives one line a device (MSH with m=20); a flat extraction gives fingers.
+BUFFER_ROLES = [("MF", "sg13_lv_pmos", "in", frozenset({"out", "x"})),
+                ("MB", "sg13_lv_pmos", "vbpb", frozenset({"out", "vdd"})),
+                ("MSH", "sg13_hv_nmos", "x", frozenset({"out", "vss"})),
+                ("MD", "sg13_hv_nmos", "x", frozenset({"x", "vss"})),
+                ("MS", "sg13_lv_nmos", "vbnb", frozenset({"x", "vss"}))]
+_ALL_MOS = ("sg13_lv_pmos", "sg13_lv_nmos", "sg13_hv_pmos", "sg13_hv_nmos")
+
+
+def buffer_block(netlist_text: str) -> str:
+    """The text of subcircuit out_buffer in a netlist."""
+    m = re.search(r"(?ims)^\.subckt\s+out_buffer\b.*?^\.ends\b", netlist_text)
+    if not m:
+        raise ValueError("the netlist has no subcircuit out_buffer")
+    return m.group(0)
+
+
+def buffer_roles(block: str) -> dict[str, tuple[list[str], str]]:
+    """Each role of out_buffer's text -> ([instance names], model). A finger with every terminal on one
+    net is a dummy; a finger that fits no role, or a role with no finger, is an error."""
+    roles: dict[str, tuple[list[str], str]] = {label: ([], model) for label, model, _, _ in BUFFER_ROLES}
+    for name, (d, g, s, b), model in mos_fingers(block, _ALL_MOS):
+        if len({d, g, s, b}) == 1:
+            continue
+        hit = [label for label, m, gate, ds in BUFFER_ROLES if m == model and g == gate and {d, s} == ds]
+        if len(hit) != 1:
+            raise ValueError(f"out_buffer device {name} ({model}, d {d} g {g} s {s} b {b}) fits {len(hit)} roles")
+        roles[hit[0]][0].append(name)
+    empty = [label for label, (names, _) in roles.items() if not names]
+    if empty:
+        raise ValueError("no device of out_buffer found for " + ", ".join(empty))
+    return roles

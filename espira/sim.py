@@ -73,9 +73,11 @@ def jobs() -> int:
     return max(1, min(int(os.environ.get("ESPIRA_JOBS", "2")), os.cpu_count() or 1))
 
 
-def deck_head(c: Corner, title: str, netlist: Path | None = None) -> str:
-    """Title, the corner's header, the cells (signoff's, or a probed copy), the top level, the fixture."""
-    return (f"* {title}\n.include {c.header}\n.include {netlist or c.netlist}\n.include {TOP}\n.include {FIXTURE}\n")
+def deck_head(c: Corner, title: str, netlist: Path | None = None, top: Path | None = None) -> str:
+    """Title, the corner's header, the cells (signoff's, or a probed copy), the top level (or a probed
+    copy), the fixture."""
+    return (f"* {title}\n.include {c.header}\n.include {netlist or c.netlist}\n.include {top or TOP}\n"
+            f".include {FIXTURE}\n")
 
 
 def set_code(code: Code) -> str:
@@ -208,7 +210,11 @@ def operating_point(code: Code, prints: list[str], folder: Path, name: str) -> d
     c = corner()
     text = (deck_head(c, f"operating point {name}") + ".control\n" + set_code(code) + "op\n"
             + "".join(f"print {p}\n" for p in prints) + ".endc\n.end\n")
-    out = run_deck(text, folder, name)
+    return printed(run_deck(text, folder, name), prints, name)
+
+
+def printed(out: str, prints: list[str], name: str) -> dict[str, float]:
+    """The values that ngspice printed as 'expression = value' for the given expressions."""
     vals = {}
     for line in out.splitlines():
         key, sep, value = line.partition(" = ")

@@ -1,0 +1,93 @@
+"""The output follower's devices found by their nets (espira.probes.buffer_roles), the loop's probe
+(benches.follower) on a hand-written flat out_buffer (tests/cases/out_buffer_flat.spice) and on the
+schematic's netlist as xschem writes it, and the hand estimate of the loop's DC gain."""
+
+from pathlib import Path
+
+import pytest
+
+from benches.follower import dc_loop_gain, probed_cells, probed_top
+from espira.probes import buffer_block, buffer_roles
+from espira.sim import TOP, SimulationError
+
+FLAT = (Path(__file__).parent / "cases" / "out_buffer_flat.spice").read_text()
+
+SCHEMATIC = """.subckt out_buffer vdd vss in out vbpb vbnb
+*.PININFO vdd:B vss:B in:B out:B vbpb:B vbnb:B
+XMB out vbpb vdd vdd sg13_lv_pmos w=3.6u l=2u ng=1 m=1
+XMF x in out out sg13_lv_pmos w=2u l=8u ng=1 m=1
+XMSH out x vss vss sg13_hv_nmos w=2u l=0.5u ng=1 m=20
+XMD x x vss vss sg13_hv_nmos w=2u l=0.5u ng=1 m=1
+XMS x vbnb vss vss sg13_lv_nmos w=0.5u l=8u ng=1 m=4
+.ends
+"""
+
+
+def test_flat_roles_collect_fingers_and_skip_the_dummy():
+    roles = buffer_roles(buffer_block(FLAT))
+    assert roles["MSH"] == (["x2", "x3", "x4"], "sg13_hv_nmos")
+    assert roles["MF"] == (["x1"], "sg13_lv_pmos")
+    assert roles["MD"] == (["x5"], "sg13_hv_nmos")
+    assert roles["MS"] == (["x6", "x7"], "sg13_lv_nmos")
+    assert roles["MB"] == (["x0"], "sg13_lv_pmos")
+
+
+def test_schematic_roles_are_the_named_devices():
+    roles = buffer_roles(buffer_block(SCHEMATIC))
+    assert {label: names for label, (names, _) in roles.items()} == {
+        "MF": ["xmf"], "MB": ["xmb"], "MSH": ["xmsh"], "MD": ["xmd"], "MS": ["xms"]}
+
+
+def test_a_device_that_fits_no_role_is_an_error():
+    with pytest.raises(ValueError, match="x6"):
+        buffer_roles(buffer_block(FLAT.replace("X6 x vbnb vss", "X6 x vbpb vss")))
+
+
+def test_a_missing_role_is_an_error():
+    with pytest.raises(ValueError, match="MD"):
+        buffer_roles(buffer_block(FLAT.replace("X5 x x vss vss sg13_hv_nmos w=2u l=0.5u\n", "")))
+
+
+def probed_block(text):
+    out = probed_cells(text)
+    assert out.startswith(text)  # the original cell stays for Xbufn
+    start = out.index(".subckt out_buffer_probed ")
+    return out[start:].splitlines()
+
+
+def test_flat_probe_moves_only_the_shunt_gates_onto_xg():
+    lines = probed_block(FLAT)
+    assert [ln.split()[0] for ln in lines if " xg " in f" {ln} " and ln[0] == "X"] == ["X2", "X3", "X4"]
+    assert "X3 vss xg out vss sg13_hv_nmos w=2u l=0.5u" in lines
+    assert "X5 x x vss vss sg13_hv_nmos w=2u l=0.5u" in lines
+    assert "X1 out in x out sg13_lv_pmos w=2u l=8u" in lines
+    assert "Cw0 x vss 2.1e-15" in lines
+    assert lines[-3:] == ["Vinj xg x dc 0 ac 0", "Iinj 0 x dc 0 ac 0", ".ends"]
+
+
+def test_schematic_probe():
+    lines = probed_block(SCHEMATIC)
+    assert "XMSH out xg vss vss sg13_hv_nmos w=2u l=0.5u ng=1 m=20" in lines
+    assert "XMD x x vss vss sg13_hv_nmos w=2u l=0.5u ng=1 m=1" in lines
+
+
+def test_no_follower_is_an_error():
+    with pytest.raises(SimulationError):
+        probed_cells(".subckt other a b\n.ends\n")
+
+
+def test_top_level_probes_xbufp_only():
+    lines = probed_top(TOP.read_text()).splitlines()
+    assert "Xbufp vdd vss voutp outp vbpb vbnb out_buffer_probed" in lines
+    assert "Xbufn vdd vss voutn outn vbpb vbnb out_buffer" in lines
+    with pytest.raises(SimulationError, match="xbufp"):
+        probed_top("Xbufn vdd vss voutn outn vbpb vbnb out_buffer\n")
+
+
+def test_dc_loop_gain_from_conductances():
+    """tt, code 0 of range 0 (uS): a = (2.0553 + 0.0130) / (0.3361 + 0.0059 + 0.0438 + 0.0130) = 5.186;
+    T = 5.186 x 7.4818 / (0.1302 + 0.0214 + 2.0553 + 0.0130 (1 - 5.186)) = 18.03 (25.12 dB), against
+    18.02 from the injections at the same operating point."""
+    g = {("MF", "gm"): 2.0553, ("MF", "gds"): 0.0130, ("MD", "gm"): 0.3361, ("MD", "gds"): 0.0059,
+         ("MS", "gds"): 0.0438, ("MSH", "gm"): 7.4818, ("MSH", "gds"): 0.1302, ("MB", "gds"): 0.0214}
+    assert dc_loop_gain(g) == pytest.approx(18.03, rel=1e-3)
