@@ -3,9 +3,10 @@
 * r1_f0_lowest_hz, r1_f0_highest_hz (over the diagonal), and r0_worst_miss_pct, r1_worst_miss_pct
 * ("fully covered", over the simulated codes). Each range's 32 diagonal AC sweeps go to one raw file,
 * code 0 first; the foot square, every code with n1 and n4 of 0 to 7 off the diagonal (56), to
-* another, n1 outer and n4 inner. Above the foot the diagonal's steps are sqrt((n + 4)/(n + 2)), 10.6%
-* or less (the code law: I1 = (n1 + 3)/3 Iu1, I4 = (n4 + 2)/2 Iu4), so the diagonal alone keeps the
-* miss there near 5%; at the foot its first step is 41% and the off-diagonal codes fill it.
+* another, n1 outer and n4 inner. Above the foot the diagonal's steps are (n + 4)/(n + 3), 10% or less
+* (the code law: I1 = (n1 + 3)/3 Iu1, I4 = (n4 + 3)/3 Iu4), so the diagonal alone keeps the miss there
+* near 5%; at the foot its first step is 33% and the off-diagonal codes fill it. benches/coverage.py
+* runs it as one ngspice process a range, with the run's models and cells in place of its includes.
 * benches/coverage_post.py extracts f0 and Q, prints every code, and lists the codes where f0 does
 * not rise with the code, and the codes that saturate (design review DR-7): the operating point of
 * each diagonal code goes to coverage_op_r0.raw and coverage_op_r1.raw.

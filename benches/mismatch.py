@@ -2,17 +2,18 @@
 
 The specification, section 'How each row is measured': mismatch.f0_hz, the stretch row
 f0_sigma_mismatch (30 samples at the typical corner, sigma over mean <= 3%). The code is fixed here:
-the 4 kHz code of range 0 at the typical corner, the Q-nearest-2 code that the gain bench chooses at
-tt on the schematic (CODE below names that run). signoff runs this bench once a sample, each with its
+the 4 kHz code of range 0 at the typical corner, the Q-nearest-2 code that the searches choose at
+tt (CODE below names that run). signoff runs this bench once a sample, each with its
 own fixed seed; the mismatch of every separate instance (DAC unit legs, pair halves, MIM units) is
 drawn by the kit's models. No search runs here: one AC sweep of one code."""
 
 from espira.bench import figure, main, note
 from espira.sim import SimulationError, corner, sweep
 
-# (n1, n4, rng): the 4 kHz Q-nearest-2 code of `signoff sim signoff/espira.toml gain --corner tt`
-# (schematic, 2026-12-23): f0 3793.1 Hz, Q 2.014, peak gain 12.11 dB.
-CODE = (10, 10, 0)
+# (n1, n4, rng): the 4 kHz Q-nearest-2 code of `signoff sim signoff/espira.toml drift --corner tt`
+# (extracted c4_core, the other blocks schematic, with the grid of the foot and the wire-load
+# estimates, 2026-12-23): f0 4230.9 Hz, Q 2.006, peak gain 11.88 dB.
+CODE = (11, 13, 0)
 
 
 def run():

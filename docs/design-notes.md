@@ -129,6 +129,52 @@ under 1.1 times the target, so it is set by code 0's f0 at fast_hot against the 
    66.2 kHz. Not tried.
 The stretch rows stay pending with the best figures of attempt 1.
 
+### Gain at Q of 2 at the foot held by luck (review of the built channel, B1 and B7)
+- Failed: with I1 = (n1 + 3)/3 Iu1 and I4 = (n4 + 2)/2 Iu4 the Q-nearest-2 code at 1 kHz (range 0)
+  and at 8 kHz (range 1) had Q 1.80 and gave 10.03 dB at tt (sign-off run of 19ebe1c). With every
+  f0 of the slow_cold map moved by 2.2% the model gave 9.86 dB.
+- Cause: the 10% window spans a ratio of 1.222, and the first step of the I4 DAC with an offset of
+  2 legs is sqrt(3/2) = 1.225 in f0. Only the n4 = 0 column of codes lies in a foot window, and the
+  diagonal's Q there is 1.72 to 1.81, because I4/I1 along the diagonal starts at 1.
+- How the grid was chosen: the committed maps of the sign-off run of 19ebe1c give f0, Q and gain of
+  1024 current pairs a range at each corner, and f0 and Q depend on the two currents alone. A scratch
+  script interpolated log f0, log Q and gain bilinearly in log I1 and log I4, evaluated a code law
+  (offsets k1 and k4, unit currents) at the three corners, and scanned every f0 over 0.95 to 1.05
+  for the eight Q-nearest-2 codes. It reproduced the plan's estimate (k1 = k4 = 3, Iu4/Iu1 25%
+  higher, f0 3% higher: 10.75 to 13.56 dB). The targets that matter pull apart:
+
+  | candidate (k1, k4, vbp1 legs, vbp4 legs) | scan gain (dB) | worst coverage miss | range ends (Hz) |
+  |---|---|---|---|
+  | 3, 3, 57, 22 (ratio +22.7%, f0 as today) | 10.59 to 13.41 | 5.4% | 906, 8302, 7150, 63355 |
+  | 3, 3, 55, 21 (ratio +24.1%) | 10.68 to 13.49 | 7.1% | 944, 8648, 7449, 65871 |
+  | 3, 3, 54, 21 (ratio +21.8%) | 10.52 to 13.29 | 7.1% | 953, 8727, 7518, 66461 |
+  | 3, 3, 56, 21 (ratio +26.3%) | 10.83 to 13.64 | 7.1% | 936, 8571, 7382, 65296 |
+  | 4, 3, best of a scan of ratio and level | at best 10.72 to 13.16 | 5.6% | range 0 starts at 1003 Hz or above |
+
+  The range ends are the lowest f0 at fast_hot and the highest at slow_cold of each range (targets
+  970, 8240, 7760 and 65900 Hz). A continuous scan of the ratio and level (k1 = k4 = 3) gave at best
+  10.61 to 13.37 dB at a ratio of 1.23, which whole legs of one diode cannot make. k1 = 4 with k4 = 3,
+  k1 = 3 with k4 = 4 and k1 = k4 = 4 put code 0 above 1000 Hz at fast_hot wherever the top of range 1
+  reached 64 kHz at slow_cold.
+- Fix: both offsets are 3 whole legs (the I4 DAC's always-on part grows from 2 to 3 double units on
+  each output), the vbp1 diode has 54 legs instead of 57 and the vbp4 diode 21 instead of 18. So
+  Iu1 = 1.227 nA and Iu4 = 1.578 nA at 27 C (`dac`, tt: 1.228 and 1.577 nA), every f0 rises about
+  5.6% through the currents (no capacitor changes, so the drawn core stays as it is), and Iu4/Iu1 is
+  21.8% above the first cut's.
+- The worst coverage miss stays near 7.1% (target 7%, limit 10%). It lies between code 0 and the
+  first codes at fast_hot, a step of sqrt(4/3) = 1.155 in f0 that no other code falls into, so it is
+  (1.155 - 1)/(1.155 + 1) = 7.2% wherever code 0 sits under 1 kHz. We keep it as the target's best
+  figure.
+- Figures of the model bench on the transistors' block simulations (`signoff sim
+  signoff/espira.toml model --corner C`, extracted c4_core, the other blocks schematic, before the
+  wire-load estimates): scan gain 10.71 to 13.30 dB (tt), 10.54 to 12.98 dB (slow_cold), 10.89 to
+  13.28 dB (fast_hot), so 10.54 to 13.30 dB in all (targets 10.4 and 13.6). DNL at most 0.003 LSB
+  (I1) and 0.010 LSB (I4). The model's largest f0 error is 0.73% (slow_cold).
+- Cost: the lowest Q in the 2 kHz window rises with Iu4, so the DR-9 count of codes with Q <= 0.9 at
+  fast_hot is 2, the least that its row allows (`qrange --corner fast_hot`: (11, 0) has Q 0.90, 0.897 in the model, and
+  (12, 0) Q 0.866, and q_low_2k is 0.866 against its limit of 1). A vbp4 diode of 22 legs would give
+  a third code but takes the scan's lowest gain to 10.29 dB, under its target.
+
 ## Bias chain and DACs
 
 ### Thin-oxide NMOS chain: code-0 current 2.5 times nominal at fast_hot
