@@ -1,7 +1,7 @@
 # Espira channel: netlists, simulations, sign-off and tests.
 #   make netlist                     xschem netlists of the leaf cells into build/netlist/
 #   make layout                      the drawn c4_core (Magic, layout/c4_core.tcl) into build/layout/
-#   make layout-png                  docs/c4_core_layout.png from that layout (KLayout)
+#   make layout-png                  doc/c4_core_layout.png from that layout (KLayout)
 #   make tt                          every bench once at the typical corner (signoff sim)
 #   make sim BENCH=gain CORNER=tt    one bench at one corner (signoff sim)
 #   make signoff                     every bench at every corner, and the drawn core (signoff run)
@@ -47,7 +47,7 @@ build/layout/c4_core.mag: layout/c4_core.tcl design/c4_core.sch
 
 # The picture of the layout (KLayout's Python module renders the GDS that Magic writes from it).
 layout-png: layout
-	$(PYTHON_EXE) layout/plot_c4_core.py docs/c4_core_layout.png
+	$(PYTHON_EXE) layout/plot_c4_core.py doc/c4_core_layout.png
 
 sim: netlist
 	signoff sim signoff/espira.toml $(BENCH) --corner $(CORNER)

@@ -2,7 +2,7 @@
 
     python3 -m espira.choose --f0 HZ --q Q [--corner tt] [--maps DIR] [--simulate]
 
-It reads the corner's map, DIR/model_<corner>.csv (docs/maps by default): comment lines starting with
+It reads the corner's map, DIR/model_<corner>.csv (doc/maps by default): comment lines starting with
 '#' first, then the header line HEADER below and one row for each of the 1024 codes of each range.
 The figures of a map are the model's, not the transistors'. Among the codes of either range whose model
 f0 lies within 10% of the wanted f0 (0.9 F to 1.1 F, the specification's window), it picks the one whose
@@ -280,7 +280,7 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--f0", type=_positive, required=True, help="wanted centre frequency, Hz")
     ap.add_argument("--q", type=_positive, required=True, help="wanted Q")
     ap.add_argument("--corner", choices=CORNERS, default="tt")
-    ap.add_argument("--maps", type=Path, default=ROOT / "docs" / "maps", help="folder of model_<corner>.csv")
+    ap.add_argument("--maps", type=Path, default=ROOT / "doc" / "maps", help="folder of model_<corner>.csv")
     ap.add_argument("--simulate", action="store_true",
                     help="run the transistors at the chosen code (signoff sim ... point)")
     args = ap.parse_args(argv)

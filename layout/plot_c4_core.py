@@ -1,4 +1,4 @@
-"""Generates docs/c4_core_layout.png, the picture of the drawn c4_core, from the layout that
+"""Generates doc/c4_core_layout.png, the picture of the drawn c4_core, from the layout that
 layout/c4_core.tcl writes (run `make layout` first; `make layout-png` runs both).
 
 Magic writes the layout as GDS into build/layout/ (output, not committed); KLayout's Python module
@@ -19,7 +19,7 @@ import klayout.lay as lay
 ROOT = Path(__file__).resolve().parent.parent
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 BUILD = ROOT / "build" / "layout"
-OUT = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "docs" / "c4_core_layout.png"
+OUT = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "doc" / "c4_core_layout.png"
 WIDTH, HEIGHT = 1000, 940  # pixels; the layout is about 330 um x 310 um
 
 

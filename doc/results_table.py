@@ -1,7 +1,7 @@
 """Prints the README's table of results (Markdown) from one sign-off run: each row of the
 specification and of the project at each corner, its worst corner and its margin to the limit.
 
-Usage: python3 docs/results_table.py [PROJECT_ROOT]   (reads build/signoff/espira/spec/values.csv
+Usage: python3 doc/results_table.py [PROJECT_ROOT]   (reads build/signoff/espira/spec/values.csv
 and the two configurations under that root). The README's table is this script's output, pasted in
 by hand with the run named above it; the script adds no figure of its own."""
 

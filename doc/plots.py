@@ -1,4 +1,4 @@
-"""The datasheet's transistor figures as PNGs in docs/, drawn from sign-off run folders.
+"""The datasheet's transistor figures as PNGs in doc/, drawn from sign-off run folders.
 
 The committed PNGs were made by these commands, from the project's root (c4_core extracted, the other
 cells schematic, typical corner), from the sign-off run of commit 19ebe1c and one run of thd_amp (a
@@ -6,17 +6,17 @@ bench that `signoff run` leaves out, since no row reads it):
 
     make signoff
     signoff sim signoff/espira.toml thd_amp --corner tt --out build/runs/ds_thd
-    python3 docs/plots.py --run build/runs/ds_thd --run build/signoff/espira
+    python3 doc/plots.py --run build/runs/ds_thd --run build/signoff/espira
 
 Each --run is a folder that `signoff sim ... --out` wrote; a plot reads the first run that holds its
 bench (spec/BENCH/CORNER/ or spec/BENCH/tt_sample_N/):
-- docs/thd_amplitude.png: thd_amp at tt, the figures it printed (command.log): THD against the input
+- doc/thd_amplitude.png: thd_amp at tt, the figures it printed (command.log): THD against the input
   amplitude, the -40 dB line and both limits of use.
-- docs/noise_spectrum.png: noise at tt, the density in noise/noise.raw, with the printed vn_uvrms
+- doc/noise_spectrum.png: noise at tt, the density in noise/noise.raw, with the printed vn_uvrms
   (checked against the integral of that density) in the legend.
-- docs/mismatch_f0.png: mismatch, the f0_hz that each sample printed (tt_sample_N/command.log), with
+- doc/mismatch_f0.png: mismatch, the f0_hz that each sample printed (tt_sample_N/command.log), with
   the mean and sigma over mean (n - 1 in the sigma, as signoff's statistic).
-- docs/ac_codes.png: coverage at tt, |H| of the diagonal codes 0, 8, 16, 24 and 31 of both ranges from
+- doc/ac_codes.png: coverage at tt, |H| of the diagonal codes 0, 8, 16, 24 and 31 of both ranges from
   coverage_r0.raw and coverage_r1.raw (32 AC plots each, code 0 first; the AC input is 1 V
   differential).
 Each caption names the run folder, the bench, the corner and the netlist, which it reads from the
@@ -24,7 +24,7 @@ bench's cells.spice (a cell that signoff extracted is marked there "extracted by
 is missing or holds less than the plot needs ends the script with exit status 1 and the reason; no
 plot is drawn from part of its data.
 
-    python3 docs/plots.py --run RUN [--run RUN ...] [--only NAME ...] [--out docs]
+    python3 doc/plots.py --run RUN [--run RUN ...] [--only NAME ...] [--out doc]
 """
 
 from __future__ import annotations
@@ -93,7 +93,7 @@ def netlist(folder: Path) -> str:
 
 
 def label(run: Path, bench: str, corner: str, folder: Path) -> str:
-    return f"transistors: run {run.name}, bench {bench}, {corner} (docs/plots.py)\nnetlist: {netlist(folder)}"
+    return f"transistors: run {run.name}, bench {bench}, {corner} (doc/plots.py)\nnetlist: {netlist(folder)}"
 
 
 def new_figure():
@@ -257,7 +257,7 @@ def main() -> int:
     ap.add_argument("--run", action="append", required=True, type=Path,
                     help="a folder that 'signoff sim ... --out' wrote (repeat for several)")
     ap.add_argument("--only", action="append", choices=sorted(PLOTS), help="draw only these plots")
-    ap.add_argument("--out", type=Path, default=ROOT / "docs", help="folder of the PNGs (docs/)")
+    ap.add_argument("--out", type=Path, default=ROOT / "doc", help="folder of the PNGs (doc/)")
     args = ap.parse_args()
     for r in args.run:
         if not r.is_dir():

@@ -56,12 +56,12 @@ supply-current row runs at 1.2 V and 27 C at each corner's process.
 Verdicts: SIGNOFF PASS for espira, with the stretch rows q4_2k and q4_16k printed as missed (they
 stay on the pending list), and SIGNOFF PASS for c4_core (DRC, LVS, PEX, the core's row).
 
-The table is the output of `python3 docs/results_table.py` on that run. Two points stand out:
+The table is the output of `python3 doc/results_table.py` on that run. Two points stand out:
 - The model's largest f0 error is 0.63% (slow_cold), against the limit of 5%.
 - The lowest peak gain, 10.03 dB at tt (code 1, 1 of range 1, 8230 Hz), has only 0.03 dB of
   margin: it is the thinnest row.
 
-The datasheet (`docs/datasheet.md`) gives these rows with the code tables, the plots and the limits of
+The datasheet (`doc/datasheet.md`) gives these rows with the code tables, the plots and the limits of
 use.
 
 | row (figure) | limit | tt | slow_cold | fast_hot | worst (corner) | margin | status |
@@ -129,8 +129,8 @@ transistors by hand: `signoff sim signoff/espira.toml point --corner tt --at n1=
 (one `--at` a parameter: `--at n1=3,n4=7` sweeps n1 over both values).
 
 The datasheet's maps and plots, from a whole sign-off run (`make signoff`):
-`python3 docs/maps.py --run build/signoff/espira` (the code maps in `docs/maps/`, the heat maps and the
-Q-against-ratio curve) and `python3 docs/plots.py --run build/signoff/espira` (AC responses, noise
+`python3 doc/maps.py --run build/signoff/espira` (the code maps in `doc/maps/`, the heat maps and the
+Q-against-ratio curve) and `python3 doc/plots.py --run build/signoff/espira` (AC responses, noise
 spectrum, THD against amplitude, mismatch histogram). Both need matplotlib, which CI does not use.
 
 ## Tools this project needs
@@ -149,7 +149,7 @@ spectrum, THD against amplitude, mismatch histogram). Both need matplotlib, whic
 - `spice/espira_channel.spice`: the hand-written top level.
 - `layout/`: `c4_core.tcl`, the Magic script that places the kit's generated devices of c4_core and
   draws its wires (`make layout` writes the .mag files into build/layout/); `caps_c4_core.py`, the
-  extracted capacitance of vx and vout; `plot_c4_core.py`, the generator of docs/c4_core_layout.png.
+  extracted capacitance of vx and vout; `plot_c4_core.py`, the generator of doc/c4_core_layout.png.
 - `benches/`: `fixture.spice` (supply, PTAT reference, 1 kohm sources, C1-copy loads, code pins), the
   plain decks (`coverage.sp`, `dac.sp`, `core_f0.sp`) and the command benches with their trim
   searches (Python); `model.py` is the model's bench (its block simulations, its maps and its check
@@ -162,6 +162,6 @@ spectrum, THD against amplitude, mismatch histogram). Both need matplotlib, whic
   planted fault's patch (no start-up leg).
 - `signoff/`: `espira.toml`, the locked `espira.limits.toml` (an equal copy), `c4_core.toml` (the
   drawn core alone: DRC, LVS, PEX and one row), `pending`.
-- `docs/`: the datasheet, design notes, the review table, the model's code maps (`docs/maps/`, written
-  by `docs/maps.py`), the plots with their generators (`maps.py`, `plots.py`, `layout/plot_c4_core.py`)
+- `doc/`: the datasheet, design notes, the review table, the model's code maps (`doc/maps/`, written
+  by `doc/maps.py`), the plots with their generators (`maps.py`, `plots.py`, `layout/plot_c4_core.py`)
   and the README's results table (`results_table.py`).
