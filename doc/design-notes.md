@@ -35,7 +35,7 @@ on the xschem schematic netlists.
 - Cause: Vsd4 = Vsg1 + Vsg4, and wide devices in weak inversion at 70 C on ff need almost no Vsg.
 - Fix: M4's well at vdd (body effect raises Vsg4 where vs is low, at low codes, and fades where vs
   is near vdd, at high codes), first with M4 2u/2u and M1 2u/1u; the widths then grew for the stack
-  (next note). Figure now: `headroom`, fast_hot: Vsd4 0.246 V at I1 code 0, I4 code 4 (doc/review.md).
+  (next note). Figure now: `headroom`, fast_hot: Vsd4 0.246 V at I1 code 0, I4 code 4 (doc/design_review.rst).
 
 ### The stack at slow_cold, range 1 code 31: vout's common mode 100 mV under vcm (DR-4, DR-5)
 - Failed: `cm`, slow_cold, with M4 2u/2u, M1 2u/1u, C1 10.6 pF and hv loads 4u/8u: vout's common
