@@ -8,9 +8,9 @@ from 1.08 to 1.32 V and from 0 to 70 C. Codes and the range bit are static pins;
 
 Every block is in transistors (xschem leaf cells, SPICE top level) and every row of the specification
 has its bench. The C4 core with its common-mode feedback (c4_core) is drawn (`layout/c4_core.tcl`,
-Magic) and the benches simulate its extraction (capacitance only); the bias chain, the DACs and the
-output followers are still their schematics. What is not met or not built is in `signoff/pending`:
-the Python model and its row, the datasheet, and the stretch rows of Q reaching 4 at fast_hot.
+Magic) and the benches simulate its extraction (capacitance only). The bias chain, the DACs and the
+output followers are still schematics, simulated with estimated wire loads, and so are the nets
+between blocks. What is not met or not built is in `signoff/pending`.
 
 ## Block diagram
 
@@ -40,8 +40,9 @@ the Python model and its row, the datasheet, and the stretch rows of Q reaching 
 
 Top level `espira_channel` (`spice/espira_channel.spice`), pins
 `vdd vss inp inn outp outn ibias i1b0 i1b1 i1b2 i1b3 i1b4 i4b0 i4b1 i4b2 i4b3 i4b4 rng`.
-I1 = (n1 + 3)/3 x 1.16 nA and I4 = (n4 + 2)/2 x 1.22 nA at 27 C in range 0 (an always-on part of
-3 and 2 LSB legs beside the 5 binary-weighted bits), eight times that in range 1.
+I1 = (n1 + 3)/3 x 1.227 nA and I4 = (n4 + 3)/3 x 1.578 nA at 27 C in range 0, eight times that in
+range 1. Each DAC has an always-on part of 3 unit legs beside its 5 binary-weighted bits, so the
+first step from code 0 is sqrt(4/3) in f0 along either code, inside the span of a 10% window.
 
 ## Results
 
@@ -152,16 +153,19 @@ spectrum, THD against amplitude, mismatch histogram). Both need matplotlib, whic
   extracted capacitance of vx and vout; `plot_c4_core.py`, the generator of doc/c4_core_layout.png.
 - `benches/`: `fixture.spice` (supply, PTAT reference, 1 kohm sources, C1-copy loads, code pins), the
   plain decks (`coverage.sp`, `dac.sp`, `core_f0.sp`) and the command benches with their trim
-  searches (Python); `model.py` is the model's bench (its block simulations, its maps and its check
-  against the transistors), `point.py` one code, `thd_amp.py` THD against the input amplitude.
-- `espira/`: the product code: raw-file reader, f0/Q/gain/THD/noise extraction, worst-case picker,
-  the shared code search, the code law (codes.py), the core's devices by their nets (probes.py), the
-  simulation runner, the core's netlist flattened (netlist.py), the C4 model (model.py) and the code
-  chooser (choose.py).
+  searches (Python); `model.py` is the model's bench (its maps, its check against the transistors,
+  the gain scan and the DACs' DNL), `follower.py` the follower's loop, `point.py` one code,
+  `thd_amp.py` THD against the input amplitude.
+- `espira/`: the product code: raw-file reader, f0/Q/gain/THD/noise/phase-margin/DNL extraction,
+  worst-case picker, the code law (codes.py), the model's block simulations (blocks.py), the
+  model-chosen code search (search.py), the devices of the core and the follower by their nets
+  (probes.py), the simulation runner, the core's netlist flattened (netlist.py), the C4 model
+  (model.py) and the code chooser (choose.py).
 - `tests/`: pytest; `tests/cases/` holds the inputs the project writes itself; `tests/faults/` the
-  planted fault's patch (no start-up leg).
+  planted faults' patches (no start-up leg, a DAC bit one leg short, C1n strapped to vxp in the
+  layout).
 - `signoff/`: `espira.toml`, the locked `espira.limits.toml` (an equal copy), `c4_core.toml` (the
   drawn core alone: DRC, LVS, PEX and one row), `pending`.
-- `doc/`: the datasheet, design notes, the review table, the model's code maps (`doc/maps/`, written
+- `doc/`: the datasheet, design notes, the review table (`design_review.rst`), the model's code maps (`doc/maps/`, written
   by `doc/maps.py`), the plots with their generators (`maps.py`, `plots.py`, `layout/plot_c4_core.py`)
   and the README's results table (`results_table.py`).

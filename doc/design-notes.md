@@ -241,6 +241,33 @@ Failures on the way:
   -52.8 dB (tt): the old follower's 139 kHz pole filtered the core's third harmonic; the new one
   passes the core's own -53.1 dB.
 
+### The follower's own loop (review of the built channel, B2)
+The bench `follower` breaks the loop at x, between MD's gate and drain and MSH's gates, in a copy of
+out_buffer that only Xbufp uses, and runs the whole channel at code 0 of range 0 and code 31 of range
+1 with the fixture's load.
+- Failed: voltage injection alone at x read 90.4 to 90.7 degrees. MD drives x at about 3 Mohm
+  (1/gm at 11.8 nA, tt) while MSH's gates are about 48 fF of the 55 fF on x, so |Zs/Zl| is 0.31 at
+  the unity-gain frequency (0.26 at slow_cold, 0.39 at fast_hot), far from the small ratio that
+  voltage injection needs. At out the driving side (MSH and MB, about 6.6 Mohm at DC) is far above
+  MF's source (about 0.5 Mohm), so no point of the loop suits one injection.
+- Fix: voltage and current injection at the same point, combined as T = (Tv Ti - 1)/(Tv + Ti + 2),
+  which holds whatever the impedances (espira.extract.double_injection). The DC loop gain matches an
+  estimate from the operating point's gm and gds within 0.01 dB at every corner and code. A 2 mV
+  step at code 31 of range 1 (scratch deck, not kept) gave a pole pair of 676 kHz with Q 0.696 at tt,
+  against 672 kHz with Q 0.696 from a two-pole fit of the injected loop gain. Probing Xbufn instead
+  of Xbufp gave the same margin within 0.001 degrees. cmloop's own break, checked the same way,
+  agrees with its voltage injection (|Zs/Zl| under 0.01 at ng).
+- Figures (`signoff sim signoff/espira.toml follower --corner C`, before the wire-load estimates;
+  code 0 of range 0 and code 31 of range 1):
+
+  | corner | phase margin (deg) | unity gain (kHz) | DC loop gain (dB) | -3 dB into the load (kHz) |
+  |---|---|---|---|---|
+  | tt | 70.49 and 70.25 | 403.0 and 404.9 | 25.11 and 25.15 | 680.8 and 685.8 |
+  | slow_cold | 73.89 and 73.72 | 385.4 and 386.9 | 25.16 and 25.18 | 619.7 and 623.9 |
+  | fast_hot | 66.34 and 66.12 | 403.4 and 404.7 | 24.81 and 24.84 | 706.0 and 709.4 |
+
+  With the wire-load estimates (5 fF on x) tt gives 69.29 and 69.06 degrees.
+
 ## Start-up of vcm's loop (design review of the first cut, R3)
 
 ### Lowering gmin does not stop the first cut's loop at every corner
