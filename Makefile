@@ -5,6 +5,7 @@
 #   make tt                          every bench once at the typical corner (signoff sim)
 #   make sim BENCH=gain CORNER=tt    one bench at one corner (signoff sim)
 #   make signoff                     every bench at every corner, and the drawn core (signoff run)
+#   make crossings                   each block's shortest bench at the 81 crossings (outside CI)
 #   make test                        the Python tests (pytest)
 #   make ci                          tests, netlists, sign-off and the pending list (.ci/run)
 PDK_ROOT ?= /opt/pdk
@@ -20,7 +21,7 @@ export PDK_ROOT
 export PDK := ihp-sg13g2
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: netlist layout layout-png tt sim signoff test ci clean
+.PHONY: netlist layout layout-png tt sim signoff crossings test ci clean
 
 netlist: $(NETLISTS)
 
@@ -61,6 +62,11 @@ tt: netlist
 signoff: netlist layout
 	signoff run signoff/espira.toml
 	signoff run signoff/c4_core.toml
+
+# Process against passives, temperature and supply (crossings/espira.toml), kept out of CI for its
+# length. The machine is shared, so signoff runs 4 simulations at once and each command bench 1 ngspice.
+crossings: netlist layout
+	ESPIRA_JOBS=1 signoff run crossings/espira.toml -j 4
 
 test:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
