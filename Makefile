@@ -63,10 +63,10 @@ signoff: netlist layout
 	signoff run signoff/espira.toml
 	signoff run signoff/c4_core.toml
 
-# Process against passives, temperature and supply (crossings/espira.toml), kept out of CI for its
+# Process against passives, temperature and supply (crossings/crossings.toml), kept out of CI for its
 # length. The machine is shared, so signoff runs 4 simulations at once and each command bench 1 ngspice.
 crossings: netlist layout
-	ESPIRA_JOBS=1 signoff run crossings/espira.toml -j 4
+	ESPIRA_JOBS=1 signoff run crossings/crossings.toml -j 4
 
 test:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests

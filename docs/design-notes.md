@@ -412,3 +412,79 @@ What the model leaves out, each below 0.3% of f0 by its size:
   64 operating points the noise plots were noise64 and noise65, not noise1.
 - Fix: a deck of its own for the DAC's noise, with an AC value on the input source, whose first noise
   plot is noise1.
+
+## Crossings
+
+The specification asks for each block's shortest bench once at the crossings that its ranges allow.
+`make crossings` runs them outside CI from crossings/crossings.toml. That configuration holds nine
+corners, one for each MOS process (ss, tt, ff) against each passive corner (wcs, typ, bcs, with res,
+cap and hbt together). Every row carries `at = {temp = [0, 27, 70], vdd = [1.08, 1.2, 1.32]}`, so each
+bench runs 81 cases. The rows hold the figures that the sign-off already judges:
+
+| bench | block | row | limit |
+|---|---|---|---|
+| core_f0 | c4_core alone | f0 at code 0 of range 0 | at most 1000 Hz |
+| dac | bias_ref, dac_i1, dac_i4 | off-leg share of I1, I4 and the range mirror | at most 1% |
+| dac | bias_ref, dac_i1, dac_i4 | I1 and I4 at code 0 | at least 1.0 nA |
+| gain_foot | the channel | peak gain of the 1 kHz and 8 kHz Q-nearest-2 codes | 10 to 14 dB |
+
+The out_buffer has no bench here yet. Its follower bench takes its place in the configuration once
+it is merged.
+
+### The run of 23 December 2026
+We ran `make crossings` once at commit ac2c084 (the configuration was then named
+crossings/espira.toml, with the same corners and rows). c4_core was extracted from build/layout
+(capacitance only, 51 wiring capacitors), and the other blocks were simulated as schematics. signoff
+ran 4 simulations at once (`-j 4`) and each gain search one ngspice process (ESPIRA_JOBS=1). The whole
+run took 14 min 55 s, and the spec check 894 s of it.
+
+All 648 values (8 rows at 81 cases) met their limits, so no case became a row of its own. The run
+still ended SIGNOFF FAIL, for one reason only. signoff applies the rows of signoff/pending to every
+configuration whose file is named like the one in the row, so the follower's pending row
+espira:spec:follower_loop_pm was judged here too, and failed with "nothing fails under the pending
+row espira:spec:follower_loop_pm: remove the row". The file was renamed crossings/crossings.toml
+after the run. A one-corner copy under that name ended SIGNOFF PASS with no pending item.
+
+The core's f0 and the foot's gain, worst over temperature and supply for each pair of corners:
+
+| corner | core f0 (Hz) | case | lowest gain (dB) | case | highest gain (dB) | case |
+|---|---|---|---|---|---|---|
+| ss_wcs | 781.7 | 0 C, 1.32 V | 10.55 | 0 C, 1.08 V | 10.97 | 70 C, 1.32 V |
+| ss_typ | 857.1 | 0 C, 1.32 V | 12.95 | 0 C, 1.08 V | 13.39 | 70 C, 1.32 V |
+| ss_bcs | 948.5 | 0 C, 1.32 V | 10.59 | 27 C, 1.2 V | 12.97 | 0 C, 1.2 V |
+| tt_wcs | 780.9 | 0 C, 1.32 V | 10.65 | 0 C, 1.08 V | 11.05 | 70 C, 1.32 V |
+| tt_typ | 856.1 | 0 C, 1.32 V | 13.05 | 0 C, 1.08 V | 13.46 | 70 C, 1.32 V |
+| tt_bcs | 947.4 | 0 C, 1.32 V | 10.60 | 0 C, 1.08 V | 11.01 | 70 C, 1.32 V |
+| ff_wcs | 780.1 | 0 C, 1.32 V | 10.72 | 0 C, 1.08 V | 10.99 | 70 C, 1.32 V |
+| ff_typ | 855.3 | 0 C, 1.32 V | 13.12 | 0 C, 1.08 V | 13.37 | 70 C, 1.32 V |
+| ff_bcs | 946.6 | 0 C, 1.32 V | 10.68 | 0 C, 1.08 V | 10.92 | 70 C, 1.32 V |
+
+The capacitor corner sets the core's f0. From typ it moves by -8.8% at wcs and +10.7% at bcs, while
+process, temperature and supply together move it by less than 2%. The closest case, ss_bcs at 0 C
+and 1.32 V, lies 51 Hz (5%) below the 1 kHz edge.
+
+The foot's gain follows the code that the search picks, not the conditions. At the foot of each range
+two neighbouring codes lie near Q of 2, one at Q of about 1.88 (10.6 to 10.9 dB) and one at about
+2.15 (13.0 to 13.3 dB). With typ capacitors the search picked the higher-Q code in every case
+(12.95 dB or more), which was (0, 1) in the cases read. The wcs capacitors lower every f0 by about
+9%, and there the cases read picked (1, 1), the lower-Q code. With bcs capacitors it was (0, 0), also
+lower in Q, except for the 8 kHz code of ss_bcs at 0 C and 1.2 V, which was (0, 1) at Q 2.13 and gave
+that pair's highest gain. Where the code stays the same,
+temperature and supply move each figure by 0.3 dB at most. The smallest margin is 0.55 dB, at ss_wcs,
+0 C and 1.08 V (the 8 kHz code of range 1, n1 = n4 = 1, Q 1.86).
+
+bias_ref and the DACs hold no resistor or capacitor, and the DAC bench's figures were the same at all
+three passive corners of a process. Its worst values, with the code-0 current against nominal (ratio
+1), were:
+
+| process | I1 code 0 (nA) | I1 ratio | I4 code 0 (nA) | I4 ratio | off legs I1 (%) | off legs I4 (%) | off legs, range (%) |
+|---|---|---|---|---|---|---|---|
+| ss | 1.114 | 0.9974 to 1.006 | 1.431 | 0.9962 to 1.003 | 0.050 | 0.036 | 0.0009 |
+| tt | 1.115 | 0.9982 to 1.009 | 1.431 | 0.9963 to 1.003 | 0.100 | 0.075 | 0.0028 |
+| ff | 1.114 | 0.998 to 1.021 | 1.427 | 0.9935 to 1.004 | 0.219 | 0.169 | 0.0087 |
+
+The lowest currents come at 0 C and 1.08 V and the largest off-leg shares at 70 C and 1.32 V, in every
+process. I1 at code 0 keeps 11% above the 1 nA rule. Note that the deck feeds an ideal 100 nA PTAT
+reference, so this margin covers the mirrors and the DACs but not the reference's own spread or the
+mismatch. The I4 off-leg share reads slightly negative in some cases
+(-0.002% at worst), since it is the difference of two nearly equal currents.
