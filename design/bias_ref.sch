@@ -273,17 +273,19 @@ units, 600 um at about 0.1 fF/um of Metal2} 30 2350 0 0 0.25 0.25 {}
 C {capa.sym} 500 2370 0 0 {name=Cwv1 m=1 value=25f}
 N 500 2340 500 2320 {lab=vbp1}
 C {lab_pin.sym} 500 2320 0 1 {name=l_Cwv1_a sig_type=std_logic lab=vbp1}
-N 500 2400 500 2420 {lab=vss}
-C {lab_pin.sym} 500 2420 0 1 {name=l_Cwv1_b sig_type=std_logic lab=vss}
-T {Cwv1: estimated wire load
+N 500 2400 500 2420 {lab=vdd}
+C {lab_pin.sym} 500 2420 0 1 {name=l_Cwv1_b sig_type=std_logic lab=vdd}
+T {Cwv1: estimated wire load to vdd (a PMOS
+gate line over its N-well)
 across the 54-leg diode,
 250 um} 530 2350 0 0 0.25 0.25 {}
 C {capa.sym} 1000 2370 0 0 {name=Cwv4 m=1 value=15f}
 N 1000 2340 1000 2320 {lab=vbp4}
 C {lab_pin.sym} 1000 2320 0 1 {name=l_Cwv4_a sig_type=std_logic lab=vbp4}
-N 1000 2400 1000 2420 {lab=vss}
-C {lab_pin.sym} 1000 2420 0 1 {name=l_Cwv4_b sig_type=std_logic lab=vss}
-T {Cwv4: estimated wire load
+N 1000 2400 1000 2420 {lab=vdd}
+C {lab_pin.sym} 1000 2420 0 1 {name=l_Cwv4_b sig_type=std_logic lab=vdd}
+T {Cwv4: estimated wire load to vdd (a PMOS
+gate line over its N-well)
 across the 21-leg diode,
 150 um} 1030 2350 0 0 0.25 0.25 {}
 C {capa.sym} 1500 2370 0 0 {name=Cwcm m=1 value=10f}
@@ -296,9 +298,10 @@ vcm loop, 100 um} 1530 2350 0 0 0.25 0.25 {}
 C {capa.sym} 2000 2370 0 0 {name=Cwbp m=1 value=10f}
 N 2000 2340 2000 2320 {lab=vbpb}
 C {lab_pin.sym} 2000 2320 0 1 {name=l_Cwbp_a sig_type=std_logic lab=vbpb}
-N 2000 2400 2000 2420 {lab=vss}
-C {lab_pin.sym} 2000 2420 0 1 {name=l_Cwbp_b sig_type=std_logic lab=vss}
-T {Cwbp: estimated wire load
+N 2000 2400 2000 2420 {lab=vdd}
+C {lab_pin.sym} 2000 2420 0 1 {name=l_Cwbp_b sig_type=std_logic lab=vdd}
+T {Cwbp: estimated wire load to vdd (a PMOS
+gate line over its N-well)
 follower pull-up feed, 100 um} 2030 2350 0 0 0.25 0.25 {}
 C {capa.sym} 2500 2370 0 0 {name=Cwbn m=1 value=10f}
 N 2500 2340 2500 2320 {lab=vbnb}
@@ -310,8 +313,9 @@ sink gate feed, 100 um} 2530 2350 0 0 0.25 0.25 {}
 C {capa.sym} 3000 2370 0 0 {name=Cwpd m=1 value=5f}
 N 3000 2340 3000 2320 {lab=pd}
 C {lab_pin.sym} 3000 2320 0 1 {name=l_Cwpd_a sig_type=std_logic lab=pd}
-N 3000 2400 3000 2420 {lab=vss}
-C {lab_pin.sym} 3000 2420 0 1 {name=l_Cwpd_b sig_type=std_logic lab=vss}
-T {Cwpd: estimated wire load
+N 3000 2400 3000 2420 {lab=vdd}
+C {lab_pin.sym} 3000 2420 0 1 {name=l_Cwpd_b sig_type=std_logic lab=vdd}
+T {Cwpd: estimated wire load to vdd (a PMOS
+gate line over its N-well)
 start-up and vcm loop node,
 50 um} 3030 2350 0 0 0.25 0.25 {}

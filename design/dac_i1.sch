@@ -377,9 +377,10 @@ matching); on when b4 = 1} 2270 1375 0 0 0.25 0.25 {}
 C {capa.sym} 0 1850 0 0 {name=Cwg m=1 value=30f}
 N 0 1820 0 1800 {lab=vbp1}
 C {lab_pin.sym} 0 1800 0 1 {name=l_Cwg_a sig_type=std_logic lab=vbp1}
-N 0 1880 0 1900 {lab=vss}
-C {lab_pin.sym} 0 1900 0 1 {name=l_Cwg_b sig_type=std_logic lab=vss}
-T {Cwg: estimated wire load
+N 0 1880 0 1900 {lab=vdd}
+C {lab_pin.sym} 0 1900 0 1 {name=l_Cwg_b sig_type=std_logic lab=vdd}
+T {Cwg: estimated wire load to vdd (a PMOS
+gate line over its N-well)
 gate line across 68 unit legs
 at 4 um pitch, 300 um at about 0.1 fF/um of Metal2} 30 1830 0 0 0.25 0.25 {}
 C {capa.sym} 500 1850 0 0 {name=Cwop m=1 value=10f}

@@ -510,9 +510,10 @@ matching); on when b4 = 1} 2270 1895 0 0 0.25 0.25 {}
 C {capa.sym} 0 2370 0 0 {name=Cwg m=1 value=40f}
 N 0 2340 0 2320 {lab=vbp4}
 C {lab_pin.sym} 0 2320 0 1 {name=l_Cwg_a sig_type=std_logic lab=vbp4}
-N 0 2400 0 2420 {lab=vss}
-C {lab_pin.sym} 0 2420 0 1 {name=l_Cwg_b sig_type=std_logic lab=vss}
-T {Cwg: estimated wire load
+N 0 2400 0 2420 {lab=vdd}
+C {lab_pin.sym} 0 2420 0 1 {name=l_Cwg_b sig_type=std_logic lab=vdd}
+T {Cwg: estimated wire load to vdd (a PMOS
+gate line over its N-well)
 gate line across 102 double units
 at 4 um pitch, 400 um at about 0.1 fF/um of Metal2} 30 2350 0 0 0.25 0.25 {}
 C {capa.sym} 500 2370 0 0 {name=Cwt m=1 value=10f}

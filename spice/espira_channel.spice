@@ -18,7 +18,8 @@ Xbufp vdd vss voutp outp vbpb vbnb out_buffer
 Xbufn vdd vss voutn outn vbpb vbnb out_buffer
 * Estimated wire loads of the nets between blocks (about 0.1 fF/um of Metal2, the route lengths of
 * a floorplan with the DACs beside the core and bias_ref beside the DACs); they go as blocks are drawn
-* and the top level is extracted.
+* and the top level is extracted. PMOS gate lines run over their devices' N-wells, so their loads go
+* to vdd: to vss they would pull the gates low during a supply ramp and start vcm's loop by themselves.
 Cwvxp vxp vss 15f
 Cwvxn vxn vss 15f
 Cwvs vs vss 15f
@@ -27,8 +28,8 @@ Cwctb cmtb vss 15f
 Cwop voutp vss 10f
 Cwon voutn vss 10f
 Cwvcm vcm vss 15f
-Cwbp1 vbp1 vss 20f
-Cwbp4 vbp4 vss 20f
-Cwbpb vbpb vss 20f
+Cwbp1 vbp1 vdd 20f
+Cwbp4 vbp4 vdd 20f
+Cwbpb vbpb vdd 20f
 Cwbnb vbnb vss 20f
 .ends espira_channel

@@ -286,6 +286,19 @@ out_buffer that only Xbufp uses, and runs the whole channel at code 0 of range 0
   0.51 nA out of pd; once vcm is up its Vgs is vcm below MNC's and it carries 0.014 pA (slow_cold) to
   0.59 pA (fast_hot), which joins MB's current; vcm moves by at most +0.009 mV (fast_hot).
 
+### Wire loads to vss on PMOS gate lines started vcm's loop without its start-up leg
+- Failed: the first wire-load estimates put every load to vss. The sign-off run of the grid of the
+  foot (`make signoff`, extracted c4_core) then failed its faults check: without the start-up leg
+  vcm still came up at slow_cold by 0.68 ms (`powerup` under the patch no_startup_leg, vcm error
+  0.0075 mV at 1 ms), so startup_vcm did not turn red.
+- Cause: during the 100 us supply ramp a capacitor from a PMOS gate line to vss holds that gate low
+  while vdd rises, so MPD and MPA (gate pd, 5 fF) conduct and kick the loop. A PMOS gate line is
+  routed over its devices' N-well, which sits at vdd, so most of its wiring capacitance goes to vdd.
+- Fix: the wire loads of the PMOS gate lines (pd, vbp1, vbp4, vbpb, in bias_ref, the DACs and the top
+  level) go to vdd. Under the patch vcm stays near 0 at 1 ms again (`powerup --corner slow_cold`,
+  256.9 mV), and with the leg it settles by 0.17 ms (0.005 mV at 1 ms). The drawn blocks will show
+  where this capacitance really goes.
+
 ### vout's common mode cannot settle within 1 ms at code 0
 - Failed: `powerup`, code 0 of range 0: vout's common mode 13.7 mV (fast_hot) to 82.2 mV (slow_cold)
   from its settled value at 1 ms, with the leg (43.8 to 132.9 mV without).
