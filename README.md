@@ -47,72 +47,88 @@ first step from code 0 is sqrt(4/3) in f0 along either code, inside the span of 
 ## Results
 
 Every figure below comes from one sign-off run, `make signoff` (`signoff run signoff/espira.toml`,
-every bench at every corner, then `signoff run signoff/c4_core.toml`), on commit 19ebe1c in the
-project's tree, 2026-12-23. c4_core was drawn and extracted (capacitance only); the other blocks were
-schematics. The clean-clone run of `.ci/run` that closes the issue is named in its closing note.
+every bench at every corner, then `signoff run signoff/c4_core.toml`), on commit 0b8fa0c in the
+project's tree, 2026-12-23. c4_core was drawn and extracted (capacitance only). The other blocks were
+schematics with estimated wire loads. The clean-clone run of `.ci/run` that closes the work is named
+in its closing note.
 
 Corners: tt (1.20 V, 27 C), slow_cold (ss, 1.08 V, 0 C), fast_hot (ff, 1.32 V, 70 C). The
 supply-current row runs at 1.2 V and 27 C at each corner's process.
 
 Verdicts: SIGNOFF PASS for espira, with the stretch rows q4_2k and q4_16k printed as missed (they
-stay on the pending list), and SIGNOFF PASS for c4_core (DRC, LVS, PEX, the core's row).
+stay on the pending list), and SIGNOFF PASS for c4_core (DRC, LVS, PEX, the core's row, the planted
+layout fault caught by LVS). Both planted circuit faults are caught: without the start-up leg
+startup_vcm reads 256.9 mV at slow_cold, and with bit 4 of the I1 DAC one leg short dnl_i1 reads
+1.00 LSB.
 
-The table is the output of `python3 doc/results_table.py` on that run. Two points stand out:
-- The model's largest f0 error is 0.63% (slow_cold), against the limit of 5%.
-- The lowest peak gain, 10.03 dB at tt (code 1, 1 of range 1, 8230 Hz), has only 0.03 dB of
-  margin: it is the thinnest row.
+The table is the output of `python3 doc/results_table.py` on that run. The thinnest margins are:
+- peak_gain_q2_min, 10.53 dB at slow_cold (the 8 kHz code of range 1, n1 = n4 = 1, Q 1.86), 0.53 dB
+  over its limit. Before the grid of the foot was redesigned it was 10.03 dB at tt.
+- range0_low_edge, 951 Hz at fast_hot, 4.9% under 1 kHz.
+- dr9_q09_2k, two codes with Q <= 0.9 in the 2 kHz window at fast_hot, the least its row allows
+  (design notes, grid of the foot).
+- The model's own gain scan (every f0 of its maps scaled over 0.95 to 1.05) spans 10.54 to 13.30 dB,
+  inside the 10.4 to 13.6 dB of its rows.
+
+`make crossings` runs each block's shortest bench at the 81 crossings of process, passive corner,
+temperature and supply, outside CI. Its results are in the design notes, section 'Crossings'.
 
 The datasheet (`doc/datasheet.md`) gives these rows with the code tables, the plots and the limits of
 use.
 
 | row (figure) | limit | tt | slow_cold | fast_hot | worst (corner) | margin | status |
 |---|---|---|---|---|---|---|---|
-| range0_low_edge (coverage.r0_f0_lowest_hz) | <= 1000 Hz | 730.2 | 664.8 | 819.9 | 819.9 (fast_hot) | 180.1 Hz | met |
-| range0_high_edge (coverage.r0_f0_highest_hz) | >= 8000 Hz | 9937 | 9028 | 11141 | 9028 (slow_cold) | 1028 Hz | met |
-| range1_low_edge (coverage.r1_f0_lowest_hz) | <= 8000 Hz | 5831 | 5301 | 6459 | 6459 (fast_hot) | 1541 Hz | met |
-| range1_high_edge (coverage.r1_f0_highest_hz) | >= 64000 Hz | 75295 | 68144 | 83431 | 68144 (slow_cold) | 4144 Hz | met |
-| range0_full (coverage.r0_worst_miss_pct) | <= 10 % | 5.005 | 5.001 | 5.007 | 5.007 (fast_hot) | 4.993 % | met |
-| range1_full (coverage.r1_worst_miss_pct) | <= 10 % | 4.916 | 4.913 | 4.918 | 4.918 (fast_hot) | 5.082 % | met |
-| q_low_2k (qrange.q_lo_2k) | <= 1  | 0.5801 | 0.5281 | 0.6642 | 0.6642 (fast_hot) | 0.3358 | met |
-| q_high_2k (qrange.q_hi_2k) | >= 3  | 4.465 | 4.809 | 3.987 | 3.987 (fast_hot) | 0.987 | met |
-| q_low_16k (qrange.q_lo_16k) | <= 1  | 0.5828 | 0.5159 | 0.6509 | 0.6509 (fast_hot) | 0.3491 | met |
-| q_high_16k (qrange.q_hi_16k) | >= 3  | 4.359 | 4.647 | 3.987 | 3.987 (fast_hot) | 0.9871 | met |
-| q_steps_2k (qrange.q_worst_miss_2k_pct) | <= 10 % | 7.068 | 5.326 | 6.950 | 7.068 (tt) | 2.932 % | met |
-| q_steps_16k (qrange.q_worst_miss_16k_pct) | <= 10 % | 6.986 | 4.886 | 6.935 | 6.986 (tt) | 3.014 % | met |
-| peak_gain_q2_min (gain.peak_gain_min_db) | >= 10 dB | 10.03 | 11.30 | 11.31 | 10.03 (tt) | 0.0337 dB | met |
-| peak_gain_q2_max (gain.peak_gain_max_db) | <= 14 dB | 12.35 | 12.46 | 12.64 | 12.64 (fast_hot) | 1.363 dB | met |
-| f0_drift (drift.f0_drift_pct) | <= 8 % | 0.4958 | 0.4595 | 0.8505 | 0.8505 (fast_hot) | 7.149 % | met |
-| thd_4k (thd.thd_db) | <= -40 dB | -51.60 | -50.31 | -53.69 | -50.31 (slow_cold) | 10.31 dB | met |
-| output_noise (noise.vn_uvrms) | <= 400 uV | 158.4 | - | - | 158.4 (tt) | 241.6 uV | met |
-| supply_current (idd.idd_ua) | <= 4 uA | 1.508 | 1.637 | 1.329 | 1.637 (slow_cold) | 2.363 uA | met |
-| model_f0 (model.f0_error_pct) | <= 5 % | 0.2466 | 0.6252 | 0.23 | 0.6252 (slow_cold) | 4.375 % | met |
-| f0_sigma_mismatch (mismatch.f0_hz) | <= 0.03  | 0.01032 | - | - | 0.01032 (tt) | 0.01968 | met (stretch) |
-| q4_2k (qrange.q_hi_2k) | >= 4  | 4.465 | 4.809 | 3.987 | 3.987 (fast_hot) | -0.01305 | missed (stretch) |
-| q4_16k (qrange.q_hi_16k) | >= 4  | 4.359 | 4.647 | 3.987 | 3.987 (fast_hot) | -0.01287 | missed (stretch) |
-| dr1_min_branch (branches.min_branch_na) | >= 1 nA | 1.164 | 1.055 | 1.341 | 1.055 (slow_cold) | 0.05503 nA | met |
-| dr2_a_r0_code0 (loopgain.a_r0_code0) | >= 150  | 1073 | 1423 | 313.8 | 313.8 (fast_hot) | 163.8 | met |
-| dr2_a_r0_code31 (loopgain.a_r0_code31) | >= 150  | 689.7 | 741.9 | 522.2 | 522.2 (fast_hot) | 372.2 | met |
-| dr2_a_r1_code0 (loopgain.a_r1_code0) | >= 150  | 866.9 | 952.1 | 590.4 | 590.4 (fast_hot) | 440.4 | met |
-| dr2_a_r1_code31 (loopgain.a_r1_code31) | >= 150  | 378.7 | 419.2 | 283.7 | 283.7 (fast_hot) | 133.7 | met |
-| dr4_cm_r0_code0 (cm.cm_err_r0_code0_mv) | >= -25 and <= 25 mV | 0.949 | 0.6917 | 4.417 | 4.417 (fast_hot) | 20.58 mV | met |
-| dr4_cm_r1_code31 (cm.cm_err_r1_code31_mv) | >= -25 and <= 25 mV | 9.116 | 5.600 | 12.63 | 12.63 (fast_hot) | 12.37 mV | met |
-| dr5_pm_r0_code0 (cmloop_lo.pm_r0_code0_deg) | >= 45 deg | 89.45 | 89.48 | 89.63 | 89.45 (tt) | 44.45 deg | met |
-| dr5_pm_r1_code31 (cmloop_hi.pm_r1_code31_deg) | >= 45 deg | 90.43 | 94.51 | 90.34 | 90.34 (fast_hot) | 45.34 deg | met |
-| review2_vsd4 (headroom.vsd4_min_v) | >= 0.16 V | 0.3887 | 0.5064 | 0.2288 | 0.2288 (fast_hot) | 0.06881 V | met |
-| r2_thd_64k (thd64.thd_64k_db) | <= -40 dB | -52.23 | -51.55 | -52.84 | -51.55 (slow_cold) | 11.55 dB | met |
-| dr9_model_q09_2k (model.dr9_q09_2k) | >= 2  | 11.00 | 16.00 | 7.000 | 7.000 (fast_hot) | 5.000 | met |
-| dr9_model_q33_2k (model.dr9_q33_2k) | >= 2  | 8.000 | 13.00 | 5.000 | 5.000 (fast_hot) | 3.000 | met |
-| dr9_model_q09_16k (model.dr9_q09_16k) | >= 2  | 11.00 | 17.00 | 8.000 | 8.000 (fast_hot) | 6.000 | met |
-| dr9_model_q33_16k (model.dr9_q33_16k) | >= 2  | 10.00 | 14.00 | 5.000 | 5.000 (fast_hot) | 3.000 | met |
-| dr9_q09_2k (qrange.n_q09_2k) | >= 2  | 11.00 | 16.00 | 7.000 | 7.000 (fast_hot) | 5.000 | met |
-| dr9_q33_2k (qrange.n_q33_2k) | >= 2  | 8.000 | 13.00 | 5.000 | 5.000 (fast_hot) | 3.000 | met |
-| dr9_q09_16k (qrange.n_q09_16k) | >= 2  | 11.00 | 18.00 | 7.000 | 7.000 (fast_hot) | 5.000 | met |
-| dr9_q33_16k (qrange.n_q33_16k) | >= 2  | 10.00 | 14.00 | 5.000 | 5.000 (fast_hot) | 3.000 | met |
-| dr3_offleg_i1 (dac.offleg_i1_pct) | <= 1 % | 0.004387 | 0.0001948 | 0.2317 | 0.2317 (fast_hot) | 0.7683 % | met |
-| dr3_offleg_i4 (dac.offleg_i4_pct) | <= 1 % | 0.002912 | -0.0006443 | 0.2166 | 0.2166 (fast_hot) | 0.7834 % | met |
-| dr3_offleg_range (dac.offleg_range_pct) | <= 1 % | 8.761e-05 | 1.528e-06 | 0.00873 | 0.00873 (fast_hot) | 0.9913 % | met |
-| r3_powerup_vcm (powerup.vcm_err_mv) | <= 2 mV | 0.00446 | 0.00888 | 0.001733 | 0.00888 (slow_cold) | 1.991 mV | met |
-| r3_powerup_vocm (powerup.t_vocm_ms) | <= 2.5 ms | 1.553 | 1.848 | 1.225 | 1.848 (slow_cold) | 0.6521 ms | met |
+| range0_low_edge (coverage.r0_f0_lowest_hz) | <= 1000 Hz | 849.1 | 773.1 | 951.2 | 951.2 (fast_hot) | 48.75 Hz | met |
+| range0_high_edge (coverage.r0_f0_highest_hz) | >= 8000 Hz | 9585 | 8707 | 10742 | 8707 (slow_cold) | 707.0 Hz | met |
+| range1_low_edge (coverage.r1_f0_lowest_hz) | <= 8000 Hz | 6774 | 6159 | 7501 | 7501 (fast_hot) | 499.4 Hz | met |
+| range1_high_edge (coverage.r1_f0_highest_hz) | >= 64000 Hz | 72874 | 66006 | 80756 | 66006 (slow_cold) | 2006 Hz | met |
+| range0_full (coverage.r0_worst_miss_pct) | <= 10 % | 5.549 | 4.750 | 7.095 | 7.095 (fast_hot) | 2.905 % | met |
+| range1_full (coverage.r1_worst_miss_pct) | <= 10 % | 5.448 | 4.672 | 7.098 | 7.098 (fast_hot) | 2.902 % | met |
+| q_low_2k (qrange.q_lo_2k) | <= 1  | 0.7438 | 0.6731 | 0.8661 | 0.8661 (fast_hot) | 0.1339 | met |
+| q_high_2k (qrange.q_hi_2k) | >= 3  | 4.306 | 4.615 | 3.887 | 3.887 (fast_hot) | 0.8867 | met |
+| q_low_16k (qrange.q_lo_16k) | <= 1  | 0.7445 | 0.6612 | 0.839 | 0.839 (fast_hot) | 0.161 | met |
+| q_high_16k (qrange.q_hi_16k) | >= 3  | 4.210 | 4.474 | 3.878 | 3.878 (fast_hot) | 0.8779 | met |
+| q_steps_2k (qrange.q_worst_miss_2k_pct) | <= 10 % | 3.329 | 3.662 | 5.379 | 5.379 (fast_hot) | 4.621 % | met |
+| q_steps_16k (qrange.q_worst_miss_16k_pct) | <= 10 % | 3.281 | 3.614 | 6.990 | 6.990 (fast_hot) | 3.010 % | met |
+| peak_gain_q2_min (gain.peak_gain_min_db) | >= 10 dB | 11.82 | 10.53 | 10.86 | 10.53 (slow_cold) | 0.5329 dB | met |
+| peak_gain_q2_max (gain.peak_gain_max_db) | <= 14 dB | 13.26 | 11.88 | 12.16 | 13.26 (tt) | 0.7352 dB | met |
+| f0_drift (drift.f0_drift_pct) | <= 8 % | 0.4896 | 0.4523 | 0.9454 | 0.9454 (fast_hot) | 7.055 % | met |
+| thd_4k (thd.thd_db) | <= -40 dB | -51.58 | -50.48 | -53.23 | -50.48 (slow_cold) | 10.48 dB | met |
+| output_noise (noise.vn_uvrms) | <= 400 uV | 158.5 | - | - | 158.5 (tt) | 241.5 uV | met |
+| supply_current (idd.idd_ua) | <= 4 uA | 1.474 | 1.600 | 1.331 | 1.600 (slow_cold) | 2.400 uA | met |
+| model_f0 (model.f0_error_pct) | <= 5 % | 0.4417 | 0.7282 | 0.4444 | 0.7282 (slow_cold) | 4.272 % | met |
+| cmfb_pm_low_current (cmloop_lo.pm_r0_code0_deg) | >= 45 deg | 89.46 | 89.50 | 89.60 | 89.46 (tt) | 44.46 deg | met |
+| cmfb_pm_high_current (cmloop_hi.pm_r1_code31_deg) | >= 45 deg | 90.42 | 93.60 | 90.32 | 90.32 (fast_hot) | 45.32 deg | met |
+| follower_loop_pm (follower.pm_deg) | >= 45 deg | 69.06 | 72.61 | 64.87 | 64.87 (fast_hot) | 19.87 deg | met |
+| startup_vcm (powerup.vcm_err_mv) | <= 2 mV | 0.002589 | 0.005034 | 0.0009777 | 0.005034 (slow_cold) | 1.995 mV | met |
+| startup_vout_cm (powerup.t_vocm_ms) | <= 2.5 ms | 1.260 | 1.501 | 0.9937 | 1.501 (slow_cold) | 0.9993 ms | met |
+| f0_sigma_mismatch (mismatch.f0_hz) | <= 0.03  | 0.01081 | - | - | 0.01081 (tt) | 0.01919 | met (stretch) |
+| q4_2k (qrange.q_hi_2k) | >= 4  | 4.306 | 4.615 | 3.887 | 3.887 (fast_hot) | -0.1133 | missed (stretch) |
+| q4_16k (qrange.q_hi_16k) | >= 4  | 4.210 | 4.474 | 3.878 | 3.878 (fast_hot) | -0.1221 | missed (stretch) |
+| dr1_min_branch (branches.min_branch_na) | >= 1 nA | 1.228 | 1.114 | 1.429 | 1.114 (slow_cold) | 0.1137 nA | met |
+| dr2_a_r0_code0 (loopgain.a_r0_code0) | >= 150  | 1083 | 1396 | 360.6 | 360.6 (fast_hot) | 210.6 | met |
+| dr2_a_r0_code31 (loopgain.a_r0_code31) | >= 150  | 719.6 | 775.3 | 539.5 | 539.5 (fast_hot) | 389.5 | met |
+| dr2_a_r1_code0 (loopgain.a_r1_code0) | >= 150  | 802.7 | 873.6 | 570.9 | 570.9 (fast_hot) | 420.9 | met |
+| dr2_a_r1_code31 (loopgain.a_r1_code31) | >= 150  | 392.3 | 432.2 | 297.9 | 297.9 (fast_hot) | 147.9 | met |
+| dr4_cm_r0_code0 (cm.cm_err_r0_code0_mv) | >= -25 and <= 25 mV | 0.9223 | 0.708 | 3.764 | 3.764 (fast_hot) | 21.24 mV | met |
+| dr4_cm_r1_code31 (cm.cm_err_r1_code31_mv) | >= -25 and <= 25 mV | 8.393 | 5.480 | 11.70 | 11.70 (fast_hot) | 13.30 mV | met |
+| review2_vsd4 (headroom.vsd4_min_v) | >= 0.16 V | 0.3902 | 0.5078 | 0.2306 | 0.2306 (fast_hot) | 0.07055 V | met |
+| r2_thd_64k (thd64.thd_64k_db) | <= -40 dB | -52.56 | -51.64 | -53.77 | -51.64 (slow_cold) | 11.64 dB | met |
+| dr9_model_q09_2k (model.dr9_q09_2k) | >= 2  | 7.000 | 9.000 | 2.000 | 2.000 (fast_hot) | 0 | met |
+| dr9_model_q33_2k (model.dr9_q33_2k) | >= 2  | 9.000 | 13.00 | 6.000 | 6.000 (fast_hot) | 4.000 | met |
+| dr9_model_q09_16k (model.dr9_q09_16k) | >= 2  | 7.000 | 9.000 | 3.000 | 3.000 (fast_hot) | 1.000 | met |
+| dr9_model_q33_16k (model.dr9_q33_16k) | >= 2  | 9.000 | 14.00 | 6.000 | 6.000 (fast_hot) | 4.000 | met |
+| dr9_q09_2k (qrange.n_q09_2k) | >= 2  | 7.000 | 9.000 | 2.000 | 2.000 (fast_hot) | 0 | met |
+| dr9_q33_2k (qrange.n_q33_2k) | >= 2  | 9.000 | 13.00 | 6.000 | 6.000 (fast_hot) | 4.000 | met |
+| dr9_q09_16k (qrange.n_q09_16k) | >= 2  | 7.000 | 10.00 | 3.000 | 3.000 (fast_hot) | 1.000 | met |
+| dr9_q33_16k (qrange.n_q33_16k) | >= 2  | 9.000 | 13.00 | 6.000 | 6.000 (fast_hot) | 4.000 | met |
+| dr3_offleg_i1 (dac.offleg_i1_pct) | <= 1 % | 0.004137 | 0.000184 | 0.2195 | 0.2195 (fast_hot) | 0.7805 % | met |
+| dr3_offleg_i4 (dac.offleg_i4_pct) | <= 1 % | 0.002013 | -0.001191 | 0.1692 | 0.1692 (fast_hot) | 0.8308 % | met |
+| dr3_offleg_range (dac.offleg_range_pct) | <= 1 % | 8.758e-05 | 1.527e-06 | 0.008727 | 0.008727 (fast_hot) | 0.9913 % | met |
+| scan_gain_min (model.scan_gain_min_db) | >= 10.4 dB | 10.71 | 10.54 | 10.89 | 10.54 (slow_cold) | 0.1363 dB | met |
+| scan_gain_max (model.scan_gain_max_db) | <= 13.6 dB | 13.30 | 12.98 | 13.28 | 13.30 (tt) | 0.2995 dB | met |
+| dnl_i1 (model.dnl_i1_lsb) | <= 0.5 LSB | 0.001185 | 0.0009073 | 0.005493 | 0.005493 (fast_hot) | 0.4945 LSB | met |
+| dnl_i4 (model.dnl_i4_lsb) | <= 0.5 LSB | 0.001826 | 0.00422 | 0.01012 | 0.01012 (fast_hot) | 0.4899 LSB | met |
 
 ## Commands
 
@@ -122,7 +138,9 @@ use.
   the channel and of the drawn core, then the pending list): `make ci`
 
 One bench at one corner while designing: `make sim BENCH=gain CORNER=tt` (that is
-`signoff sim signoff/espira.toml gain --corner tt`).
+`signoff sim signoff/espira.toml gain --corner tt`). Each block's shortest bench at the 81 crossings
+of process, passive corner, temperature and supply, outside CI: `make crossings` (about 15 minutes on
+4 cores).
 
 A code for a wanted f0 and Q, from the model's map of a corner, with the transistors' figures of that
 code beside it: `python3 -m espira.choose --f0 4000 --q 2 --corner tt --simulate`. One code on the

@@ -165,11 +165,22 @@ The stretch rows stay pending with the best figures of attempt 1.
   first codes at fast_hot, a step of sqrt(4/3) = 1.155 in f0 that no other code falls into, so it is
   (1.155 - 1)/(1.155 + 1) = 7.2% wherever code 0 sits under 1 kHz. We keep it as the target's best
   figure.
-- Figures of the model bench on the transistors' block simulations (`signoff sim
-  signoff/espira.toml model --corner C`, extracted c4_core, the other blocks schematic, before the
-  wire-load estimates): scan gain 10.71 to 13.30 dB (tt), 10.54 to 12.98 dB (slow_cold), 10.89 to
-  13.28 dB (fast_hot), so 10.54 to 13.30 dB in all (targets 10.4 and 13.6). DNL at most 0.003 LSB
-  (I1) and 0.010 LSB (I4). The model's largest f0 error is 0.73% (slow_cold).
+- Figures of the sign-off run of 0b8fa0c (`make signoff`, extracted c4_core, the other blocks
+  schematic with the wire-load estimates), against the plan's targets for the transistors:
+
+  | target | figure, worst corner | before (sign-off run of 19ebe1c) |
+  |---|---|---|
+  | peak gain of the eight Q-nearest-2 codes, model scan over f0 x 0.95 to 1.05: 10.4 to 13.6 dB | 10.54 (slow_cold) to 13.30 dB (tt) | 9.86 to 12.69 dB (scratch scan of the committed maps) |
+  | the same on the transistors (locked: 10 to 14 dB) | 10.53 (slow_cold) to 13.26 dB (tt) | 10.03 to 12.64 dB |
+  | worst coverage miss: 7% or less | 7.10% (range 1, fast_hot), missed by 0.1% | 5.01% |
+  | worst Q miss at 2 and 16 kHz: 8% or less | 6.99% (16 kHz, fast_hot) | 7.07% |
+  | range ends 3% inside: 970, 8240, 7760, 65900 Hz | 951, 8707, 7501, 66006 Hz | 820, 9028, 6459, 68144 Hz |
+  | every core branch at code 0, slow_cold: 1.05 nA or more | 1.114 nA | 1.055 nA |
+  | DNL of each DAC: 0.5 LSB or less | 0.005 LSB (I1) and 0.010 LSB (I4), fast_hot | not measured |
+
+  The coverage target stays missed by 0.1%, for the reason above, after the attempts in the table of
+  candidates (7.08% at best with k1 = k4 = 3; 5.6% only with k1 = 4, which fails the range ends).
+  The model's largest f0 error is 0.73% (slow_cold).
 - Cost: the lowest Q in the 2 kHz window rises with Iu4, so the DR-9 count of codes with Q <= 0.9 at
   fast_hot is 2, the least that its row allows (`qrange --corner fast_hot`: (11, 0) has Q 0.90, 0.897 in the model, and
   (12, 0) Q 0.866, and q_low_2k is 0.866 against its limit of 1). A vbp4 diode of 22 legs would give
@@ -487,9 +498,31 @@ What the model leaves out, each below 0.3% of f0 by its size:
   minutes, drift 24 to 29). The clean-clone run crossed 30 minutes.
 - Fix: the bench's time-out (minutes = 60) for gain and drift in signoff/espira.toml. The bench and
   its codes are unchanged.
-- Not done: letting the model choose the candidates, which would cut the search to a few codes a
-  target. The model is now exact enough for that (0.63% at worst); the search stays as it was for this
-  issue.
+- Not done then: letting the model choose the candidates (next note).
+
+### The searches let the model choose their codes (review of the built channel, B5 and B8)
+Every search bench (gain, drift, qrange, thd, thd64, noise, idd, thd_amp) now builds the model at its
+own corner first, from the same block simulations as the model bench (espira.blocks, one to one and a
+half minutes under load), and simulates only the codes that the model cannot rule out. A
+Q-nearest-2 search takes every code whose model f0 lies within the window widened by 3% (three times
+1%, the model's worst f0 error of 0.73% rounded up) and whose model |Q - 2| is within 0.04 of the best
+code that lies inside the window narrowed by 3%. Where no code lies surely inside, the whole widened
+window is simulated. A window search (qrange) simulates the whole widened window. The code (0, 1) of
+range 0 that the review found 0.64% under the 1 kHz window in the model is such a candidate.
+- Comparison at tt (`signoff sim signoff/espira.toml gain --corner tt --at full=1`, a full search of
+  every code whose model f0 lies within 20% of a target, 1223 codes, against the model-chosen search
+  of `gain --corner tt`, 53 codes, and of `drift --corner tt`): all three chose the same eight codes,
+  (0, 1), (4, 5), (11, 13) and (25, 29) of range 0 and (0, 1), (3, 4), (11, 14) and (24, 30) of
+  range 1, with the same f0, Q and gain. The full search ran while the wire loads of the PMOS gate
+  lines moved from vss to vdd, which does not move any AC figure of these codes.
+- Time of each bench a corner in the sign-off run of 0b8fa0c (`make signoff`, 8 cores, with `make
+  crossings` running beside it on 4): coverage 5.6 to 6.2 min, qrange 3.6 to 5.9, drift 3.5, gain 2.6
+  to 3.2, thd 1.6 to 1.9, model 1.2 to 1.5, thd64 1.1 to 1.2, noise 1.1, idd 0.9 to 1.2; follower,
+  powerup, loopgain, headroom, cm, cmloop, branches and dac under 20 s; the 30 mismatch samples
+  6 s each. The spec check took 589 s and the faults 59 s. In the sign-off run of 19ebe1c drift took
+  24 to 29 minutes a corner and gain 24.
+- coverage runs its deck as two ngspice processes, one a range (benches/coverage.py), which halves
+  its time (170 s at tt alone, against about 8 minutes as one deck).
 
 ### The DAC's noise run found no noise plot
 - Failing case: the model bench's DAC block ran 64 operating points and then .noise in one deck.
