@@ -173,6 +173,23 @@ def _crossing(x: np.ndarray, y: np.ndarray, start: int, level: float, step: int)
     return float(x[k] + (level - y[k]) * (x[j] - x[k]) / (y[j] - y[k]))
 
 
+def _sweep(freq: Any, t: Any, what: str, per_decade: int) -> tuple[np.ndarray, np.ndarray]:
+    """Frequency and a response on it, checked: same length, 3 points or more, rising, dense enough."""
+    f = _vector("frequency", freq)
+    tv = _vector(what, t, allow_complex=True)
+    _same_length(f, tv, f"frequency and {what}")
+    if f.size < 3:
+        raise ExtractionError(f"the sweep has {f.size} points; at least 3 are needed")
+    _increasing("frequency", f, positive=True)
+    ppd = _points_per_decade(f)
+    if ppd < per_decade * (1.0 - _GRID_SLACK):
+        raise ExtractionError(
+            f"the sweep has {ppd:.1f} points a decade at its coarsest; "
+            f"at least {per_decade} are required"
+        )
+    return f, tv
+
+
 def bandpass(freq: Any, h: Any) -> Bandpass:
     """f0, Q and peak gain of a bandpass response from an AC sweep.
 
@@ -187,18 +204,7 @@ def bandpass(freq: Any, h: Any) -> Bandpass:
     100 points a decade everywhere (largest step in log10(f) <= 0.01), the
     peak inside it, and both -3 dB points inside it.
     """
-    f = _vector("frequency", freq)
-    hv = _vector("response", h, allow_complex=True)
-    _same_length(f, hv, "frequency and response")
-    if f.size < 3:
-        raise ExtractionError(f"the sweep has {f.size} points; at least 3 are needed")
-    _increasing("frequency", f, positive=True)
-    ppd = _points_per_decade(f)
-    if ppd < AC_POINTS_PER_DECADE * (1.0 - _GRID_SLACK):
-        raise ExtractionError(
-            f"the AC sweep has {ppd:.1f} points a decade at its coarsest; "
-            f"at least {AC_POINTS_PER_DECADE} are required"
-        )
+    f, hv = _sweep(freq, h, "response", AC_POINTS_PER_DECADE)
     mag = np.abs(hv)
     if np.any(mag == 0.0):
         i = int(np.flatnonzero(mag == 0.0)[0])
@@ -232,22 +238,6 @@ class Loop:
     dc_gain_db: float
 
 
-def _loop_sweep(freq: Any, t: Any, what: str) -> tuple[np.ndarray, np.ndarray]:
-    f = _vector("frequency", freq)
-    tv = _vector(what, t, allow_complex=True)
-    _same_length(f, tv, f"frequency and {what}")
-    if f.size < 3:
-        raise ExtractionError(f"the sweep has {f.size} points; at least 3 are needed")
-    _increasing("frequency", f, positive=True)
-    ppd = _points_per_decade(f)
-    if ppd < LOOP_POINTS_PER_DECADE * (1.0 - _GRID_SLACK):
-        raise ExtractionError(
-            f"the sweep has {ppd:.1f} points a decade at its coarsest; "
-            f"at least {LOOP_POINTS_PER_DECADE} are required"
-        )
-    return f, tv
-
-
 def double_injection(tv: Any, ti: Any) -> np.ndarray:
     """The loop gain T from a voltage injection and a current injection at the same break.
 
@@ -277,7 +267,7 @@ def phase_margin(freq: Any, t: Any) -> Loop:
     180 + phase in degrees (a phase above 0 there is an error). |T| must exceed 1 at the sweep start and fall below 1 inside the sweep,
     with at least 50 points a decade.
     """
-    f, tv = _loop_sweep(freq, t, "loop gain")
+    f, tv = _sweep(freq, t, "loop gain", LOOP_POINTS_PER_DECADE)
     if not np.iscomplexobj(np.asarray(t)):
         raise ExtractionError("the loop gain must be complex; a magnitude has no phase")
     mag = np.abs(tv)
@@ -313,7 +303,7 @@ def lowpass_bandwidth(freq: Any, h: Any) -> float:
     response that peaks first is read past its peak. The level must be crossed inside the sweep,
     which needs at least 50 points a decade.
     """
-    f, hv = _loop_sweep(freq, h, "response")
+    f, hv = _sweep(freq, h, "response", LOOP_POINTS_PER_DECADE)
     mag = np.abs(hv)
     if np.any(mag == 0.0):
         k = int(np.flatnonzero(mag == 0.0)[0])
