@@ -9,7 +9,7 @@
 Xbias vdd vss ibias rng vbp1 vbp4 vbpb vcm vbnb bias_ref
 * I1 = (n1 + 3)/3 Iu1 into each vx node (an always-on part of 3 LSB legs and 5 binary bits).
 Xdac1 vdd vss vbp1 i1b0 i1b1 i1b2 i1b3 i1b4 vxp vxn dac_i1
-* 2 I4 into the pair sources vs, and 2 I4 into each CMFB pair tail, I4 = (n4 + 2)/2 Iu4.
+* 2 I4 into the pair sources vs, and 2 I4 into each CMFB pair tail, I4 = (n4 + 3)/3 Iu4.
 Xdac4 vdd vss vbp4 i4b0 i4b1 i4b2 i4b3 i4b4 vs cmta cmtb dac_i4
 * The C4 core: two halves and the CMFB.
 Xcore vdd vss inp inn voutp voutn vxp vxn vs cmta cmtb vcm c4_core

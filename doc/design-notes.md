@@ -475,7 +475,14 @@ come from the model bench of the sign-off run `make signoff` of commit 19ebe1c (
 The largest f0 error is always at (31, 31) of range 1, near 75 kHz. There the follower's fit and the
 fingers' non-quasi-static charge matter most.
 
+With the grid of the foot and the wire-load estimates (sign-off run of 0b8fa0c) the same bench gives
+0.442%, 0.728% and 0.444% for f0, 0.203%, 0.375% and 0.386% for Q, 0.041, 0.101 and 0.065 dB for the
+gain and 0.29%, 0.28% and 0.32% for the noise (tt, slow_cold, fast_hot). At tt the model now reads
+0.19 to 0.44% high at every code, because it builds the core alone and so leaves out the wire loads
+outside it (about 25 fF on each vx and 10 fF on each vout, worth about 0.2% of f0).
+
 What the model leaves out, each below 0.3% of f0 by its size:
+- the wire-load estimates of the top level and of the DACs' outputs (above);
 - the DACs' output capacitance and conductance on vx: about 34 switch drains, against 13.8 pF;
 - the CMFB pairs' tails, taken to follow half of their output and no more;
 - the 1 kohm input resistors of the fixture: a pole near 12 MHz;
@@ -546,37 +553,33 @@ bench runs 81 cases. The rows hold the figures that the sign-off already judges:
 | dac | bias_ref, dac_i1, dac_i4 | off-leg share of I1, I4 and the range mirror | at most 1% |
 | dac | bias_ref, dac_i1, dac_i4 | I1 and I4 at code 0 | at least 1.0 nA |
 | gain_foot | the channel | peak gain of the 1 kHz and 8 kHz Q-nearest-2 codes | 10 to 14 dB |
+| follower | out_buffer in the channel | phase margin of the follower's own loop | at least 45 degrees |
 
-The out_buffer has no bench here yet. Its follower bench takes its place in the configuration once
-it is merged.
+The configuration is not named espira.toml, because signoff applies the rows of signoff/pending to
+every configuration of that file name. A first run at commit ac2c084 (without the follower, the
+configuration then named crossings/espira.toml) met all 648 values and ended SIGNOFF FAIL on that
+name alone: the follower's pending row was judged there too.
 
-### The run of 23 December 2026
-We ran `make crossings` once at commit ac2c084 (the configuration was then named
-crossings/espira.toml, with the same corners and rows). c4_core was extracted from build/layout
-(capacitance only, 51 wiring capacitors), and the other blocks were simulated as schematics. signoff
-ran 4 simulations at once (`-j 4`) and each gain search one ngspice process (ESPIRA_JOBS=1). The whole
-run took 14 min 55 s, and the spec check 894 s of it.
+### The run of commit 0b8fa0c
+`make crossings` at commit 0b8fa0c, 2026-12-23 (SIGNOFF PASS, 9 of 9 rows, every case met): c4_core
+extracted (capacitance only), the other blocks schematic with the wire-load estimates. signoff ran 4
+simulations at once and each search one ngspice process. The run took 20 min 21 s, with the sign-off
+run of the same commit beside it for its first 11 minutes.
 
-All 648 values (8 rows at 81 cases) met their limits, so no case became a row of its own. The run
-still ended SIGNOFF FAIL, for one reason only. signoff applies the rows of signoff/pending to every
-configuration whose file is named like the one in the row, so the follower's pending row
-espira:spec:follower_loop_pm was judged here too, and failed with "nothing fails under the pending
-row espira:spec:follower_loop_pm: remove the row". The file was renamed crossings/crossings.toml
-after the run. A one-corner copy under that name ended SIGNOFF PASS with no pending item.
+No case missed a row, so no case became a row of its own and none is listed. The worst figure of
+each pair of corners over temperature and supply:
 
-The core's f0 and the foot's gain, worst over temperature and supply for each pair of corners:
-
-| corner | core f0 (Hz) | case | lowest gain (dB) | case | highest gain (dB) | case |
-|---|---|---|---|---|---|---|
-| ss_wcs | 781.7 | 0 C, 1.32 V | 10.55 | 0 C, 1.08 V | 10.97 | 70 C, 1.32 V |
-| ss_typ | 857.1 | 0 C, 1.32 V | 12.95 | 0 C, 1.08 V | 13.39 | 70 C, 1.32 V |
-| ss_bcs | 948.5 | 0 C, 1.32 V | 10.59 | 27 C, 1.2 V | 12.97 | 0 C, 1.2 V |
-| tt_wcs | 780.9 | 0 C, 1.32 V | 10.65 | 0 C, 1.08 V | 11.05 | 70 C, 1.32 V |
-| tt_typ | 856.1 | 0 C, 1.32 V | 13.05 | 0 C, 1.08 V | 13.46 | 70 C, 1.32 V |
-| tt_bcs | 947.4 | 0 C, 1.32 V | 10.60 | 0 C, 1.08 V | 11.01 | 70 C, 1.32 V |
-| ff_wcs | 780.1 | 0 C, 1.32 V | 10.72 | 0 C, 1.08 V | 10.99 | 70 C, 1.32 V |
-| ff_typ | 855.3 | 0 C, 1.32 V | 13.12 | 0 C, 1.08 V | 13.37 | 70 C, 1.32 V |
-| ff_bcs | 946.6 | 0 C, 1.32 V | 10.68 | 0 C, 1.08 V | 10.92 | 70 C, 1.32 V |
+| corner | core f0 (Hz) | lowest foot gain (dB) | highest foot gain (dB) | follower's phase margin (deg) |
+|---|---|---|---|---|
+| ss_wcs | 781.7 (0 C, 1.32 V) | 10.53 (0 C, 1.08 V) | 10.96 (70 C, 1.32 V) | 72.6 (0 C, 1.08 V) |
+| ss_typ | 857.1 (0 C, 1.32 V) | 12.94 (0 C, 1.08 V) | 13.37 (70 C, 1.32 V) | 71.1 (0 C, 1.08 V) |
+| ss_bcs | 948.5 (0 C, 1.32 V) | 10.57 (27 C, 1.2 V) | 12.95 (0 C, 1.2 V) | 69.4 (0 C, 1.08 V) |
+| tt_wcs | 780.9 (0 C, 1.32 V) | 10.63 (0 C, 1.08 V) | 11.04 (70 C, 1.32 V) | 69.8 (0 C, 1.08 V) |
+| tt_typ | 856.1 (0 C, 1.32 V) | 13.03 (0 C, 1.08 V) | 13.44 (70 C, 1.32 V) | 68.2 (0 C, 1.08 V) |
+| tt_bcs | 947.4 (0 C, 1.32 V) | 10.58 (0 C, 1.08 V) | 10.99 (70 C, 1.32 V) | 66.4 (0 C, 1.08 V) |
+| ff_wcs | 780.1 (0 C, 1.32 V) | 10.71 (0 C, 1.08 V) | 10.97 (70 C, 1.32 V) | 65.4 (0 C, 1.08 V) |
+| ff_typ | 855.3 (0 C, 1.32 V) | 13.11 (0 C, 1.08 V) | 13.35 (70 C, 1.32 V) | 63.7 (0 C, 1.08 V) |
+| ff_bcs | 946.6 (0 C, 1.32 V) | 10.66 (0 C, 1.08 V) | 10.90 (70 C, 1.32 V) | 61.8 (0 C, 1.08 V) |
 
 The capacitor corner sets the core's f0. From typ it moves by -8.8% at wcs and +10.7% at bcs, while
 process, temperature and supply together move it by less than 2%. The closest case, ss_bcs at 0 C
@@ -584,26 +587,26 @@ and 1.32 V, lies 51 Hz (5%) below the 1 kHz edge.
 
 The foot's gain follows the code that the search picks, not the conditions. At the foot of each range
 two neighbouring codes lie near Q of 2, one at Q of about 1.88 (10.6 to 10.9 dB) and one at about
-2.15 (13.0 to 13.3 dB). With typ capacitors the search picked the higher-Q code in every case
-(12.95 dB or more), which was (0, 1) in the cases read. The wcs capacitors lower every f0 by about
-9%, and there the cases read picked (1, 1), the lower-Q code. With bcs capacitors it was (0, 0), also
-lower in Q, except for the 8 kHz code of ss_bcs at 0 C and 1.2 V, which was (0, 1) at Q 2.13 and gave
-that pair's highest gain. Where the code stays the same,
-temperature and supply move each figure by 0.3 dB at most. The smallest margin is 0.55 dB, at ss_wcs,
-0 C and 1.08 V (the 8 kHz code of range 1, n1 = n4 = 1, Q 1.86).
+2.15 (13.0 to 13.4 dB). With typ capacitors the search picks the higher-Q code, with wcs and bcs the
+lower one. Where the code stays the same, temperature and supply move each figure by 0.3 dB at most.
+The smallest margin is 0.53 dB, at ss_wcs, 0 C and 1.08 V (the 8 kHz code of range 1), the same case
+and figure as slow_cold in the sign-off run.
 
-bias_ref and the DACs hold no resistor or capacitor, and the DAC bench's figures were the same at all
-three passive corners of a process. Its worst values, with the code-0 current against nominal (ratio
-1), were:
+The follower's margin is lowest at 0 C and 1.08 V with ff devices and bcs capacitors (61.8 degrees),
+under the 64.9 degrees of fast_hot (70 C, 1.32 V), so the crossing, not the corner, sets its worst
+case. It keeps 16.8 degrees over the limit.
 
-| process | I1 code 0 (nA) | I1 ratio | I4 code 0 (nA) | I4 ratio | off legs I1 (%) | off legs I4 (%) | off legs, range (%) |
-|---|---|---|---|---|---|---|---|
-| ss | 1.114 | 0.9974 to 1.006 | 1.431 | 0.9962 to 1.003 | 0.050 | 0.036 | 0.0009 |
-| tt | 1.115 | 0.9982 to 1.009 | 1.431 | 0.9963 to 1.003 | 0.100 | 0.075 | 0.0028 |
-| ff | 1.114 | 0.998 to 1.021 | 1.427 | 0.9935 to 1.004 | 0.219 | 0.169 | 0.0087 |
+bias_ref and the DACs hold no resistor, and their wire-load capacitors do not move a DC current, so
+the DAC bench gives the same figures at the three passive corners of a process:
 
-The lowest currents come at 0 C and 1.08 V and the largest off-leg shares at 70 C and 1.32 V, in every
-process. I1 at code 0 keeps 11% above the 1 nA rule. Note that the deck feeds an ideal 100 nA PTAT
-reference, so this margin covers the mirrors and the DACs but not the reference's own spread or the
-mismatch. The I4 off-leg share reads slightly negative in some cases
-(-0.002% at worst), since it is the difference of two nearly equal currents.
+| process | I1 at code 0 (nA) | I4 at code 0 (nA) | off legs I1 (%) | off legs I4 (%) | off legs, range (%) |
+|---|---|---|---|---|---|
+| ss | 1.114 | 1.431 | 0.050 | 0.036 | 0.0009 |
+| tt | 1.115 | 1.431 | 0.100 | 0.075 | 0.0028 |
+| ff | 1.114 | 1.427 | 0.219 | 0.169 | 0.0087 |
+
+The lowest currents come at 0 C and 1.08 V and the largest off-leg shares at 70 C and 1.32 V. I1 at
+code 0 keeps 11% above the 1 nA rule. Note that the deck feeds an ideal 100 nA PTAT reference, so this
+margin covers the mirrors and the DACs but not the reference's own spread or mismatch. The I4 off-leg
+share reads slightly negative in some cases (-0.002% at worst), since it is the difference of two
+nearly equal currents.
