@@ -50,7 +50,7 @@ Each DAC adds an always-on part of 3 unit legs to its five binary-weighted bits,
 
     I1 = (n1 + 3)/3 x Iu1        I4 = (n4 + 3)/3 x Iu4
 
-Each unit leg carries one LSB, Iu1/3 or Iu4/3. The unit currents are mirrored from the reference by
+A unit leg of the I1 DAC carries Iu1/3, and a leg of an I4 output (which carries 2 I4) carries 2 Iu4/3. The unit currents are mirrored from the reference by
 the vbp1 diode (54 legs) and the vbp4 diode (21 legs) in bias_ref. They are nominally Iu1 = 1.227 nA
 and Iu4 = 1.578 nA at 27 C in range 0, PTAT, and eight times that in range 1. The dac bench gives
 1.228 nA and 1.577 nA at code 0 at tt, and code 31 within 0.21% of its nominal current (**schematic**,

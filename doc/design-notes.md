@@ -184,7 +184,9 @@ The stretch rows stay pending with the best figures of attempt 1.
 - Cost: the lowest Q in the 2 kHz window rises with Iu4, so the DR-9 count of codes with Q <= 0.9 at
   fast_hot is 2, the least that its row allows (`qrange --corner fast_hot`: (11, 0) has Q 0.90, 0.897 in the model, and
   (12, 0) Q 0.866, and q_low_2k is 0.866 against its limit of 1). A vbp4 diode of 22 legs would give
-  a third code but takes the scan's lowest gain to 10.29 dB, under its target.
+  a third code but takes the scan's lowest gain to 10.29 dB, under its target. The highest Q of the
+  2 and 16 kHz windows at fast_hot falls with it, from 3.987 to 3.887 and 3.878, so the stretch rows
+  of Q reaching 4 miss by more than before (locked limit of q_high 3, met with 0.88 of margin).
 
 ## Bias chain and DACs
 
