@@ -532,6 +532,11 @@ range 0 that the review found 0.64% under the 1 kHz window in the model is such 
   24 to 29 minutes a corner and gain 24.
 - coverage runs its deck as two ngspice processes, one a range (benches/coverage.py), which halves
   its time (170 s at tt alone, against about 8 minutes as one deck).
+- The clean-clone run of `.ci/run` at commit 27b8163 (8 cores, empty HOME, nothing else running)
+  took 503 s in all, and its figures equal those of the sign-off run of 0b8fa0c row by row
+  (`doc/results_table.py` on both). The spec check took 420 s and the faults 67 s. A corner took:
+  coverage 3.9 to 4.4 min, qrange 2.2 to 4.1, drift 2.6 to 2.8, gain 1.8 to 2.2, thd 1.2 to 1.3, thd64
+  0.9 to 1.0, model 0.8 to 0.9, noise 0.8, idd 0.7 to 0.9, everything else under 10 s.
 
 ### The DAC's noise run found no noise plot
 - Failing case: the model bench's DAC block ran 64 operating points and then .noise in one deck.
