@@ -190,6 +190,16 @@ def _sweep(freq: Any, t: Any, what: str, per_decade: int) -> tuple[np.ndarray, n
     return f, tv
 
 
+def _sweep_db(freq: Any, h: Any, per_decade: int) -> tuple[np.ndarray, np.ndarray]:
+    """Frequency and 20 log10 |H|, checked as _sweep does; a zero of |H| raises."""
+    f, hv = _sweep(freq, h, "response", per_decade)
+    mag = np.abs(hv)
+    if np.any(mag == 0.0):
+        i = int(np.flatnonzero(mag == 0.0)[0])
+        raise ExtractionError(f"|H| is zero at {f[i]:g} Hz; its dB value is not finite")
+    return f, 20.0 * np.log10(mag)
+
+
 def bandpass(freq: Any, h: Any) -> Bandpass:
     """f0, Q and peak gain of a bandpass response from an AC sweep.
 
@@ -204,12 +214,7 @@ def bandpass(freq: Any, h: Any) -> Bandpass:
     100 points a decade everywhere (largest step in log10(f) <= 0.01), the
     peak inside it, and both -3 dB points inside it.
     """
-    f, hv = _sweep(freq, h, "response", AC_POINTS_PER_DECADE)
-    mag = np.abs(hv)
-    if np.any(mag == 0.0):
-        i = int(np.flatnonzero(mag == 0.0)[0])
-        raise ExtractionError(f"|H| is zero at {f[i]:g} Hz; its dB value is not finite")
-    y = 20.0 * np.log10(mag)
+    f, y = _sweep_db(freq, h, AC_POINTS_PER_DECADE)
     x = np.log10(f)
     i = int(np.argmax(y))
     if i == 0 or i == f.size - 1:
@@ -303,12 +308,7 @@ def lowpass_bandwidth(freq: Any, h: Any) -> float:
     response that peaks first is read past its peak. The level must be crossed inside the sweep,
     which needs at least 50 points a decade.
     """
-    f, hv = _sweep(freq, h, "response", LOOP_POINTS_PER_DECADE)
-    mag = np.abs(hv)
-    if np.any(mag == 0.0):
-        k = int(np.flatnonzero(mag == 0.0)[0])
-        raise ExtractionError(f"|H| is zero at {f[k]:g} Hz; its dB value is not finite")
-    y = 20.0 * np.log10(mag)
+    f, y = _sweep_db(freq, h, LOOP_POINTS_PER_DECADE)
     level = y[0] + HALF_POWER_DB
     below = np.flatnonzero(y < level)
     if below.size == 0:
