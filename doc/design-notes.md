@@ -509,6 +509,20 @@ What the model leaves out, each below 0.3% of f0 by its size:
   its codes are unchanged.
 - Not done then: letting the model choose the candidates (next note).
 
+### The datasheet's diagonal table lost its source when coverage became a command
+- Failed: `python3 doc/maps.py --run ... --table` on the sign-off run of 0b8fa0c stopped with "post.log
+  is missing".
+- Cause: coverage now runs as a command bench (next note), which prints its codes into command.log;
+  the deck with its post script had written them to post.log.
+- Fix: doc/maps.py reads coverage's command.log.
+
+### A comparison run lost its log to the next run of the same bench
+- Failed: the full-search run of gain at tt (`--at full=1`) left no command.log to compare with.
+- Cause: signoff empties build/signoff/espira.sim.gain before every run of that bench, and the
+  model-chosen run of gain started right after it.
+- Fix: the full search was run again and its log copied out of the run folder before any other run
+  of the bench.
+
 ### The searches let the model choose their codes (review of the built channel, B5 and B8)
 Every search bench (gain, drift, qrange, thd, thd64, noise, idd, thd_amp) now builds the model at its
 own corner first, from the same block simulations as the model bench (espira.blocks, one to one and a
