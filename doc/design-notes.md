@@ -631,3 +631,12 @@ code 0 keeps 11% above the 1 nA rule. Note that the deck feeds an ideal 100 nA P
 margin covers the mirrors and the DACs but not the reference's own spread or mismatch. The I4 off-leg
 share reads slightly negative in some cases (-0.002% at worst), since it is the difference of two
 nearly equal currents.
+
+### The 2 kHz window's low-Q codes at the crossings of fast_hot
+dr9_q09_2k holds at its limit of 2 at fast_hot, so qrange ran once more at the crossings of that
+corner's process and passives with temperature and supply (`signoff sim signoff/espira.toml qrange
+--corner fast_hot --at temp=0,70 --at vdd=1.08,1.32`, commit 4528f0e, same circuits as 0b8fa0c).
+Every case met every qrange row. The count of codes with Q <= 0.9 at 2 kHz is 3 at 0 C (both
+supplies) and at 70 C and 1.08 V, and 2 only at the corner itself (70 C, 1.32 V), so the corner is the
+worst case. q_low_2k ranges from 0.828 to 0.866, q_high from 3.83 to 3.94, and the worst Q miss
+reaches 7.09% (0 C, 1.08 V) against the limit of 10%.
