@@ -15,6 +15,7 @@ C {iopin.sym} 700 -60 0 0 {name=p6 lab=vbp4}
 C {iopin.sym} 840 -60 0 0 {name=p7 lab=vbpb}
 C {iopin.sym} 980 -60 0 0 {name=p8 lab=vcm}
 C {iopin.sym} 1120 -60 0 0 {name=p9 lab=vbnb}
+C {iopin.sym} 1260 -60 0 0 {name=p10 lab=pd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 60 120 0 0 {name=MN0 l=10u w=10.06u ng=1 m=9 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 40 120 0 0 {name=l_MN0_g sig_type=std_logic lab=ibias}
 N 80 120 180 120 {lab=vss}
@@ -39,15 +40,15 @@ C {lab_pin.sym} 840 150 0 1 {name=l_MN1A_s sig_type=std_logic lab=vss}
 T {I1 leg, range 0: 2 chain units = 22 nA =
 54 x LSB1; 200 um2, sigma(Vt) 0.49 mV} 950 75 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1380 120 0 0 {name=MS1A l=1u w=0.3u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1360 120 0 0 {name=l_MS1A_g sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1360 120 0 0 {name=l_MS1A_g sig_type=std_logic lab=pdb}
 N 1400 120 1500 120 {lab=vss}
 C {lab_pin.sym} 1500 120 0 1 {name=l_MS1A_b sig_type=std_logic lab=vss}
 N 1400 90 1500 90 {lab=vbp1}
 C {lab_pin.sym} 1500 90 0 1 {name=l_MS1A_d sig_type=std_logic lab=vbp1}
 N 1400 150 1500 150 {lab=n1a}
 C {lab_pin.sym} 1500 150 0 1 {name=l_MS1A_s sig_type=std_logic lab=n1a}
-T {dummy switch, gate at vdd: same drain bias
-as the switched x7 leg} 1610 75 0 0 0.25 0.25 {}
+T {power-down switch, gate pdb; hv: off
+leak about 2 pA at fast_hot} 1610 75 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2040 120 0 0 {name=MN1B l=10u w=10u ng=1 m=14 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 120 0 0 {name=l_MN1B_g sig_type=std_logic lab=ibias}
 N 2060 120 2160 120 {lab=vss}
@@ -64,8 +65,8 @@ N 80 380 180 380 {lab=vss}
 C {lab_pin.sym} 180 380 0 1 {name=l_MS1B_b sig_type=std_logic lab=vss}
 N 80 350 180 350 {lab=vbp1}
 C {lab_pin.sym} 180 350 0 1 {name=l_MS1B_d sig_type=std_logic lab=vbp1}
-N 80 410 180 410 {lab=n1b}
-C {lab_pin.sym} 180 410 0 1 {name=l_MS1B_s sig_type=std_logic lab=n1b}
+N 80 410 180 410 {lab=n1c}
+C {lab_pin.sym} 180 410 0 1 {name=l_MS1B_s sig_type=std_logic lab=n1c}
 T {range switch, gate rng; hv: off leak about 2
 pA at fast_hot} 290 335 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 720 380 0 0 {name=MP1 l=10u w=2u ng=1 m=54 model=sg13_lv_pmos spiceprefix=X}
@@ -102,14 +103,14 @@ C {lab_pin.sym} 2160 410 0 1 {name=l_MN4A_s sig_type=std_logic lab=vss}
 T {I4 leg, range 0: 2 chain units = 22 nA =
 21 double units = 42 x LSB4} 2270 335 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 60 640 0 0 {name=MS4A l=1u w=0.3u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 40 640 0 0 {name=l_MS4A_g sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 40 640 0 0 {name=l_MS4A_g sig_type=std_logic lab=pdb}
 N 80 640 180 640 {lab=vss}
 C {lab_pin.sym} 180 640 0 1 {name=l_MS4A_b sig_type=std_logic lab=vss}
 N 80 610 180 610 {lab=vbp4}
 C {lab_pin.sym} 180 610 0 1 {name=l_MS4A_d sig_type=std_logic lab=vbp4}
 N 80 670 180 670 {lab=n4a}
 C {lab_pin.sym} 180 670 0 1 {name=l_MS4A_s sig_type=std_logic lab=n4a}
-T {dummy switch, gate at vdd} 290 595 0 0 0.25 0.25 {}
+T {power-down switch, gate pdb} 290 595 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 720 640 0 0 {name=MN4B l=10u w=10u ng=1 m=14 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 700 640 0 0 {name=l_MN4B_g sig_type=std_logic lab=ibias}
 N 740 640 840 640 {lab=vss}
@@ -125,8 +126,8 @@ N 1400 640 1500 640 {lab=vss}
 C {lab_pin.sym} 1500 640 0 1 {name=l_MS4B_b sig_type=std_logic lab=vss}
 N 1400 610 1500 610 {lab=vbp4}
 C {lab_pin.sym} 1500 610 0 1 {name=l_MS4B_d sig_type=std_logic lab=vbp4}
-N 1400 670 1500 670 {lab=n4b}
-C {lab_pin.sym} 1500 670 0 1 {name=l_MS4B_s sig_type=std_logic lab=n4b}
+N 1400 670 1500 670 {lab=n4c}
+C {lab_pin.sym} 1500 670 0 1 {name=l_MS4B_s sig_type=std_logic lab=n4c}
 T {range switch, gate rng} 1610 595 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2040 640 0 0 {name=MP4 l=10u w=2u ng=1 m=21 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 640 0 0 {name=l_MP4_g sig_type=std_logic lab=vbp4}
@@ -150,16 +151,6 @@ N 80 930 180 930 {lab=vbp4}
 C {lab_pin.sym} 180 930 0 1 {name=l_MP4S_d sig_type=std_logic lab=vbp4}
 T {21 copies of the unit series switch, gate at
 vss} 290 855 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 720 900 0 0 {name=MNB l=10u w=10.12u ng=1 m=5 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 700 900 0 0 {name=l_MNB_g sig_type=std_logic lab=ibias}
-N 740 900 840 900 {lab=vss}
-C {lab_pin.sym} 840 900 0 1 {name=l_MNB_b sig_type=std_logic lab=vss}
-N 740 870 840 870 {lab=vbpb}
-C {lab_pin.sym} 840 870 0 1 {name=l_MNB_d sig_type=std_logic lab=vbpb}
-N 740 930 840 930 {lab=vss}
-C {lab_pin.sym} 840 930 0 1 {name=l_MNB_s sig_type=std_logic lab=vss}
-T {vbpb feed: 5 chain units, W +1.2% trim: 56
-nA gives 0.41 uA per follower pull-up at 27 C} 950 855 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1380 900 0 0 {name=MPB l=2u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1360 900 0 0 {name=l_MPB_g sig_type=std_logic lab=vbpb}
 N 1400 900 1500 900 {lab=vdd}
@@ -171,17 +162,17 @@ C {lab_pin.sym} 1500 930 0 1 {name=l_MPB_d sig_type=std_logic lab=vbpb}
 T {vbpb diode: 1:9 copy of the follower pull-up
 MB 3.6u/2u (same L)} 1610 855 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2040 900 0 0 {name=MPD l=10u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2020 900 0 0 {name=l_MPD_g sig_type=std_logic lab=pd}
+C {lab_pin.sym} 2020 900 0 0 {name=l_MPD_g sig_type=std_logic lab=vbpm}
 N 2060 900 2160 900 {lab=vdd}
 C {lab_pin.sym} 2160 900 0 1 {name=l_MPD_b sig_type=std_logic lab=vdd}
 N 2060 870 2160 870 {lab=vdd}
 C {lab_pin.sym} 2160 870 0 1 {name=l_MPD_s sig_type=std_logic lab=vdd}
-N 2060 930 2160 930 {lab=pd}
-C {lab_pin.sym} 2160 930 0 1 {name=l_MPD_d sig_type=std_logic lab=pd}
+N 2060 930 2160 930 {lab=vbpm}
+C {lab_pin.sym} 2160 930 0 1 {name=l_MPD_d sig_type=std_logic lab=vbpm}
 T {vcm: pmos diode in the follower drain,
 carries Ib} 2270 855 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 60 1160 0 0 {name=MPA l=10u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 40 1160 0 0 {name=l_MPA_g sig_type=std_logic lab=pd}
+C {lab_pin.sym} 40 1160 0 0 {name=l_MPA_g sig_type=std_logic lab=vbpm}
 N 80 1160 180 1160 {lab=vdd}
 C {lab_pin.sym} 180 1160 0 1 {name=l_MPA_b sig_type=std_logic lab=vdd}
 N 80 1130 180 1130 {lab=vdd}
@@ -206,8 +197,8 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1380 1160 0 0 {name=MB l=10u w=0.5u ng=1 m=1 mode
 C {lab_pin.sym} 1360 1160 0 0 {name=l_MB_g sig_type=std_logic lab=va}
 N 1400 1160 1500 1160 {lab=vss}
 C {lab_pin.sym} 1500 1160 0 1 {name=l_MB_b sig_type=std_logic lab=vss}
-N 1400 1130 1500 1130 {lab=pd}
-C {lab_pin.sym} 1500 1130 0 1 {name=l_MB_d sig_type=std_logic lab=pd}
+N 1400 1130 1500 1130 {lab=vbpm}
+C {lab_pin.sym} 1500 1130 0 1 {name=l_MB_d sig_type=std_logic lab=vbpm}
 N 1400 1190 1500 1190 {lab=vcm}
 C {lab_pin.sym} 1500 1190 0 1 {name=l_MB_s sig_type=std_logic lab=vcm}
 T {vcm: lv follower, vcm = Vgs(MA) - Vgs(MB); W
@@ -216,8 +207,8 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 2040 1160 0 0 {name=MNC l=10u w=2u ng=1 m=1 model
 C {lab_pin.sym} 2020 1160 0 0 {name=l_MNC_g sig_type=std_logic lab=ibias}
 N 2060 1160 2160 1160 {lab=vss}
 C {lab_pin.sym} 2160 1160 0 1 {name=l_MNC_b sig_type=std_logic lab=vss}
-N 2060 1130 2160 1130 {lab=vcm}
-C {lab_pin.sym} 2160 1130 0 1 {name=l_MNC_d sig_type=std_logic lab=vcm}
+N 2060 1130 2160 1130 {lab=ncs}
+C {lab_pin.sym} 2160 1130 0 1 {name=l_MNC_d sig_type=std_logic lab=ncs}
 N 2060 1190 2160 1190 {lab=vss}
 C {lab_pin.sym} 2160 1190 0 1 {name=l_MNC_s sig_type=std_logic lab=vss}
 T {vcm: about 1.9 nA sink at 27 C (W 1/5 of a
@@ -226,14 +217,14 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 60 1420 0 0 {name=MST l=10u w=1u ng=1 m=1 model=s
 C {lab_pin.sym} 40 1420 0 0 {name=l_MST_g sig_type=std_logic lab=ibias}
 N 80 1420 180 1420 {lab=vss}
 C {lab_pin.sym} 180 1420 0 1 {name=l_MST_b sig_type=std_logic lab=vss}
-N 80 1390 180 1390 {lab=pd}
-C {lab_pin.sym} 180 1390 0 1 {name=l_MST_d sig_type=std_logic lab=pd}
+N 80 1390 180 1390 {lab=nst}
+C {lab_pin.sym} 180 1390 0 1 {name=l_MST_d sig_type=std_logic lab=nst}
 N 80 1450 180 1450 {lab=vcm}
 C {lab_pin.sym} 180 1450 0 1 {name=l_MST_s sig_type=std_logic lab=vcm}
 T {vcm start-up leg (R3), hv like MNC: beside MB
-from pd to vcm, gate at ibias as MNC's, same L.
+from vbpm to vcm, gate at ibias as MNC's, same L.
 In the zero state (vcm near 0) it pulls 0.4 to
-0.5 nA out of pd, so MPD and MPA carry current
+0.5 nA out of vbpm, so MPD and MPA carry current
 and va rises; once vcm is up its Vgs is vcm
 lower than MNC's and it turns itself off (0.01
 to 0.6 pA, slow_cold to fast_hot), a current
@@ -311,11 +302,172 @@ C {lab_pin.sym} 2500 2420 0 1 {name=l_Cwbn_b sig_type=std_logic lab=vss}
 T {Cwbn: estimated wire load
 sink gate feed, 100 um} 2530 2350 0 0 0.25 0.25 {}
 C {capa.sym} 3000 2370 0 0 {name=Cwpd m=1 value=5f}
-N 3000 2340 3000 2320 {lab=pd}
-C {lab_pin.sym} 3000 2320 0 1 {name=l_Cwpd_a sig_type=std_logic lab=pd}
+N 3000 2340 3000 2320 {lab=vbpm}
+C {lab_pin.sym} 3000 2320 0 1 {name=l_Cwpd_a sig_type=std_logic lab=vbpm}
 N 3000 2400 3000 2420 {lab=vdd}
 C {lab_pin.sym} 3000 2420 0 1 {name=l_Cwpd_b sig_type=std_logic lab=vdd}
 T {Cwpd: estimated wire load to vdd (a PMOS
 gate line over its N-well)
 start-up and vcm loop node,
 50 um} 3030 2350 0 0 0.25 0.25 {}
+T {Power-down: pd at vdd stops every current from vdd. pdb cuts each chain leg at its series switch, the PMOS gate lines
+go to vdd and vbnb and vcm to vss. The reference keeps flowing into MN0.} 0 2560 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 60 2700 0 0 {name=MS1P l=1u w=0.3u ng=1 m=14 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 40 2700 0 0 {name=l_MS1P_g sig_type=std_logic lab=pdb}
+N 80 2700 180 2700 {lab=vss}
+C {lab_pin.sym} 180 2700 0 1 {name=l_MS1P_b sig_type=std_logic lab=vss}
+N 80 2670 180 2670 {lab=n1c}
+C {lab_pin.sym} 180 2670 0 1 {name=l_MS1P_d sig_type=std_logic lab=n1c}
+N 80 2730 180 2730 {lab=n1b}
+C {lab_pin.sym} 180 2730 0 1 {name=l_MS1P_s sig_type=std_logic lab=n1b}
+T {power-down switch of the x7 I1 part,
+below MS1B} 290 2655 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 2700 0 0 {name=MS4P l=1u w=0.3u ng=1 m=14 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 700 2700 0 0 {name=l_MS4P_g sig_type=std_logic lab=pdb}
+N 740 2700 840 2700 {lab=vss}
+C {lab_pin.sym} 840 2700 0 1 {name=l_MS4P_b sig_type=std_logic lab=vss}
+N 740 2670 840 2670 {lab=n4c}
+C {lab_pin.sym} 840 2670 0 1 {name=l_MS4P_d sig_type=std_logic lab=n4c}
+N 740 2730 840 2730 {lab=n4b}
+C {lab_pin.sym} 840 2730 0 1 {name=l_MS4P_s sig_type=std_logic lab=n4b}
+T {power-down switch of the x7 I4 part} 950 2655 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1380 2700 0 0 {name=MNBA l=10u w=6.325u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1360 2700 0 0 {name=l_MNBA_g sig_type=std_logic lab=ibias}
+N 1400 2700 1500 2700 {lab=vss}
+C {lab_pin.sym} 1500 2700 0 1 {name=l_MNBA_b sig_type=std_logic lab=vss}
+N 1400 2670 1500 2670 {lab=nba}
+C {lab_pin.sym} 1500 2670 0 1 {name=l_MNBA_d sig_type=std_logic lab=nba}
+N 1400 2730 1500 2730 {lab=vss}
+C {lab_pin.sym} 1500 2730 0 1 {name=l_MNBA_s sig_type=std_logic lab=vss}
+T {follower leg, always-on part: 2 of 8 units of
+6.325u (5/8 of a chain unit), F = 1/4 in range 0} 1610 2655 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2040 2700 0 0 {name=MSBA l=1u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 2700 0 0 {name=l_MSBA_g sig_type=std_logic lab=pdb}
+N 2060 2700 2160 2700 {lab=vss}
+C {lab_pin.sym} 2160 2700 0 1 {name=l_MSBA_b sig_type=std_logic lab=vss}
+N 2060 2670 2160 2670 {lab=vbpb}
+C {lab_pin.sym} 2160 2670 0 1 {name=l_MSBA_d sig_type=std_logic lab=vbpb}
+N 2060 2730 2160 2730 {lab=nba}
+C {lab_pin.sym} 2160 2730 0 1 {name=l_MSBA_s sig_type=std_logic lab=nba}
+T {power-down switch} 2270 2655 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 60 2960 0 0 {name=MNBB l=10u w=6.325u ng=1 m=6 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 40 2960 0 0 {name=l_MNBB_g sig_type=std_logic lab=ibias}
+N 80 2960 180 2960 {lab=vss}
+C {lab_pin.sym} 180 2960 0 1 {name=l_MNBB_b sig_type=std_logic lab=vss}
+N 80 2930 180 2930 {lab=nbb}
+C {lab_pin.sym} 180 2930 0 1 {name=l_MNBB_d sig_type=std_logic lab=nbb}
+N 80 2990 180 2990 {lab=vss}
+C {lab_pin.sym} 180 2990 0 1 {name=l_MNBB_s sig_type=std_logic lab=vss}
+T {follower leg, range-1 part: 6 units; both
+parts give the old leg's 56 nA (0.41 uA a
+follower at 27 C)} 290 2915 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 2960 0 0 {name=MSBP l=1u w=0.3u ng=1 m=6 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 700 2960 0 0 {name=l_MSBP_g sig_type=std_logic lab=pdb}
+N 740 2960 840 2960 {lab=vss}
+C {lab_pin.sym} 840 2960 0 1 {name=l_MSBP_b sig_type=std_logic lab=vss}
+N 740 2930 840 2930 {lab=nbc}
+C {lab_pin.sym} 840 2930 0 1 {name=l_MSBP_d sig_type=std_logic lab=nbc}
+N 740 2990 840 2990 {lab=nbb}
+C {lab_pin.sym} 840 2990 0 1 {name=l_MSBP_s sig_type=std_logic lab=nbb}
+T {power-down switch} 950 2915 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1380 2960 0 0 {name=MSBB l=1u w=0.3u ng=1 m=6 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1360 2960 0 0 {name=l_MSBB_g sig_type=std_logic lab=rng}
+N 1400 2960 1500 2960 {lab=vss}
+C {lab_pin.sym} 1500 2960 0 1 {name=l_MSBB_b sig_type=std_logic lab=vss}
+N 1400 2930 1500 2930 {lab=vbpb}
+C {lab_pin.sym} 1500 2930 0 1 {name=l_MSBB_d sig_type=std_logic lab=vbpb}
+N 1400 2990 1500 2990 {lab=nbc}
+C {lab_pin.sym} 1500 2990 0 1 {name=l_MSBB_s sig_type=std_logic lab=nbc}
+T {range switch, gate rng} 1610 2915 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2040 2960 0 0 {name=MSC l=1u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 2960 0 0 {name=l_MSC_g sig_type=std_logic lab=pdb}
+N 2060 2960 2160 2960 {lab=vss}
+C {lab_pin.sym} 2160 2960 0 1 {name=l_MSC_b sig_type=std_logic lab=vss}
+N 2060 2930 2160 2930 {lab=vcm}
+C {lab_pin.sym} 2160 2930 0 1 {name=l_MSC_d sig_type=std_logic lab=vcm}
+N 2060 2990 2160 2990 {lab=ncs}
+C {lab_pin.sym} 2160 2990 0 1 {name=l_MSC_s sig_type=std_logic lab=ncs}
+T {power-down switch of vcm's sink MNC} 2270 2915 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 60 3220 0 0 {name=MSST l=1u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 40 3220 0 0 {name=l_MSST_g sig_type=std_logic lab=pdb}
+N 80 3220 180 3220 {lab=vss}
+C {lab_pin.sym} 180 3220 0 1 {name=l_MSST_b sig_type=std_logic lab=vss}
+N 80 3190 180 3190 {lab=vbpm}
+C {lab_pin.sym} 180 3190 0 1 {name=l_MSST_d sig_type=std_logic lab=vbpm}
+N 80 3250 180 3250 {lab=nst}
+C {lab_pin.sym} 180 3250 0 1 {name=l_MSST_s sig_type=std_logic lab=nst}
+T {power-down switch of the start-up leg: with
+vcm at vss it would draw from vdd} 290 3175 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 720 3220 0 0 {name=MUP1 l=1u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 700 3220 0 0 {name=l_MUP1_g sig_type=std_logic lab=pdb}
+N 740 3220 840 3220 {lab=vdd}
+C {lab_pin.sym} 840 3220 0 1 {name=l_MUP1_b sig_type=std_logic lab=vdd}
+N 740 3190 840 3190 {lab=vdd}
+C {lab_pin.sym} 840 3190 0 1 {name=l_MUP1_s sig_type=std_logic lab=vdd}
+N 740 3250 840 3250 {lab=vbp1}
+C {lab_pin.sym} 840 3250 0 1 {name=l_MUP1_d sig_type=std_logic lab=vbp1}
+T {vbp1 to vdd in power-down} 950 3175 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1380 3220 0 0 {name=MUP4 l=1u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1360 3220 0 0 {name=l_MUP4_g sig_type=std_logic lab=pdb}
+N 1400 3220 1500 3220 {lab=vdd}
+C {lab_pin.sym} 1500 3220 0 1 {name=l_MUP4_b sig_type=std_logic lab=vdd}
+N 1400 3190 1500 3190 {lab=vdd}
+C {lab_pin.sym} 1500 3190 0 1 {name=l_MUP4_s sig_type=std_logic lab=vdd}
+N 1400 3250 1500 3250 {lab=vbp4}
+C {lab_pin.sym} 1500 3250 0 1 {name=l_MUP4_d sig_type=std_logic lab=vbp4}
+T {vbp4 to vdd in power-down} 1610 3175 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2040 3220 0 0 {name=MUPB l=1u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 3220 0 0 {name=l_MUPB_g sig_type=std_logic lab=pdb}
+N 2060 3220 2160 3220 {lab=vdd}
+C {lab_pin.sym} 2160 3220 0 1 {name=l_MUPB_b sig_type=std_logic lab=vdd}
+N 2060 3190 2160 3190 {lab=vdd}
+C {lab_pin.sym} 2160 3190 0 1 {name=l_MUPB_s sig_type=std_logic lab=vdd}
+N 2060 3250 2160 3250 {lab=vbpb}
+C {lab_pin.sym} 2160 3250 0 1 {name=l_MUPB_d sig_type=std_logic lab=vbpb}
+T {vbpb to vdd in power-down} 2270 3175 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 60 3480 0 0 {name=MDNB l=1u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 40 3480 0 0 {name=l_MDNB_g sig_type=std_logic lab=pd}
+N 80 3480 180 3480 {lab=vss}
+C {lab_pin.sym} 180 3480 0 1 {name=l_MDNB_b sig_type=std_logic lab=vss}
+N 80 3450 180 3450 {lab=vbnb}
+C {lab_pin.sym} 180 3450 0 1 {name=l_MDNB_d sig_type=std_logic lab=vbnb}
+N 80 3510 180 3510 {lab=vss}
+C {lab_pin.sym} 180 3510 0 1 {name=l_MDNB_s sig_type=std_logic lab=vss}
+T {vbnb to vss in power-down} 290 3435 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 3480 0 0 {name=MDCM l=1u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 700 3480 0 0 {name=l_MDCM_g sig_type=std_logic lab=pd}
+N 740 3480 840 3480 {lab=vss}
+C {lab_pin.sym} 840 3480 0 1 {name=l_MDCM_b sig_type=std_logic lab=vss}
+N 740 3450 840 3450 {lab=vcm}
+C {lab_pin.sym} 840 3450 0 1 {name=l_MDCM_d sig_type=std_logic lab=vcm}
+N 740 3510 840 3510 {lab=vss}
+C {lab_pin.sym} 840 3510 0 1 {name=l_MDCM_s sig_type=std_logic lab=vss}
+T {vcm to vss in power-down, so release
+starts from the state of a power-up} 950 3435 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1380 3480 0 0 {name=MIPD l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1360 3480 0 0 {name=l_MIPD_g sig_type=std_logic lab=pd}
+N 1400 3480 1500 3480 {lab=vdd}
+C {lab_pin.sym} 1500 3480 0 1 {name=l_MIPD_b sig_type=std_logic lab=vdd}
+N 1400 3450 1500 3450 {lab=vdd}
+C {lab_pin.sym} 1500 3450 0 1 {name=l_MIPD_s sig_type=std_logic lab=vdd}
+N 1400 3510 1500 3510 {lab=pdb}
+C {lab_pin.sym} 1500 3510 0 1 {name=l_MIPD_d sig_type=std_logic lab=pdb}
+T {pd inverter, hv 0.3u/0.45u as the DACs' bit
+inverters} 1610 3435 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2040 3480 0 0 {name=MINPD l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 3480 0 0 {name=l_MINPD_g sig_type=std_logic lab=pd}
+N 2060 3480 2160 3480 {lab=vss}
+C {lab_pin.sym} 2160 3480 0 1 {name=l_MINPD_b sig_type=std_logic lab=vss}
+N 2060 3450 2160 3450 {lab=pdb}
+C {lab_pin.sym} 2160 3450 0 1 {name=l_MINPD_d sig_type=std_logic lab=pdb}
+N 2060 3510 2160 3510 {lab=vss}
+C {lab_pin.sym} 2160 3510 0 1 {name=l_MINPD_s sig_type=std_logic lab=vss}
+T {pd inverter} 2270 3435 0 0 0.25 0.25 {}
+C {capa.sym} 3500 2370 0 0 {name=Cwpdb m=1 value=20f}
+N 3500 2340 3500 2320 {lab=pdb}
+C {lab_pin.sym} 3500 2320 0 1 {name=l_Cwpdb_a sig_type=std_logic lab=pdb}
+N 3500 2400 3500 2420 {lab=vss}
+C {lab_pin.sym} 3500 2420 0 1 {name=l_Cwpdb_b sig_type=std_logic lab=vss}
+T {Cwpdb: estimated wire load
+power-down line along the chain's
+switches, 200 um} 3530 2350 0 0 0.25 0.25 {}

@@ -23,6 +23,9 @@ T {ibias} -75 44 0 0 0.2 0.2 {}
 B 5 -102.5 67.5 -97.5 72.5 {name=rng dir=inout}
 L 4 -100 70 -80 70 {}
 T {rng} -75 64 0 0 0.2 0.2 {}
+B 5 -102.5 87.5 -97.5 92.5 {name=pd dir=inout}
+L 4 -100 90 -80 90 {}
+T {pd} -75 84 0 0 0.2 0.2 {}
 B 5 97.5 87.5 102.5 92.5 {name=vbp1 dir=inout}
 L 4 80 90 100 90 {}
 T {vbp1} 72 84 0 1 0.2 0.2 {}

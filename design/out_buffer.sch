@@ -14,6 +14,7 @@ C {iopin.sym} -560 -440 0 0 {name=p3 lab=in}
 C {iopin.sym} -560 -400 0 0 {name=p4 lab=out}
 C {iopin.sym} -560 -360 0 0 {name=p5 lab=vbpb}
 C {iopin.sym} -560 -320 0 0 {name=p6 lab=vbnb}
+C {iopin.sym} -560 -280 0 0 {name=p7 lab=pd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -480 0 0 {name=MB l=2u w=3.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 20 -510 20 -530 {lab=vdd}
 C {lab_pin.sym} 20 -530 0 1 {name=l1 sig_type=std_logic lab=vdd}
@@ -90,6 +91,18 @@ more supply current. L 8u: low gds at X, so the
 loop gain stays high. Its gate line is shared by
 both followers, so that line's noise cancels in
 the differential output.} 1140 -40 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 -480 0 0 {name=MPD l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 1220 -510 1220 -530 {lab=out}
+C {lab_pin.sym} 1220 -530 0 1 {name=l21 sig_type=std_logic lab=out}
+N 1220 -450 1220 -430 {lab=vss}
+C {lab_pin.sym} 1220 -430 0 1 {name=l22 sig_type=std_logic lab=vss}
+N 1180 -480 1140 -480 {lab=pd}
+C {lab_pin.sym} 1140 -480 0 0 {name=l23 sig_type=std_logic lab=pd}
+N 1220 -480 1300 -480 {lab=vss}
+C {lab_pin.sym} 1300 -480 0 1 {name=l24 sig_type=std_logic lab=vss}
+T {MPD output pull-down in power-down, hv
+0.3u/0.45u: MB is off then, so only
+leakage opposes it} 1140 -400 0 0 0.25 0.25 {}
 C {capa.sym} 0 330 0 0 {name=Cwx m=1 value=5f}
 N 0 300 0 280 {lab=x}
 C {lab_pin.sym} 0 280 0 1 {name=l_Cwx_a sig_type=std_logic lab=x}

@@ -29,5 +29,8 @@ B 5 -102.5 17.5 -97.5 22.5 {name=vbpb dir=inout}
 L 4 -100 50 -80 50 {}
 T {vbnb} -75 43 0 0 0.2 0.2 {}
 B 5 -102.5 47.5 -97.5 52.5 {name=vbnb dir=inout}
+L 4 80 50 100 50 {}
+T {pd} 75 43 0 1 0.2 0.2 {}
+B 5 97.5 47.5 102.5 52.5 {name=pd dir=inout}
 T {@symname} -80 -95 0 0 0.3 0.3 {}
 T {@name} 105 -95 0 0 0.3 0.3 {}

@@ -131,7 +131,8 @@ BUFFER_ROLES = [("MF", "sg13_lv_pmos", "in", frozenset({"out", "x"})),
                 ("MB", "sg13_lv_pmos", "vbpb", frozenset({"out", "vdd"})),
                 ("MSH", "sg13_hv_nmos", "x", frozenset({"out", "vss"})),
                 ("MD", "sg13_hv_nmos", "x", frozenset({"x", "vss"})),
-                ("MS", "sg13_lv_nmos", "vbnb", frozenset({"x", "vss"}))]
+                ("MS", "sg13_lv_nmos", "vbnb", frozenset({"x", "vss"})),
+                ("MPD", "sg13_hv_nmos", "pd", frozenset({"out", "vss"}))]
 _ALL_MOS = ("sg13_lv_pmos", "sg13_lv_nmos", "sg13_hv_pmos", "sg13_hv_nmos")
 
 

@@ -3,19 +3,20 @@
 * its common-mode feedback, and two PMOS output followers with shunt feedback. Pins as in the
 * architecture plan, section 'Block diagram'. Codes and the range bit are static pins; there is no logic.
 .subckt espira_channel vdd vss inp inn outp outn ibias
-+ i1b0 i1b1 i1b2 i1b3 i1b4 i4b0 i4b1 i4b2 i4b3 i4b4 rng
++ i1b0 i1b1 i1b2 i1b3 i1b4 i4b0 i4b1 i4b2 i4b3 i4b4 rng pd
 * Reference chain: unit-current gate lines for both DACs (x8 in range 1), the followers' pull-up
-* (vbpb) and sink (vbnb) gate lines, vcm.
-Xbias vdd vss ibias rng vbp1 vbp4 vbpb vcm vbnb bias_ref
+* (vbpb) and sink (vbnb) gate lines (a quarter in range 0), vcm. pd at vdd stops every current from vdd.
+Xbias vdd vss ibias rng pd vbp1 vbp4 vbpb vcm vbnb bias_ref
 * I1 = (n1 + 3)/3 Iu1 into each vx node (an always-on part of 3 LSB legs and 5 binary bits).
 Xdac1 vdd vss vbp1 i1b0 i1b1 i1b2 i1b3 i1b4 vxp vxn dac_i1
 * 2 I4 into the pair sources vs, and 2 I4 into each CMFB pair tail, I4 = (n4 + 3)/3 Iu4.
 Xdac4 vdd vss vbp4 i4b0 i4b1 i4b2 i4b3 i4b4 vs cmta cmtb dac_i4
 * The C4 core: two halves and the CMFB.
 Xcore vdd vss inp inn voutp voutn vxp vxn vs cmta cmtb vcm c4_core
-* PMOS followers, wells at their sources, each with shunt feedback; both sinks share vbnb.
-Xbufp vdd vss voutp outp vbpb vbnb out_buffer
-Xbufn vdd vss voutn outn vbpb vbnb out_buffer
+* PMOS followers, wells at their sources, each with shunt feedback; both sinks share vbnb. In
+* power-down each output is pulled to vss.
+Xbufp vdd vss voutp outp vbpb vbnb pd out_buffer
+Xbufn vdd vss voutn outn vbpb vbnb pd out_buffer
 * Estimated wire loads of the nets between blocks (about 0.1 fF/um of Metal2, the route lengths of
 * a floorplan with the DACs beside the core and bias_ref beside the DACs); they go as blocks are drawn
 * and the top level is extracted. PMOS gate lines run over their devices' N-wells, so their loads go
@@ -32,4 +33,5 @@ Cwbp1 vbp1 vdd 20f
 Cwbp4 vbp4 vdd 20f
 Cwbpb vbpb vdd 20f
 Cwbnb vbnb vss 20f
+Cwpd pd vss 20f
 .ends espira_channel

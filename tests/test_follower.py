@@ -12,13 +12,14 @@ from espira.sim import TOP, SimulationError
 
 FLAT = (Path(__file__).parent / "cases" / "out_buffer_flat.spice").read_text()
 
-SCHEMATIC = """.subckt out_buffer vdd vss in out vbpb vbnb
-*.PININFO vdd:B vss:B in:B out:B vbpb:B vbnb:B
+SCHEMATIC = """.subckt out_buffer vdd vss in out vbpb vbnb pd
+*.PININFO vdd:B vss:B in:B out:B vbpb:B vbnb:B pd:B
 XMB out vbpb vdd vdd sg13_lv_pmos w=3.6u l=2u ng=1 m=1
 XMF x in out out sg13_lv_pmos w=2u l=8u ng=1 m=1
 XMSH out x vss vss sg13_hv_nmos w=2u l=0.5u ng=1 m=20
 XMD x x vss vss sg13_hv_nmos w=2u l=0.5u ng=1 m=1
 XMS x vbnb vss vss sg13_lv_nmos w=0.5u l=8u ng=1 m=4
+XMPD out pd vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1
 .ends
 """
 
@@ -30,12 +31,14 @@ def test_flat_roles_collect_fingers_and_skip_the_dummy():
     assert roles["MD"] == (["x5"], "sg13_hv_nmos")
     assert roles["MS"] == (["x6", "x7"], "sg13_lv_nmos")
     assert roles["MB"] == (["x0"], "sg13_lv_pmos")
+    assert roles["MPD"] == (["x9"], "sg13_hv_nmos")
 
 
 def test_schematic_roles_are_the_named_devices():
     roles = buffer_roles(buffer_block(SCHEMATIC))
     assert {label: names for label, (names, _) in roles.items()} == {
-        "MF": ["xmf"], "MB": ["xmb"], "MSH": ["xmsh"], "MD": ["xmd"], "MS": ["xms"]}
+        "MF": ["xmf"], "MB": ["xmb"], "MSH": ["xmsh"], "MD": ["xmd"], "MS": ["xms"],
+        "MPD": ["xmpd"]}
 
 
 def test_a_device_that_fits_no_role_is_an_error():
@@ -78,10 +81,10 @@ def test_no_follower_is_an_error():
 
 def test_top_level_probes_xbufp_only():
     lines = probed_top(TOP.read_text()).splitlines()
-    assert "Xbufp vdd vss voutp outp vbpb vbnb out_buffer_probed" in lines
-    assert "Xbufn vdd vss voutn outn vbpb vbnb out_buffer" in lines
+    assert "Xbufp vdd vss voutp outp vbpb vbnb pd out_buffer_probed" in lines
+    assert "Xbufn vdd vss voutn outn vbpb vbnb pd out_buffer" in lines
     with pytest.raises(SimulationError, match="xbufp"):
-        probed_top("Xbufn vdd vss voutn outn vbpb vbnb out_buffer\n")
+        probed_top("Xbufn vdd vss voutn outn vbpb vbnb pd out_buffer\n")
 
 
 def test_dc_loop_gain_from_conductances():
