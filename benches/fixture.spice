@@ -59,7 +59,8 @@ Vi4b3 i4b3 0 {vdd*(floor(n4/8) - 2*floor(n4/16))}
 Vi4b4 i4b4 0 {vdd*(floor(n4/16) - 2*floor(n4/32))}
 Vrng rng 0 {vdd*rng}
 
-* Power-down: held at 0 (the channel on) in every bench but powerdown.
-Vpd pd 0 0
+* Power-down: held at 0 (the channel on) in every bench but powerdown, through 1 kohm.
+Vpd pd_src 0 0
+Rpd pd_src pd 1k
 
 Xdut vdd 0 inp inn outp outn ibias i1b0 i1b1 i1b2 i1b3 i1b4 i4b0 i4b1 i4b2 i4b3 i4b4 rng pd espira_channel

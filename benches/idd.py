@@ -1,8 +1,12 @@
-"""idd: mean supply current over the last millisecond of a 5 ms transient, 16 kHz code, no input.
+"""idd: mean supply current over the last millisecond of a 5 ms transient, at a Q-nearest-2 code with no input.
 
-The specification, section 'How each row is measured': idd.idd_ua, at 1.2 V and 27 C at each corner's
-process, from a transient and not from an operating point. The reference current comes from the
-bench's own source, not from Vdd, so it is not counted."""
+With no argument: the 16 kHz code of range 1, figure idd_ua (the specification, section 'How each row
+is measured': idd.idd_ua, at 1.2 V and 27 C at each corner's process, from a transient and not from
+an operating point). With the argument 4k: the 4 kHz code of range 0, figure idd_4k_ua, where the
+followers run at a quarter of their range-1 bias. The reference current comes from the bench's own
+source, not from Vdd, so it is not counted."""
+
+import sys
 
 import numpy as np
 
@@ -12,23 +16,28 @@ from espira.sim import SimulationError, corner, transient
 
 TSTOP = 5e-3
 TSTEP = 5e-6
+TARGETS = {"16k": (16000.0, 1, "idd_ua", 4.0), "4k": (4000.0, 0, "idd_4k_ua", 0.5)}
 
 
 def run():
     c = corner()
+    tag = sys.argv[1] if len(sys.argv) > 1 else "16k"
+    if tag not in TARGETS or len(sys.argv) > 2:
+        raise SimulationError(f"unknown argument {sys.argv[1:]}; the targets are {list(TARGETS)}")
+    target, rng, name, limit = TARGETS[tag]
     if abs(c.vdd - 1.2) > 1e-9 or abs(c.temp - 27.0) > 1e-9:
         raise SimulationError(f"idd runs at 1.2 V and 27 C; this run is at {c.vdd} V and {c.temp} C")
-    code, bp = q_nearest_2(16000.0, 1, c, "i16k")
-    plot = transient(code, 0.0, 1e3, TSTOP, TSTEP, "i(vdd)", c.folder / "tran", "idd")
+    code, bp = q_nearest_2(target, rng, c, f"i{tag}")
+    plot = transient(code, 0.0, 1e3, TSTOP, TSTEP, "i(vdd)", c.folder / "tran", f"idd_{tag}")
     t, i = plot.scale, -np.real(plot["i(vdd)"])
     keep = t >= TSTOP - 1e-3
     if keep.sum() < 50:
         raise SimulationError("too few time points in the last millisecond")
     mean = np.trapezoid(i[keep], t[keep]) / (t[keep][-1] - t[keep][0])
-    note(f"code n1 {code[0]} n4 {code[1]} range 1 (f0 {bp.f0_hz:.1f} Hz): mean supply current {mean * 1e6:.3f} uA over 4 to 5 ms")
-    if mean > 4e-6:
-        note(f"miss: supply current {mean * 1e6:.3f} uA above 4 uA")
-    figure("idd_ua", mean * 1e6)
+    note(f"code n1 {code[0]} n4 {code[1]} range {rng} (f0 {bp.f0_hz:.1f} Hz): mean supply current {mean * 1e6:.3f} uA over 4 to 5 ms")
+    if mean > limit * 1e-6:
+        note(f"miss: supply current {mean * 1e6:.3f} uA above {limit:g} uA")
+    figure(name, mean * 1e6)
 
 
 if __name__ == "__main__":

@@ -197,8 +197,8 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1380 1160 0 0 {name=MB l=10u w=0.5u ng=1 m=1 mode
 C {lab_pin.sym} 1360 1160 0 0 {name=l_MB_g sig_type=std_logic lab=va}
 N 1400 1160 1500 1160 {lab=vss}
 C {lab_pin.sym} 1500 1160 0 1 {name=l_MB_b sig_type=std_logic lab=vss}
-N 1400 1130 1500 1130 {lab=vbpm}
-C {lab_pin.sym} 1500 1130 0 1 {name=l_MB_d sig_type=std_logic lab=vbpm}
+N 1400 1130 1500 1130 {lab=nmb}
+C {lab_pin.sym} 1500 1130 0 1 {name=l_MB_d sig_type=std_logic lab=nmb}
 N 1400 1190 1500 1190 {lab=vcm}
 C {lab_pin.sym} 1500 1190 0 1 {name=l_MB_s sig_type=std_logic lab=vcm}
 T {vcm: lv follower, vcm = Vgs(MA) - Vgs(MB); W
@@ -463,6 +463,27 @@ C {lab_pin.sym} 2160 3450 0 1 {name=l_MINPD_d sig_type=std_logic lab=pdb}
 N 2060 3510 2160 3510 {lab=vss}
 C {lab_pin.sym} 2160 3510 0 1 {name=l_MINPD_s sig_type=std_logic lab=vss}
 T {pd inverter} 2270 3435 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2700 3220 0 0 {name=MUPM l=1u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2680 3220 0 0 {name=l_MUPM_g sig_type=std_logic lab=pdb}
+N 2720 3220 2820 3220 {lab=vdd}
+C {lab_pin.sym} 2820 3220 0 1 {name=l_MUPM_b sig_type=std_logic lab=vdd}
+N 2720 3190 2820 3190 {lab=vdd}
+C {lab_pin.sym} 2820 3190 0 1 {name=l_MUPM_s sig_type=std_logic lab=vdd}
+N 2720 3250 2820 3250 {lab=vbpm}
+C {lab_pin.sym} 2820 3250 0 1 {name=l_MUPM_d sig_type=std_logic lab=vbpm}
+T {vbpm to vdd in power-down: with vcm held at
+vss, vcm's loop would otherwise run on MDCM} 2930 3175 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 60 3740 0 0 {name=MSMB l=1u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 40 3740 0 0 {name=l_MSMB_g sig_type=std_logic lab=pdb}
+N 80 3740 180 3740 {lab=vss}
+C {lab_pin.sym} 180 3740 0 1 {name=l_MSMB_b sig_type=std_logic lab=vss}
+N 80 3710 180 3710 {lab=vbpm}
+C {lab_pin.sym} 180 3710 0 1 {name=l_MSMB_d sig_type=std_logic lab=vbpm}
+N 80 3770 180 3770 {lab=nmb}
+C {lab_pin.sym} 180 3770 0 1 {name=l_MSMB_s sig_type=std_logic lab=nmb}
+T {power-down switch of the follower MB: with vbpm
+at vdd and vcm at vss, MB alone leaks 11 nA at
+fast_hot} 290 3695 0 0 0.25 0.25 {}
 C {capa.sym} 3500 2370 0 0 {name=Cwpdb m=1 value=20f}
 N 3500 2340 3500 2320 {lab=pdb}
 C {lab_pin.sym} 3500 2320 0 1 {name=l_Cwpdb_a sig_type=std_logic lab=pdb}
