@@ -2,7 +2,7 @@
 #   make netlist                     xschem netlists of the leaf cells into build/netlist/
 #   make layout                      the drawn c4_core (Magic, layout/c4_core.tcl) into build/layout/
 #   make layout-png                  doc/c4_core_layout.png from that layout (KLayout)
-#   make tt                          every bench once at the typical corner (signoff sim)
+#   make tt                          every bench once at the typical corner, one signoff sim on JOBS cores
 #   make sim BENCH=gain CORNER=tt    one bench at one corner (signoff sim)
 #   make signoff                     every bench at every corner, and the drawn core (signoff run)
 #   make crossings                   each block's shortest bench at the 81 crossings (outside CI)
@@ -13,6 +13,8 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := c4_core bias_ref dac_i1 dac_i4 out_buffer
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 BENCH ?= gain
+# Benches side by side in make tt: every core; a search bench runs two ngspice processes of its own.
+JOBS ?= $(shell nproc)
 CORNER ?= tt
 PYTHON ?= python3
 
@@ -56,17 +58,19 @@ sim: netlist
 # The benches, as signoff/espira.toml lists them.
 BENCHES = $(shell $(PYTHON) -c "import tomllib; print(' '.join(b['name'] for b in tomllib.load(open('signoff/espira.toml', 'rb'))['bench']))")
 
-tt: netlist
-	@set -e; for b in $(BENCHES); do signoff sim signoff/espira.toml $$b --corner tt; done
+tt: netlist layout
+	signoff sim signoff/espira.toml $(BENCHES) --corner tt -j $(JOBS)
 
 signoff: netlist layout
 	signoff run signoff/espira.toml
 	signoff run signoff/c4_core.toml
 
 # Process against passives, temperature and supply (crossings/crossings.toml), kept out of CI for its
-# length. The machine is shared, so signoff runs 4 simulations at once and each command bench 1 ngspice.
+# length. Each command bench runs one ngspice process, and signoff CROSSINGS_JOBS runs at once (4 by
+# default, since the machine is often shared).
+CROSSINGS_JOBS ?= 4
 crossings: netlist layout
-	ESPIRA_JOBS=1 signoff run crossings/crossings.toml -j 4
+	ESPIRA_JOBS=1 signoff run crossings/crossings.toml -j $(CROSSINGS_JOBS)
 
 test:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
