@@ -123,11 +123,47 @@ under 1.1 times the target, so it is set by code 0's f0 at fast_hot against the 
    9.28 (Q 1.000 between n1 11 n4 0, Q 0.865, and n1 10 n4 1, Q 1.093), against 6.94 before: the
    locked row q_steps_2k would keep 0.7% of margin for a stretch row. Not kept (scratch worktree,
    not committed); coverage at slow_cold was unchanged (range 1 up to 68.4 kHz).
-3. Analysed, not run: code 0's f0 lowered by 1.7% at fast_hot through Iu1 alone (vbp1 diode 59
-   legs) would let both next codes in, but it leaves Iu1 at about 1.019 nA at slow_cold (1.9% over
-   the 1 nA rule, under one sigma of the chain's mismatch) and range 1's top at slow_cold near
-   66.2 kHz. Not tried.
-The stretch rows stay pending with the best figures of attempt 1.
+3. Attempt 3: code 0's f0 lowered through Iu1 alone (more legs in the vbp1 diode MP1, and in its
+   series switches MP1S), on the grid of the foot. A scratch script outside the repository took the
+   committed model maps (sign-off run of 0b8fa0c), interpolated log f0, log Q and gain in log I1 and
+   log I4 as for the grid of the foot, and scaled every I1 by 54/L. Its figures are the model's, the
+   gain scan as the model bench makes it (lowest and highest over the three corners):
+
+   | vbp1 legs, C2 MIM | q_hi 2k / 16k, fast_hot | gain scan | range 1 top, slow_cold | smallest branch, slow_cold |
+   |---|---|---|---|---|
+   | 54, 4 um (today) | 3.900 / 3.865 | 10.54 to 13.30 dB | 66.49 kHz | 1.114 nA |
+   | 56, 4 um | 3.955 / 3.917 | 10.84 to 13.67 dB | 65.32 kHz | 1.074 nA |
+   | 57, 4 um | 4.069 / 4.011 | 10.99 to 13.82 dB | 64.76 kHz | 1.055 nA |
+   | 58, 4 um | 4.095 / 4.036 | 11.14 to 13.97 dB | 64.22 kHz | 1.037 nA |
+   | 54, 2 um | 3.984 / 3.947 | 10.58 to 13.36 dB | 66.66 kHz | 1.114 nA |
+   | 56, 2 um | 4.042 / 4.002 | 10.89 to 13.73 dB | 65.49 kHz | 1.074 nA |
+
+   Q reaches 4 from 57 legs, but the gain scan then passes its 13.6 dB. Its highest gain is the
+   1 kHz code n1 0 n4 1, whose Q rises with I4/I1. Range 1's top at slow_cold also falls to
+   64.8 kHz, and the transistors read 0.7% under the model there. Adding vbp4 legs holds the gain
+   but takes range 1's top under 64 kHz (57 and 22 legs: 63.4 kHz, model). The other candidate was C2's MIM
+   part at the generator's smallest size, 2 um instead of 4 um (schematic and layout/c4_core.tcl;
+   DRC and LVS passed). The model's C2 at code 0 falls from 71.0 to 54.4 fF at fast_hot. That raises
+   Q where gm4/gm1 is large and leaves f0 where it is. The rows marked "2 um" come from maps that
+   the model bench wrote with that change (`signoff sim signoff/espira.toml model --corner C`, each
+   corner). On the transistors, `qrange --corner fast_hot` gave 3.969 and 3.961 with C2 alone.
+   With C2 at 2 um and 56 legs the transistors (extracted c4_core) gave, each from
+   `signoff sim signoff/espira.toml BENCH --corner C`:
+   - qrange: q_hi_2k 4.023 (n1 0 n4 13) and q_hi_16k 4.015 (n1 0 n4 14) at fast_hot, 4.484 and
+     4.378 at tt, 4.899 and 4.728 at slow_cold. At fast_hot q_lo was 0.853 and 0.828, the worst
+     Q miss 7.01% and 7.00%, and the DR-9 counts 2 and 5 (2 kHz) and 3 and 6 (16 kHz).
+   - model: scan_gain_max 13.72 dB (fast_hot) and 13.67 dB (tt), both over 13.6 dB and both at the
+     1 kHz code n1 0 n4 1 of range 0. scan_gain_min was 10.89 dB (slow_cold).
+   - gain, tt: 11.74 to 13.63 dB. coverage: 937 Hz and 7385 Hz at the bottom (fast_hot), 8573 Hz
+     and 65.03 kHz at the top (slow_cold), worst miss 7.10% (fast_hot). branches, slow_cold:
+     1.074 nA (M1).
+   Item 3 as written (57 legs, C2 of 4 um) gave `qrange --corner fast_hot` 4.047 and 4.023, and
+   `model --corner tt` scan_gain_max 13.76 dB. Not kept. Each candidate that reaches 4 misses the
+   gain scan, and the Q rows would be met by 0.4 to 0.6% at 16 kHz. The design files were reverted.
+   Q at the window's top follows 1/Iu1 at fast_hot. The foot's gain at Q of 2 rises with Iu4/Iu1,
+   and range 1's top at slow_cold falls with Iu1 Iu4. Whole legs and the smallest MIM leave no
+   setting where all three hold.
+The stretch rows stay pending with the figures of the sign-off run of 0b8fa0c.
 
 ### Gain at Q of 2 at the foot held by luck (review of the built channel, B1 and B7)
 - Failed: with I1 = (n1 + 3)/3 Iu1 and I4 = (n4 + 2)/2 Iu4 the Q-nearest-2 code at 1 kHz (range 0)
