@@ -204,3 +204,52 @@ Review of the built channel
      - Not fixed yet: the diodes move into the DAC cells when the DACs are drawn. The offsets are
        whole unit legs already, so they can join the unit array.
      - The DAC cells' own rows once drawn (listed in ``signoff/pending`` until then)
+
+Review of the modes and the section plan
+----------------------------------------
+
+The plan for the two modes (the followers' bias on the range bit, and power-down) and for the
+fourth-order section was reviewed by reading, and M3 was checked with scratch decks on the committed
+netlists. The section is not built yet, so M1 and M2 have no run of their own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 7 30 25
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The section's stopband was to hold 24 dB at fc/2, but a bandwidth of fc/2 puts the lower
+       -3 dB edge at 0.78 fc. Two biquads fall at most 12 dB an octave, so the loss at fc/2 is
+       19.1 dB for a maximally flat pair and 13.5 dB for a synchronous one.
+     - high
+     - The stopband is judged at fc/3 and 3 fc (29.1 dB maximally flat, 29.4 dB synchronous at
+       channel Q 2).
+     - Not built yet: the section's attenuation row at both synchronous examples
+   * - M2
+     - A channel's gain goes as Q squared, so one attenuation k of the second channel gives the
+       section's gain for one tuning only. A staggered pair at bandwidth fc/2 peaks near 19 dB with
+       k = 3, and a synchronous pair at the same bandwidth near -2.7 dB.
+     - high
+     - k is sized for synchronous tuning at the channel's Q-nearest-2 code. The staggered pair is a
+       chooser and datasheet example.
+     - Not built yet: the section's gain row, and the chooser's staggered example with
+       ``--simulate``
+   * - M3
+     - The follower's loop was proven only into the fixture's 13.45 pF. At code 31 of range 1 it
+       peaked by 4.1 dB near 1.3 MHz into 2.85 pF and by 8.2 dB into 1 pF at tt, and a quarter of
+       the bias in range 0 costs it a few more degrees.
+     - high
+     - The follower was redesigned to hold 45 degrees and 1 dB of peaking from 1 pF to 13.5 pF at
+       both biases (design notes, the output follower).
+     - ``follower`` into 13.45 pF and 1 pF at code 0 of range 0 and code 31 of range 1
+       (follower_loop_pm, follower_pm_1pf, follower_peaking_1pf, follower_bw_range0)
+   * - M4
+     - A planted fault without the pull-up of vbpb cannot turn red. With the follower leg cut in
+       power-down, MB already sits at Vgs = 0, and the power-down current moves by far under 1 nA.
+     - medium
+     - The planted fault leaves out the power-down cut of the follower leg instead.
+     - ``powerdown`` (powerdown_current) under the fault ``no_pd_follower_cut``

@@ -317,6 +317,42 @@ out_buffer that only Xbufp uses, and runs the whole channel at code 0 of range 0
 
   With the wire-load estimates (5 fF on x) tt gives 69.29 and 69.06 degrees.
 
+## Power-down (pin pd)
+
+pd at vdd stops every current from vdd. An hv inverter in bias_ref makes pdb, which opens a series
+switch in every chain leg (both parts of each x8 range leg, the follower leg, vcm's sink MNC, the
+start-up leg MST and vcm's follower MB). hv PMOS switches pull vbp1, vbp4, vbpb and vbpm to vdd, hv
+NMOS switches pull vbnb and vcm to vss, and each out_buffer pulls its output to vss. The reference
+keeps flowing into MN0. The figures below come from `signoff sim signoff/espira.toml powerdown
+--corner C` (extracted c4_core, the other cells schematic).
+
+### vcm's loop ran on its own pull-down
+- Failed: the first cut cut MNC and MST and pulled vcm to vss, and drew 2742 nA in power-down at
+  tt, at both codes, with vcm stuck at 56 mV.
+- Cause: the pull-down MDCM took the place of MNC as the sink of vcm's self-biased loop (MPD, MPA,
+  MA, MB), which then ran at its own level, set by the devices rather than by the reference.
+- Fix: vbpm is pulled to vdd as well (MUPM), so MPA and with it MB turn off. That gave 4.2 nA at tt,
+  but 15.7 nA at fast_hot, code 31 of range 1, of which 10.9 nA went through MB alone. With vbpm
+  at vdd and vcm at vss, the lv MB (0.5u/10u) holds 1.32 V from drain to source at 70 C, and its
+  gate va is not held at 0. MB's drain now has a series switch of its own (MSMB), and fast_hot
+  draws 4.75 nA.
+
+### The pd edge stopped the transient
+- Failed: with a 10 us edge on pd and a 5 us largest step, code 31 of range 1 at tt stopped with
+  "timestep too small, trouble with node ibias_src" during the rising edge.
+- Cause: not found. A largest step of 1 us, or an edge of 0.1 us, both ran through (scratch runs of
+  the bench's deck with `ngspice -b`).
+- Fix: edges of 1 us and a largest step of 2 us, which ran at every corner.
+
+### A short power-down hides the wake-up time
+- Failed: after 3 ms in power-down the outputs were back within 5 mV in 0.03 to 0.10 ms. The core's
+  outputs keep their charge over 3 ms, so that release is no start-up.
+- A transient that starts from the operating point with pd at vdd ran for more than 10 minutes at
+  fast_hot, code 31 of range 1, without reaching 1 ms.
+- Fix: a second release starts with every node at 0 (uic) and pd high for 2 ms, the state after a
+  long power-down. Code 0 of range 0 then wakes in 1.18 ms (tt), 1.41 ms (slow_cold) and 0.84 ms
+  (fast_hot), against 2.5 ms. The bench takes the worse release.
+
 ## Start-up of vcm's loop (design review of the first cut, R3)
 
 ### Lowering gmin does not stop the first cut's loop at every corner
