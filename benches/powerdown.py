@@ -63,38 +63,44 @@ def spell_figures(c, tag, spell, path, settled) -> dict[str, float]:
     except (OSError, RawFileError, IndexError) as err:
         raise SimulationError(f"{tag}, {spell}: no transient in {path}: {err}") from err
     t = plot.scale
-    pd, vdd_current = np.real(plot["v(pd)"]), -np.real(plot["i(vdd)"])
-    outp, outn, vcm = (np.real(plot[k]) for k in ("v(outp)", "v(outn)", VCM))
+    waves = {k: np.real(plot[k]) for k in ("v(pd)", "i(vdd)", "v(outp)", "v(outn)", VCM)}
     if abs(t[-1] - (up + T_AFTER)) > 1e-9 or len(t) < (up + T_AFTER) / T_MAX:
         raise SimulationError(f"{tag}, {spell}: the transient ran to {t[-1]} s in {len(t)} points")
-    low = (t >= up - WINDOW) & (t <= up)
-    if low.sum() < 50 or pd[low].min() < 0.99 * c.vdd:
-        raise SimulationError(f"{tag}, {spell}: pd was not held high over the averaging window")
-    if pd[-1] > 0.01 * c.vdd:
-        raise SimulationError(f"{tag}, {spell}: pd did not fall back to 0")
+    found = release_figures(t, waves["v(pd)"], -waves["i(vdd)"], waves["v(outp)"], waves["v(outn)"],
+                            waves[VCM], up, c.vdd, settled, f"{tag}, {spell}")
 
-    idd = np.trapezoid(vdd_current[low], t[low]) / (t[low][-1] - t[low][0])
+    at = lambda name, x: float(np.interp(x, t, waves[name]))
+    marks = ([down / 2] if down else []) + [up - WINDOW, up, up + 0.2e-3, up + 1e-3, up + 2e-3, up + T_AFTER]
+    for x in marks:
+        note(f"{tag}, {spell}: t {x * 1e3:.2f} ms: pd {at('v(pd)', x):.3f} V, supply {-at('i(vdd)', x) * 1e9:.2f} nA, "
+             f"outp {at('v(outp)', x) * 1e3:.2f} mV, outn {at('v(outn)', x) * 1e3:.2f} mV, vcm {at(VCM, x) * 1e3:.2f} mV")
+    note(f"{tag}, {spell}: power-down {found['idd_pd_na']:.3f} nA, outputs at most {found['vout_pd_mv']:.3f} mV, "
+         f"awake {found['t_wake_ms']:.3f} ms after release, vcm {found['vcm_err_mv']:.4f} mV off 1 ms after release")
+    return found
+
+
+def release_figures(t, pd, current, outp, outn, vcm, up, vdd, settled, what) -> dict[str, float]:
+    """The four figures of one transient whose pd falls at up (s): current (A) from vdd, voltages in V,
+    settled holds the operating point's v(outp), v(outn) and vcm."""
+    low = (t >= up - WINDOW) & (t <= up)
+    if low.sum() < 50 or pd[low].min() < 0.99 * vdd:
+        raise SimulationError(f"{what}: pd was not held high over the averaging window")
+    if pd[-1] > 0.01 * vdd:
+        raise SimulationError(f"{what}: pd did not fall back to 0")
+    idd = np.trapezoid(current[low], t[low]) / (t[low][-1] - t[low][0])
     vout = max(outp[low].max(), outn[low].max())
+
     vocm_op = (settled["v(outp)"] + settled["v(outn)"]) / 2
     after = t >= up + T_EDGE
     wake = settle_time(t[after], ((outp + outn) / 2)[after], vocm_op, VOCM_BAND)
     if wake is None:
-        note(f"miss: {tag}, {spell}: the outputs' common mode is still off by more than 5 mV at the end; "
-             f"t_wake printed as {T_AFTER * 1e3:g} ms, a lower bound")
-        wake = T_AFTER
+        wake_ms = (t[-1] - up) * 1e3
+        note(f"miss: {what}: the outputs' common mode is still off by more than 5 mV at the end; "
+             f"t_wake printed as {wake_ms:.3g} ms, a lower bound")
     else:
-        wake -= up + T_EDGE
+        wake_ms = (wake - up - T_EDGE) * 1e3
     vcm_err = abs(float(np.interp(up + T_EDGE + 1e-3, t, vcm)) - settled[VCM])
-
-    at = lambda y, x: float(np.interp(x, t, y))
-    marks = ([down / 2] if down else []) + [up - WINDOW, up, up + 0.2e-3, up + 1e-3, up + 2e-3, up + T_AFTER]
-    for x in marks:
-        note(f"{tag}, {spell}: t {x * 1e3:.2f} ms: pd {at(pd, x):.3f} V, supply {at(vdd_current, x) * 1e9:.2f} nA, "
-             f"outp {at(outp, x) * 1e3:.2f} mV, outn {at(outn, x) * 1e3:.2f} mV, vcm {at(vcm, x) * 1e3:.2f} mV")
-    note(f"{tag}, {spell}: power-down {idd * 1e9:.3f} nA, outputs at most {vout * 1e3:.3f} mV, awake "
-         f"{wake * 1e3:.3f} ms after release, vcm {vcm_err * 1e3:.4f} mV off 1 ms after release")
-    return {"idd_pd_na": idd * 1e9, "vout_pd_mv": vout * 1e3, "t_wake_ms": wake * 1e3,
-            "vcm_err_mv": vcm_err * 1e3}
+    return {"idd_pd_na": idd * 1e9, "vout_pd_mv": vout * 1e3, "t_wake_ms": wake_ms, "vcm_err_mv": vcm_err * 1e3}
 
 
 def measure(c, tag: str) -> dict[str, float]:

@@ -4,23 +4,27 @@ Espira is one channel of the subband filter bank of a speech-recognition and noi
 end, on IHP SG13G2: a fully differential, programmable second-order bandpass built as a capacitively
 coupled current conveyor (C4) without floating gates. Its centre frequency and Q are set by two 5-bit
 bias codes over two ranges, 1 to 8 kHz and 8 to 64 kHz, from a 100 nA PTAT reference; it is guaranteed
-from 1.08 to 1.32 V and from 0 to 70 C. Codes and the range bit are static pins; there is no logic.
+from 1.08 to 1.32 V and from 0 to 70 C. Codes, the range bit and the power-down pin are static pins;
+there is no logic.
 
-Every block is in transistors (xschem leaf cells, SPICE top level) and every row of the specification
-has its bench. The C4 core with its common-mode feedback (c4_core) is drawn (`layout/c4_core.tcl`,
-Magic) and the benches simulate its extraction (capacitance only). The bias chain, the DACs and the
+In range 0 the output followers run at a quarter of their range-1 bias, since range 0 needs an
+eighth of their bandwidth, and pin pd switches the channel off. Every block is in transistors (xschem
+leaf cells, SPICE top level) and every row of the specification has its bench. The C4 core with its
+common-mode feedback (c4_core) is drawn (`layout/c4_core.tcl`, Magic) and the benches simulate its
+extraction (capacitance only). The bias chain, the DACs and the
 output followers are still schematics, simulated with estimated wire loads, and so are the nets
 between blocks. What is not met or not built is in `signoff/pending`.
 
 ## Block diagram
 
 ```
-           ibias (100 nA PTAT, from the bench)         rng    i1b<4:0>           i4b<4:0>
-                 |                                      |        |                  |
-          +------v--------------------------------------v+  +----v------+     +-----v------+
+           ibias (100 nA PTAT, from the bench)      rng  pd    i1b<4:0>           i4b<4:0>
+                 |                                   |   |       |                  |
+          +------v-----------------------------------v---v+  +----v------+     +-----v------+
           | bias_ref: hv NMOS chain, x8 range legs,       |  | dac_i1    |     | dac_i4     |
-          | vbp1 and vbp4 (DAC unit lines), vbpb, vcm     |->| 2 outputs |     | 3 outputs  |
-          +-----------------------------------------------+  +--+-----+--+     +--+--+--+---+
+          | vbp1 and vbp4 (DAC unit lines), vbpb (x1 or   |->| 2 outputs |     | 3 outputs  |
+          | x4 with rng), vcm, power-down switches        |  +--+-----+--+     +--+--+--+---+
+          +-----------------------------------------------+
                                                    I1 into vxp  |     | vxn   2 I4 |  |  | 2 I4 each
                                                                 |     |       vs   |  |  | cmta, cmtb
                     +-------------------------------------------v-----v------------v--v--v---------+
@@ -33,13 +37,27 @@ between blocks. What is not met or not built is in `signoff/pending`.
                                    +-----------v------+        +----------v-------+
                                    | out_buffer: PMOS |        | out_buffer: PMOS |
                                    | follower, shunt  |        | follower, shunt  |
-                                   | feedback, 0.41 uA|        | feedback, 0.41 uA|
+                                   | feedback         |        | feedback         |
                                    +-----------+------+        +----------+-------+
                                           outp |                     outn |
 ```
 
-Top level `espira_channel` (`spice/espira_channel.spice`), pins
-`vdd vss inp inn outp outn ibias i1b0 i1b1 i1b2 i1b3 i1b4 i4b0 i4b1 i4b2 i4b3 i4b4 rng`.
+## Pins
+
+The top level is `espira_channel` (`spice/espira_channel.spice`), with its pins in this order:
+
+| pin | kind | function |
+|---|---|---|
+| vdd, vss | supply | 1.08 to 1.32 V; vss is the substrate |
+| inp, inn | analog in | differential input, common mode 0.6 V, from 1 kohm or less; each pin drives C1 (13.45 pF at tt) |
+| outp, outn | analog out | differential output, for loads of 1 pF to 13.5 pF each; at vss in power-down |
+| ibias | current in | 100 nA PTAT reference into the pin, kept flowing in power-down (not supply current) |
+| i1b0 .. i1b4 | static code | n1, the I1 code (the current of M1) |
+| i4b0 .. i4b4 | static code | n4, the I4 code (the current of M4) |
+| rng | static bit | 0: range 0, 1 to 8 kHz, the followers at a quarter of their bias; 1: range 1, 8 to 64 kHz, every current eight times |
+| pd | static bit | 1 (vdd): power-down, every current from vdd stopped and both outputs pulled to vss; 0: running |
+
+A static pin at vdd reads 1 and at vss reads 0, and draws no current, but it must be tied.
 I1 = (n1 + 3)/3 x 1.227 nA and I4 = (n4 + 3)/3 x 1.578 nA at 27 C in range 0, eight times that in
 range 1. Each DAC has an always-on part of 3 unit legs beside its 5 binary-weighted bits, so the
 first step from code 0 is sqrt(4/3) in f0 along either code, inside the span of a 10% window.
