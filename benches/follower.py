@@ -1,30 +1,38 @@
-"""follower (design review B2): phase margin of the output follower's own loop (out -> MF -> x -> MSH ->
-out) at code 0 of range 0 and code 31 of range 1, with the channel driving the follower and the
-fixture's C1 copy as its load; the row's figure pm_deg is the worse of the two.
+"""follower (design review B2 and M3): the output follower's own loop (out -> MF -> x -> MSH -> out) at
+code 0 of range 0 and code 31 of range 1, with the channel driving the follower, into the fixture's C1
+copy and into 1 pF. The row's figure pm_deg is the worse margin of the two codes into the fixture's
+load; pm_1pf_deg and peak_1pf_db are the worse of the two codes into 1 pF.
 
 Only Xbufp is probed, through a copy of out_buffer (out_buffer_probed) and of the top level, both
 written into the run folder. The break is at x, between the diode side (MD and the drains of MF and
 MS) and the gates of MSH, which move to xg. Neither side is low impedance against the other there:
-MSH's gates hold most of the capacitance of x, and MD drives them at 1/gm of about 3 Mohm. A voltage
+MSH's gates hold most of the capacitance of x, and MD drives them at 1/gm of a few Mohm. A voltage
 injection alone reads 20 to 24 degrees too much margin, so both of Middlebrook's injections are made
 at that break (Vinj in series, Iinj into x) and combined (espira.extract.double_injection). The
-follower's bandwidth is that of v(outp) - v(outn) over v(xdut.voutp) - v(xdut.voutn), from the same
-netlist with both probe sources at zero."""
+follower's response is v(outp) - v(outn) over v(xdut.voutp) - v(xdut.voutn), from the same netlist
+with both probe sources at zero. The 1 pF load is one cap_cmim on each output, in the bench's own
+copy of the fixture."""
 
 import re
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
 from espira.bench import figure, main, note
-from espira.extract import ExtractionError, double_injection, lowpass_bandwidth, phase_margin, worst_case
+from espira.extract import (ExtractionError, double_injection, lowpass_bandwidth, lowpass_peaking,
+                            phase_margin, worst_case)
 from espira.probes import buffer_block, buffer_roles, dev
 from espira.rawfile import read_raw
-from espira.sim import TOP, SimulationError, corner, deck_head, printed, run_deck, set_code
+from espira.sim import FIXTURE, TOP, SimulationError, corner, deck_head, jobs, printed, run_deck, set_code
 
 CODES = {"r0_code0": (0, 0, 0), "r1_code31": (31, 31, 1)}
 INSTANCE = "xbufp"
 PROBED = "out_buffer_probed"
 SWEEP = "ac dec 50 1 100e6"
+# One cap_cmim of 25.77 um square: 1.000 pF at the typical passive corner (1.5 fF/um2, 40 aF/um).
+LIGHT = "cap_cmim w=25.77u l=25.77u"
+LOADS = ("fixture", "1pf")
+PEAKING_LIMIT_DB = 1.0
 # Conductances for the hand estimate of the DC loop gain: (role, parameter).
 CONDUCTANCES = [("MF", "gm"), ("MF", "gds"), ("MD", "gm"), ("MD", "gds"), ("MS", "gds"),
                 ("MSH", "gm"), ("MSH", "gds"), ("MB", "gds")]
@@ -67,6 +75,26 @@ def probed_top(text: str) -> str:
     return re.sub(pattern, rf"\g<1>{PROBED}", text)
 
 
+def light_fixture(text: str) -> str:
+    """The fixture with each output's C1 copy (cap_cmim units XCLp*, XCLn*) replaced by one 1 pF cap_cmim."""
+    pattern = re.compile(r"(?i)^xcl([pn])\S*\s+(\S+)\s+0\s+cap_cmim\b")
+    kept, found = [], {"p": 0, "n": 0}
+    for ln in text.splitlines():
+        m = pattern.match(ln)
+        if not m:
+            kept.append(ln)
+            continue
+        side, node = m.group(1).lower(), m.group(2).lower()
+        if node != f"out{side}":
+            raise SimulationError(f"fixture load {ln.split()[0]} sits on {node}, expected out{side}")
+        if not any(found.values()):
+            kept += [f"XCLp outp 0 {LIGHT}", f"XCLn outn 0 {LIGHT}"]
+        found[side] += 1
+    if not found["p"] or found["p"] != found["n"]:
+        raise SimulationError(f"the fixture's loads are not one set a side: {found['p']} on outp, {found['n']} on outn")
+    return "\n".join(kept) + "\n"
+
+
 def dc_loop_gain(g: dict[tuple[str, str], float]) -> float:
     """T at DC from the follower's conductances, with the gate lines, the input and the load still.
 
@@ -86,24 +114,26 @@ def _curve(f: np.ndarray, t: np.ndarray, at: list[float]) -> str:
     return ", ".join(points)
 
 
-def measure(c, tag: str, cells, top, roles) -> dict[str, float]:
+def measure(c, tag: str, load: str, cells, top, fixture, roles) -> tuple[dict[str, float], list[str]]:
+    """One code into one load: the loop's figures and the follower's response; the notes to print."""
     folder = c.folder / "follower"
+    name = tag if load == "fixture" else f"{tag}_{load}"
     x = f"xdut.{INSTANCE}"
-    prints = {(role, p): [dev(f"{INSTANCE}.{name}", roles[role][1], p) for name in roles[role][0]]
+    prints = {(role, p): [dev(f"{INSTANCE}.{n}", roles[role][1], p) for n in roles[role][0]]
               for role, p in CONDUCTANCES}
-    text = (deck_head(c, f"follower {tag}", cells, top) + ".control\nset filetype=binary\n"
+    text = (deck_head(c, f"follower {tag} into {load}", cells, top, fixture) + ".control\nset filetype=binary\n"
             + set_code(CODES[tag]) + "op\n" + "".join(f"print {e}\n" for es in prints.values() for e in es)
-            + f"{SWEEP}\nwrite {tag}_h.raw v(outp) v(outn) v(xdut.voutp) v(xdut.voutn)\n"
+            + f"{SWEEP}\nwrite {name}_h.raw v(outp) v(outn) v(xdut.voutp) v(xdut.voutn)\n"
             + "alter @vip[acmag] = 0\nalter @vin[acmag] = 0\n"
-            + f"alter @v.{x}.vinj[acmag] = 1\n{SWEEP}\nwrite {tag}_v.raw v({x}.x) v({x}.xg)\n"
+            + f"alter @v.{x}.vinj[acmag] = 1\n{SWEEP}\nwrite {name}_v.raw v({x}.x) v({x}.xg)\n"
             + f"alter @v.{x}.vinj[acmag] = 0\nalter @i.{x}.iinj[acmag] = 1\n{SWEEP}\n"
-            + f"write {tag}_i.raw i(v.{x}.vinj)\n.endc\n.end\n")
-    out = run_deck(text, folder, tag)
-    vals = printed(out, [e for es in prints.values() for e in es], tag)
+            + f"write {name}_i.raw i(v.{x}.vinj)\n.endc\n.end\n")
+    out = run_deck(text, folder, name)
+    vals = printed(out, [e for es in prints.values() for e in es], name)
     # sums over the fingers, each in magnitude (a finger's drain and source may be swapped)
     estimate = dc_loop_gain({key: sum(abs(vals[e]) for e in es) for key, es in prints.items()})
 
-    plain, vinj, iinj = (read_raw(folder / f"{tag}_{k}.raw")[-1] for k in "hvi")
+    plain, vinj, iinj = (read_raw(folder / f"{name}_{k}.raw")[-1] for k in "hvi")
     f = vinj.scale
     tv = -vinj[f"v({x}.x)"] / vinj[f"v({x}.xg)"]
     # Iinj pushes 1 A into x; -i(vinj) is the share that enters the MSH side, the rest is returned
@@ -115,13 +145,15 @@ def measure(c, tag: str, cells, top, roles) -> dict[str, float]:
         t = double_injection(tv, ti)
         loop = phase_margin(f, t)
         bw = lowpass_bandwidth(plain.scale, h)
+        peak = lowpass_peaking(plain.scale, h)
     except ExtractionError as err:
-        raise SimulationError(f"{tag}: {err}") from err
+        raise SimulationError(f"{tag} into {load}: {err}") from err
 
-    note(f"{tag}: DC loop gain {loop.dc_gain_db:.2f} dB (from the operating point's gm and gds "
-         f"{20 * np.log10(estimate):.2f} dB), unity at {loop.ugf_hz / 1e3:.1f} kHz, phase margin "
-         f"{loop.pm_deg:.1f} degrees")
-    note(f"{tag}: T at {_curve(f, t, [1e3, 1e4, 1e5, loop.ugf_hz, 1e6, 1e7])}")
+    who = f"{tag} into {load}"
+    notes = [f"{who}: DC loop gain {loop.dc_gain_db:.2f} dB (from the operating point's gm and gds "
+             f"{20 * np.log10(estimate):.2f} dB), unity at {loop.ugf_hz / 1e3:.1f} kHz, phase margin "
+             f"{loop.pm_deg:.1f} degrees",
+             f"{who}: T at {_curve(f, t, [1e3, 1e4, 1e5, loop.ugf_hz, 1e6, 1e7])}"]
     # Zs/Zl at the break, from the two readings
     ratio = abs((tv + 1.0) / (ti + 1.0))
     k = int(np.argmin(np.abs(np.log10(f / loop.ugf_hz))))
@@ -129,13 +161,16 @@ def measure(c, tag: str, cells, top, roles) -> dict[str, float]:
         alone = f"{phase_margin(f, tv).pm_deg:.1f} degrees"
     except ExtractionError as err:
         alone = f"none ({err})"
-    note(f"{tag}: |Zs/Zl| at the break {ratio[k]:.3g} at unity; voltage injection alone would read {alone}")
+    notes.append(f"{who}: |Zs/Zl| at the break {ratio[k]:.3g} at unity; voltage injection alone would read {alone}")
     gain = 20 * np.log10(np.abs(h))
-    note(f"{tag}: follower gain {gain[0]:.3f} dB at {plain.scale[0]:.3g} Hz, peaking "
-         f"{max(gain.max() - gain[0], 0.0):.3f} dB, -3 dB at {bw / 1e3:.1f} kHz")
+    top_f = plain.scale[int(np.argmax(gain))]
+    notes.append(f"{who}: follower gain {gain[0]:.3f} dB at {plain.scale[0]:.3g} Hz, peaking {peak:.3f} dB"
+                 f" (largest at {top_f / 1e3:.0f} kHz), -3 dB at {bw / 1e3:.1f} kHz")
     if loop.pm_deg < 45:
-        note(f"miss: {tag} phase margin {loop.pm_deg:.1f} degrees under 45")
-    return {"pm": loop.pm_deg, "ugf": loop.ugf_hz, "t0": loop.dc_gain_db, "bw": bw}
+        notes.append(f"miss: {who} phase margin {loop.pm_deg:.1f} degrees under 45")
+    if peak > PEAKING_LIMIT_DB:
+        notes.append(f"miss: {who} peaking {peak:.2f} dB over {PEAKING_LIMIT_DB:g}")
+    return {"pm": loop.pm_deg, "ugf": loop.ugf_hz, "t0": loop.dc_gain_db, "bw": bw, "peak": peak}, notes
 
 
 def run():
@@ -151,16 +186,40 @@ def run():
     cells.write_text(probed_cells(text))
     top = folder / "probed_top.spice"
     top.write_text(probed_top(TOP.read_text()))
+    light = folder / "fixture_1pf.spice"
+    light.write_text(light_fixture(FIXTURE.read_text()))
+    fixtures = {"fixture": FIXTURE, "1pf": light}
 
-    # every code first: one loop with no margin voids the row, so no figure is printed before
-    results = {tag: measure(c, tag, cells, top, roles) for tag in CODES}
-    for tag, r in results.items():
+    # every run first: one loop with no margin voids the row, so no figure is printed before
+    cases = [(tag, load) for load in LOADS for tag in CODES]
+    with ThreadPoolExecutor(max_workers=jobs()) as pool:
+        futures = {case: pool.submit(measure, c, *case, cells, top, fixtures[case[1]], roles) for case in cases}
+        results = {case: fut.result() for case, fut in futures.items()}
+    for case in cases:
+        for line in results[case][1]:
+            note(line)
+
+    for tag in CODES:
+        r = results[tag, "fixture"][0]
         figure(f"pm_{tag}_deg", r["pm"])
         figure(f"ugf_{tag}_hz", r["ugf"])
         figure(f"t0_{tag}_db", r["t0"])
         figure(f"bw_{tag}_hz", r["bw"])
-    tag, pm = worst_case({tag: r["pm"] for tag, r in results.items()}, "min")
-    note(f"worse margin at {tag}")
+        figure(f"peak_{tag}_db", r["peak"])
+    for tag in CODES:
+        r = results[tag, "1pf"][0]
+        figure(f"pm_1pf_{tag}_deg", r["pm"])
+        figure(f"ugf_1pf_{tag}_hz", r["ugf"])
+        figure(f"peak_1pf_{tag}_db", r["peak"])
+
+    tag, pm_light = worst_case({tag: results[tag, "1pf"][0]["pm"] for tag in CODES}, "min")
+    note(f"into 1 pF: worse margin at {tag}")
+    figure("pm_1pf_deg", pm_light)
+    tag, peak_light = worst_case({tag: results[tag, "1pf"][0]["peak"] for tag in CODES}, "max")
+    note(f"into 1 pF: more peaking at {tag}")
+    figure("peak_1pf_db", peak_light)
+    tag, pm = worst_case({tag: results[tag, "fixture"][0]["pm"] for tag in CODES}, "min")
+    note(f"into the fixture's load: worse margin at {tag}")
     figure("pm_deg", pm)
 
 

@@ -18,6 +18,8 @@
   that frequency interpolated linearly in log10|T| against log10(f).
 - Bandwidth: where |H| first falls 3.0103 dB below its value at the
   sweep start, interpolated linearly in dB against log10(f).
+- Peaking of a low-pass: the largest |H| in dB, refined by a parabola as
+  f0 is, less |H| at the sweep start; 0 when the response never rises.
 - Worst miss of a span [lo, hi] (coverage: "fully covered"; Q steps:
   "programmable from 1 to 3"): max over x in [lo, hi] of min over the codes
   of |v(code) / x - 1|, in percent.
@@ -44,6 +46,7 @@ __all__ = [
     "bandpass",
     "double_injection",
     "lowpass_bandwidth",
+    "lowpass_peaking",
     "phase_margin",
     "integrated_noise",
     "nearest",
@@ -316,6 +319,23 @@ def lowpass_bandwidth(freq: Any, h: Any) -> float:
     i = int(below[0])
     x = np.log10(f)
     return float(10.0 ** (x[i - 1] + (level - y[i - 1]) * (x[i] - x[i - 1]) / (y[i] - y[i - 1])))
+
+
+def lowpass_peaking(freq: Any, h: Any) -> float:
+    """How far a low-pass response rises above its value at the sweep start, in dB (0 if it never does).
+
+    y = 20 log10 |H|, i = argmax y. An interior maximum is refined by the parabola through points
+    i - 1, i, i + 1 in y against log10(f); a maximum at the sweep's last point is an error, since the
+    peak may lie beyond it. The sweep needs at least 50 points a decade.
+    """
+    f, y = _sweep_db(freq, h, LOOP_POINTS_PER_DECADE)
+    i = int(np.argmax(y))
+    if i == 0:
+        return 0.0
+    if i == y.size - 1:
+        raise ExtractionError(f"|H| still rises at the sweep end ({f[-1]:g} Hz); its peak is not inside the sweep")
+    _, top = _parabola_vertex(np.log10(f[i - 1:i + 2]), y[i - 1:i + 2])
+    return max(top - float(y[0]), 0.0)
 
 
 def thd_db(

@@ -75,11 +75,12 @@ def jobs() -> int:
     return max(1, min(int(os.environ.get("ESPIRA_JOBS", "2")), os.cpu_count() or 1))
 
 
-def deck_head(c: Corner, title: str, netlist: Path | None = None, top: Path | None = None) -> str:
+def deck_head(c: Corner, title: str, netlist: Path | None = None, top: Path | None = None,
+              fixture: Path | None = None) -> str:
     """Title, the corner's header, the cells (signoff's, or a probed copy), the top level (or a probed
-    copy), the fixture."""
+    copy), the fixture (or a bench's copy with another load)."""
     return (f"* {title}\n.include {c.header}\n.include {netlist or c.netlist}\n.include {top or TOP}\n"
-            f".include {FIXTURE}\n")
+            f".include {fixture or FIXTURE}\n")
 
 
 def set_code(code: Code) -> str:

@@ -13,6 +13,7 @@ from espira.extract import (
     double_injection,
     integrated_noise,
     lowpass_bandwidth,
+    lowpass_peaking,
     nearest,
     phase_margin,
     thd_db,
@@ -443,3 +444,25 @@ def test_bandwidth_rejects_bad_input():
         lowpass_bandwidth(LOOP_SWEEP, h)
     with pytest.raises(ExtractionError, match="zero"):
         lowpass_bandwidth(LOOP_SWEEP, np.where(LOOP_SWEEP > 1e3, 0.0, 1.0))
+
+
+def test_peaking_of_a_second_order_pair():
+    """|H| peaks at Q / sqrt(1 - 1/(4 Q^2)) over its DC value: 6.301 dB for Q = 2, 1.249 dB for Q = 1;
+    a pair at Q = 0.7 never rises."""
+    f = log_sweep(1.0, 8, 50)
+    assert lowpass_peaking(f, second_order(f, 1.3e6, 2.0, 0.99)) == pytest.approx(6.301, abs=0.01)
+    assert lowpass_peaking(f, second_order(f, 1.3e6, 1.0)) == pytest.approx(1.249, abs=0.01)
+    assert lowpass_peaking(f, second_order(f, 1.3e6, 0.7)) == 0.0
+    assert lowpass_peaking(f, 1 / (1 + 1j * f / 50e3)) == 0.0
+
+
+def test_peaking_rejects_bad_input():
+    f = log_sweep(1.0, 5, 50)
+    with pytest.raises(ExtractionError, match="sweep end"):
+        lowpass_peaking(f, second_order(f, 1e6, 2.0))
+    h = second_order(LOOP_SWEEP, 1.3e6, 2.0)
+    h[100] = np.nan
+    with pytest.raises(ExtractionError, match="non-finite"):
+        lowpass_peaking(LOOP_SWEEP, h)
+    with pytest.raises(ExtractionError, match="points a decade"):
+        lowpass_peaking(log_sweep(1.0, 8, 20), second_order(log_sweep(1.0, 8, 20), 1.3e6, 2.0))

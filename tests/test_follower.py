@@ -1,25 +1,28 @@
 """The output follower's devices found by their nets (espira.probes.buffer_roles), the loop's probe
 (benches.follower) on a hand-written flat out_buffer (tests/cases/out_buffer_flat.spice) and on the
-schematic's netlist as xschem writes it, and the hand estimate of the loop's DC gain."""
+schematic's netlist as xschem writes it, the hand estimate of the loop's DC gain, and the bench's copy
+of the fixture with a 1 pF load."""
 
 from pathlib import Path
 
 import pytest
 
-from benches.follower import dc_loop_gain, probed_cells, probed_top
+from benches.follower import LIGHT, dc_loop_gain, light_fixture, probed_cells, probed_top
 from espira.probes import buffer_block, buffer_roles
-from espira.sim import TOP, SimulationError
+from espira.sim import FIXTURE, TOP, SimulationError
 
 FLAT = (Path(__file__).parent / "cases" / "out_buffer_flat.spice").read_text()
 
 SCHEMATIC = """.subckt out_buffer vdd vss in out vbpb vbnb pd
 *.PININFO vdd:B vss:B in:B out:B vbpb:B vbnb:B pd:B
-XMB out vbpb vdd vdd sg13_lv_pmos w=3.6u l=2u ng=1 m=1
-XMF x in out out sg13_lv_pmos w=2u l=8u ng=1 m=1
-XMSH out x vss vss sg13_hv_nmos w=2u l=0.5u ng=1 m=20
-XMD x x vss vss sg13_hv_nmos w=2u l=0.5u ng=1 m=1
+XMB out vbpb vdd vdd sg13_lv_pmos w=0.4u l=2u ng=1 m=9
+XMF x in out out sg13_lv_pmos w=1u l=4u ng=1 m=1
+XMSH out x vss vss sg13_hv_nmos w=2u l=0.45u ng=1 m=8
+XMD x x vss vss sg13_hv_nmos w=2u l=0.45u ng=1 m=1
 XMS x vbnb vss vss sg13_lv_nmos w=0.5u l=8u ng=1 m=4
 XMPD out pd vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1
+Cwx x vss 3f m=1
+Cwo out vss 5f m=1
 .ends
 """
 
@@ -70,8 +73,9 @@ def test_flat_probe_moves_only_the_shunt_gates_onto_xg():
 
 def test_schematic_probe():
     lines = probed_block(SCHEMATIC)
-    assert "XMSH out xg vss vss sg13_hv_nmos w=2u l=0.5u ng=1 m=20" in lines
-    assert "XMD x x vss vss sg13_hv_nmos w=2u l=0.5u ng=1 m=1" in lines
+    assert "XMSH out xg vss vss sg13_hv_nmos w=2u l=0.45u ng=1 m=8" in lines
+    assert "XMD x x vss vss sg13_hv_nmos w=2u l=0.45u ng=1 m=1" in lines
+    assert "Cwx x vss 3f m=1" in lines
 
 
 def test_no_follower_is_an_error():
@@ -94,3 +98,28 @@ def test_dc_loop_gain_from_conductances():
     g = {("MF", "gm"): 2.0553, ("MF", "gds"): 0.0130, ("MD", "gm"): 0.3361, ("MD", "gds"): 0.0059,
          ("MS", "gds"): 0.0438, ("MSH", "gm"): 7.4818, ("MSH", "gds"): 0.1302, ("MB", "gds"): 0.0214}
     assert dc_loop_gain(g) == pytest.approx(18.03, rel=1e-3)
+
+
+def test_light_fixture_has_one_cap_a_side_and_keeps_the_rest():
+    text = FIXTURE.read_text()
+    lines = light_fixture(text).splitlines()
+    loads = [ln for ln in lines if ln.lower().startswith("xcl")]
+    assert loads == [f"XCLp outp 0 {LIGHT}", f"XCLn outn 0 {LIGHT}"]
+    rest = [ln for ln in text.splitlines() if not ln.lower().startswith("xcl")]
+    assert [ln for ln in lines if not ln.lower().startswith("xcl")] == rest
+
+
+def test_light_load_is_one_picofarad():
+    """The kit's cap_cmim at the typical corner: 1.5 fF/um2 of area and 40 aF/um of perimeter."""
+    side = float(LIGHT.split("w=")[1].split("u")[0])
+    assert side == float(LIGHT.split("l=")[1].split("u")[0])
+    assert 1.5e-15 * side**2 + 40e-18 * 4 * side == pytest.approx(1.000e-12, rel=2e-3)
+
+
+def test_light_fixture_refuses_a_fixture_it_does_not_understand():
+    with pytest.raises(SimulationError, match="one set a side"):
+        light_fixture("Vdd vdd 0 1.2\n")
+    with pytest.raises(SimulationError, match="one set a side"):
+        light_fixture("XCLp1 outp 0 cap_cmim w=28.5u l=28.5u\n")
+    with pytest.raises(SimulationError, match="expected outn"):
+        light_fixture("XCLp1 outp 0 cap_cmim w=28.5u l=28.5u\nXCLn1 outp 0 cap_cmim w=28.5u l=28.5u\n")

@@ -281,6 +281,93 @@ out_buffer that only Xbufp uses, and runs the whole channel at code 0 of range 0
 
   With the wire-load estimates (5 fF on x) tt gives 69.29 and 69.06 degrees.
 
+### Light loads and the range-0 bias (review of the modes, M3)
+The follower above was proven only into the fixture's 13.45 pF. Its loop has two poles, the load pole
+gm(MF)/CL at out and gm(MD)/Cx at x. Into 13.45 pF the load pole is far below x's and dominant, but a
+lighter load moves it up onto x's pole, which sat near 0.3 MHz (MD at 11 nA, or 2.8 nA in range 0 at
+F = 1/4, against about 55 fF of MSH gates). The redesign keeps the load pole dominant down to 1 pF by
+making x small and fast, and gives up some loop gain for it. The sizes below replace those given
+above; the schematic's notes give each device's reason.
+
+| device | before | now |
+|---|---|---|
+| MB | 3.6u/2u | 9 copies of 0.4u/2u (MPB's own size) |
+| MF | 2u/8u | 1u/4u |
+| MSH, MD | 20 and 1 of 2u/0.5u hv | 8 and 1 of 2u/0.45u hv |
+| MS | 4 x 0.5u/8u | unchanged |
+| Cwx (wire estimate on x) | 5 fF (50 um) | 3 fF (30 um, for 9 fingers instead of 21) |
+
+At tt in range 0 the follower carries 124 nA in MB, 44 nA in MF, 9 nA in MD, 80 nA in MSH and 35 nA in
+MS; in range 1 four times that (0.50 uA in MB). x holds about 10 fF, so its pole lies near 4 MHz in
+range 0. The loop gain is 17.7 to 17.8 dB at every corner and code (25 dB before).
+
+Results (`signoff sim signoff/espira.toml follower --corner C`, schematic netlists):
+
+| figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| margin into the fixture, code 0 of range 0 and code 31 of range 1 (deg) | 93.8, 94.9 | 94.2, 95.2 | 93.4, 94.6 |
+| margin into 1 pF, same codes (deg) | 68.3, 73.6 | 70.3, 75.7 | 66.1, 71.7 |
+| peaking into 1 pF, same codes (dB) | 0.27, 0.00 | 0.13, 0.00 | 0.48, 0.02 |
+| -3 dB into the fixture, code 0 of range 0 (kHz) | 104.4 | 93.6 | 117.3 |
+| -3 dB into the fixture, code 31 of range 1 (kHz) | 266.6 | 237.3 | 297.3 |
+
+No peaking is seen into the fixture at any corner. Scratch runs of the bench's own measurement with 2,
+3, 5 and 8 pF of cap_cmim (tt and fast_hot, both codes) gave margins of 77 to 93 degrees and no peaking,
+so 1 pF is the worst load of the range. Note that the 1 pF cap_cmim is 0.9 pF at the bcs corner of
+fast_hot, which is why fast_hot peaks most.
+
+The other benches on the same netlists, `signoff sim signoff/espira.toml BENCH --corner tt`: gain
+11.37 to 13.25 dB (the lowest is now the 64 kHz code), thd -51.72 dB, thd64 -55.25 dB, noise 168.2 uV,
+idd 1.648 uA, model f0 error 0.44% with scan_gain_min 10.605 dB. At slow_cold, gain 10.41 dB (the 8 kHz
+code of range 1) and model scan_gain_min 10.424 dB, f0 error 0.73%. THD of 20 mVpp at the Q-nearest-2
+code near 8 kHz of range 0, from a scratch copy of the thd bench with that target (not a bench of the
+project): -52.19 dB at tt, -50.86 dB at slow_cold, -54.15 dB at fast_hot.
+
+Failures on the way (scratch runs of the bench's measurement on variant netlists, not kept):
+- The old follower at F = 1/4, tt: into 1 pF 27.3 and 23.9 degrees with 7.1 and 8.2 dB of peaking
+  (code 0 of range 0, code 31 of range 1), into 3 pF 38.3 and 40.4 degrees with 4.4 and 3.9 dB.
+  Cause: x's pole sat below the loop's unity gain at light loads. Fix: the small x above.
+- A shunt ratio of 5 with minimum-size MD and MSH (0.3u/0.45u) was stable (84 degrees into 1 pF) but
+  gave only 70.9 kHz into the fixture in range 0 (tt): 12.9 dB of loop gain. Fix: ratio 8.
+- With MD at 0.3u/0.45u, x (MD's Vgs) sat at 0.625 V at slow_cold and left MF 87 mV of Vsd (gds
+  167 nS), and the range-0 bandwidth fell to 71.1 kHz. Fix: MD 2u/0.45u (x 0.53 V, Vsd 0.15 V and
+  more). An lv diode (0.3u/0.5u) instead put x at 40 mV at fast_hot, MS in triode and the loop gain at
+  5.6 dB; not kept.
+- With MB a single wide device, MD's current (the difference of MB's and MS's currents over 9) spread
+  from 3.0 nA (fast_hot) to 6.0 nA (slow_cold) in range 0, because MS/MB moved from 0.50 to 0.70 over
+  the corners, and fast_hot peaked by up to 3.0 dB into 1 pF. Cause: MB's width against MPB's 0.4u
+  (narrow-width Vt). Fix: MB built of MPB's own size; MS/MB is then 0.44 to 0.45 at every corner.
+- MF 2u/8u: 1.35 dB into 1 pF at fast_hot against 0.85 dB with 1u/4u (MB 8 copies, 5 fF on x). The long
+  channel's charge couples out into x.
+- Ratios 9 and 10 peak by 0.88 and 2.35 dB into 1 pF at fast_hot.
+- A capacitor from out to x was not used. In the two-node model it adds gm(MSH) Cc to the damping
+  term but Cc (CL + Cx) to the s^2 term, and into 1 pF the second wins: with 10 fF, Q rises from 0.87
+  to 1.09 (tt, range 0).
+
+Left open: the follower's DC gain. With 17.8 dB of loop gain and MF at 0.18 V of Vsd, range 1 loses
+0.21 dB at slow_cold (0.10 dB before), and the lowest scan gain of the model at slow_cold fell from
+10.537 dB (previous follower, same commit, scratch run of the model bench) to 10.424 dB, 24 mdB over
+its limit of 10.4 dB. MF 1.5u/6u, MSH 2u/0.6u, a fifth MS unit and two more MB copies moved the loss
+by at most 0.025 dB, the fifth MS unit at 0.88 dB of peaking. The loss is set by MF's Vsd, which x's
+hv Vgs bounds. The next step is to split MF's drain from x: MS sinks from MF's drain and a PMOS
+common-gate device passes MD's share into an lv diode at a lower x.
+
+### The range-0 fraction F of the follower bias
+F stays 1/4 (MNBA 2 of 8 units). The row it is bound by is the bandwidth into the fixture in range 0
+at slow_cold. Note that a smaller F also peaks more into 1 pF, since gm(MD) falls with its current
+while gm(MF) falls less. Scratch runs with the follower above and a 16-unit split (3.16u units):
+
+| F | -3 dB into the fixture, range 0, slow_cold | peaking into 1 pF, fast_hot | supply, 4 kHz code, 1.2 V, 27 C |
+|---|---|---|---|
+| 1/8 (1 of 8) | 55.7 kHz | 0.86 dB | not run |
+| 3/16 (3 of 16) | 72.5 kHz | 0.65 dB | 0.301 uA (tt) |
+| 1/4 (2 of 8) | 93.6 kHz | 0.48 dB | 0.380, 0.379, 0.381 uA (tt, ss, ff process) |
+
+The supply figures are the mean over 4 to 5 ms of a transient of the 4 kHz code (n1 11, n4 13), taken
+by a scratch copy of the idd bench; the previous follower at F = 1/4 drew 0.328 uA there (tt). At
+F = 1/4 the remaining rows hold with margin: noise 168.2 uV against 220 uV, THD at 8 kHz -50.86 dB or
+better against -45 dB.
+
 ## Start-up of vcm's loop (design review of the first cut, R3)
 
 ### Lowering gmin does not stop the first cut's loop at every corner
