@@ -246,7 +246,7 @@ netlists. The section is not built yet, so M1 and M2 have no run of their own.
      - The follower was redesigned to hold 45 degrees and 1 dB of peaking from 1 pF to 13.5 pF at
        both biases (design notes, the output follower).
      - ``follower`` into 13.45 pF and 1 pF at code 0 of range 0 and code 31 of range 1
-       (follower_loop_pm, follower_pm_1pf, follower_peaking_1pf, follower_bw_range0)
+       (follower_loop_pm, m3_follower_pm_1pf, m3_follower_peaking_1pf, m3_follower_bw_r0)
    * - M4
      - A planted fault without the pull-up of vbpb cannot turn red. With the follower leg cut in
        power-down, MB already sits at Vgs = 0, and the power-down current moves by far under 1 nA.
