@@ -19,6 +19,9 @@ bench (spec/BENCH/CORNER/ or spec/BENCH/tt_sample_N/):
 - doc/ac_codes.png: coverage at tt, |H| of the diagonal codes 0, 8, 16, 24 and 31 of both ranges from
   coverage_r0.raw and coverage_r1.raw (32 AC plots each, code 0 first; the AC input is 1 V
   differential).
+- doc/follower_response.png: follower at tt, slow_cold and fast_hot, the followers' own response
+  v(outp) - v(outn) over v(xdut.voutp) - v(xdut.voutn) at code 0 of range 0 and code 31 of range 1,
+  into the fixture's load and into 1 pF (follower/TAG_h.raw and follower/TAG_1pf_h.raw).
 Each caption names the run folder, the bench, the corner and the netlist, which it reads from the
 bench's cells.spice (a cell that signoff extracted is marked there "extracted by Magic"). A file that
 is missing or holds less than the plot needs ends the script with exit status 1 and the reason; no
@@ -248,8 +251,40 @@ def plot_ac(runs: list[Path], out: Path) -> None:
          label(run, "coverage", "tt", folder), out / "ac_codes.png")
 
 
+def plot_follower(runs: list[Path], out: Path) -> None:
+    corners = ("tt", "slow_cold", "fast_hot")
+    plt, fig, ax = new_figure()
+    try:
+        for k, corner in enumerate(corners):
+            run, folder = bench_folder(runs, "follower", corner)
+            for tag, code in (("r0_code0", "code 0, range 0"), ("r1_code31", "code 31, range 1")):
+                for load, style, what in (("", "-", "13.45 pF"), ("_1pf", "--", "1 pF")):
+                    raw = need(folder / "follower" / f"{tag}{load}_h.raw")
+                    try:
+                        p = [q for q in read_raw(raw) if "ac" in q.plotname.lower()][-1]
+                        h = (p["v(outp)"] - p["v(outn)"]) / (p["v(xdut.voutp)"] - p["v(xdut.voutn)"])
+                    except (RawFileError, KeyError, IndexError) as err:
+                        raise PlotError(f"{raw}: {err}") from err
+                    color = "C0" if tag == "r0_code0" else "C1"
+                    ax.semilogx(p.scale.real, 20 * np.log10(np.abs(h)), style, color=color,
+                                lw=1.4 if corner == "tt" else 0.6, alpha=1.0 if corner == "tt" else 0.5,
+                                label=f"{code}, {what}" if corner == "tt" else None)
+    except PlotError:
+        plt.close(fig)
+        raise
+    ax.set_xlim(1e3, 1e8)
+    ax.set_ylim(-20, 3)
+    ax.axhline(-3.0, color="0.5", ls=":", lw=0.8)
+    ax.set_xlabel("frequency (Hz)")
+    ax.set_ylabel("v(out) / v(in) (dB)")
+    ax.grid(True, which="both", alpha=0.3)
+    ax.legend(fontsize=7, loc="lower left", frameon=False)
+    save(plt, fig, ax, "Follower response into 13.45 pF (solid) and 1 pF (dashed); thin: slow_cold, fast_hot",
+         label(run, "follower", "tt, slow_cold, fast_hot", folder), out / "follower_response.png")
+
+
 PLOTS = {"thd_amplitude": plot_thd, "noise_spectrum": plot_noise, "mismatch_f0": plot_mismatch,
-         "ac_codes": plot_ac}
+         "ac_codes": plot_ac, "follower_response": plot_follower}
 
 
 def main() -> int:
