@@ -1,11 +1,11 @@
-"""follower (design review B2 and M3): the output follower's own loop (out -> MF -> x -> MSH -> out) at
-code 0 of range 0 and code 31 of range 1, with the channel driving the follower, into the fixture's C1
-copy and into 1 pF. The row's figure pm_deg is the worse margin of the two codes into the fixture's
+"""follower (design review B2 and M3): the output follower's own loop (out -> MF -> y -> MC -> x -> MSH ->
+out) at code 0 of range 0 and code 31 of range 1, with the channel driving the follower, into the fixture's
+C1 copy and into 1 pF. The row's figure pm_deg is the worse margin of the two codes into the fixture's
 load; pm_1pf_deg and peak_1pf_db are the worse of the two codes into 1 pF.
 
 Only Xbufp is probed, through a copy of out_buffer (out_buffer_probed) and of the top level, both
-written into the run folder. The break is at x, between the diode side (MD and the drains of MF and
-MS) and the gates of MSH, which move to xg. Neither side is low impedance against the other there:
+written into the run folder. The break is at x, between the diode side (MD and MC's drain) and the
+gates of MSH, which move to xg. Neither side is low impedance against the other there:
 MSH's gates hold most of the capacitance of x, and MD drives them at 1/gm of a few Mohm. A voltage
 injection alone reads 20 to 24 degrees too much margin, so both of Middlebrook's injections are made
 at that break (Vinj in series, Iinj into x) and combined (espira.extract.double_injection). The
@@ -34,8 +34,8 @@ LIGHT = "cap_cmim w=25.77u l=25.77u"
 LOADS = ("fixture", "1pf")
 PEAKING_LIMIT_DB = 1.0
 # Conductances for the hand estimate of the DC loop gain: (role, parameter).
-CONDUCTANCES = [("MF", "gm"), ("MF", "gds"), ("MD", "gm"), ("MD", "gds"), ("MS", "gds"),
-                ("MSH", "gm"), ("MSH", "gds"), ("MB", "gds")]
+CONDUCTANCES = [("MF", "gm"), ("MF", "gds"), ("MC", "gm"), ("MC", "gmb"), ("MC", "gds"), ("MD", "gm"),
+                ("MD", "gds"), ("MS", "gds"), ("MSH", "gm"), ("MSH", "gds"), ("MB", "gds")]
 
 
 def probed_cells(text: str) -> str:
@@ -98,11 +98,15 @@ def light_fixture(text: str) -> str:
 def dc_loop_gain(g: dict[tuple[str, str], float]) -> float:
     """T at DC from the follower's conductances, with the gate lines, the input and the load still.
 
-    x: (gm_MF + gds_MF) v_out = (gm_MD + gds_MD + gds_MS + gds_MF) v_x, so v_x = a v_out. out: MSH sinks
-    gm_MSH v_xg, against gds_MSH + gds_MB + gm_MF + gds_MF (1 - a). T = -v_x / v_xg."""
-    a = (g["MF", "gm"] + g["MF", "gds"]) / (g["MD", "gm"] + g["MD", "gds"] + g["MS", "gds"] + g["MF", "gds"])
-    load = g["MSH", "gds"] + g["MB", "gds"] + g["MF", "gm"] + g["MF", "gds"] * (1.0 - a)
-    return a * g["MSH", "gm"] / load
+    x: (gm_MC + gmb_MC + gds_MC) v_y = (gm_MD + gds_MD + gds_MC) v_x, so v_x = c v_y (MC's gate at vss,
+    its well at vdd). y: (gm_MF + gds_MF) v_out = (gds_MF + gds_MS + gm_MC + gmb_MC + gds_MC (1 - c)) v_y,
+    so v_y = b v_out. out: MSH sinks gm_MSH v_xg, against gds_MSH + gds_MB + gm_MF + gds_MF (1 - b).
+    T = -v_x / v_xg."""
+    into_x = g["MC", "gm"] + g["MC", "gmb"]
+    c = (into_x + g["MC", "gds"]) / (g["MD", "gm"] + g["MD", "gds"] + g["MC", "gds"])
+    b = (g["MF", "gm"] + g["MF", "gds"]) / (g["MF", "gds"] + g["MS", "gds"] + into_x + g["MC", "gds"] * (1.0 - c))
+    load = g["MSH", "gds"] + g["MB", "gds"] + g["MF", "gm"] + g["MF", "gds"] * (1.0 - b)
+    return c * b * g["MSH", "gm"] / load
 
 
 def _curve(f: np.ndarray, t: np.ndarray, at: list[float]) -> str:

@@ -5,9 +5,11 @@ V {}
 S {}
 E {}
 T {out_buffer: PMOS source follower, well at its source, with shunt feedback} -560 -880 0 0 0.5 0.5 {}
-T {MF follows in; its drain current into X drives the shunt MSH (8 x MD), which sinks the load's current, so the
-output conductance is gm(MF) x (1 + loop gain). X is kept small and fast (about 10 fF) so that its pole stays well above
-the loop's unity gain into 1 pF; the load pole is then dominant for every load from 1 pF to 13.5 pF.} -560 -820 0 0 0.25 0.25 {}
+T {MF follows in; its drain current, less MS's share, passes through MC into X and drives the shunt MSH (8 x MD),
+which sinks the load's current, so the output conductance is gm(MF) x (1 + loop gain). MF's drain sits on Y, held by
+MC's Vsg, and not on X: an lv diode puts X at 0.06 to 0.32 V and MF keeps about 0.27 V of Vsd at slow_cold. X and Y are
+kept small (a few fF) so that their poles stay well above the loop's unity gain into 1 pF; the load pole is then
+dominant for every load from 1 pF to 13.5 pF.} -560 -820 0 0 0.25 0.25 {}
 T {Ports} -560 -570 0 0 0.35 0.35 {}
 C {iopin.sym} -560 -520 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -560 -480 0 0 {name=p2 lab=vss}
@@ -35,20 +37,21 @@ difference of MB's and MS's currents (3.0 to
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -120 0 0 {name=MF l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 20 -150 20 -170 {lab=out}
 C {lab_pin.sym} 20 -170 0 1 {name=l5 sig_type=std_logic lab=out}
-N 20 -90 20 -70 {lab=x}
-C {lab_pin.sym} 20 -70 0 1 {name=l6 sig_type=std_logic lab=x}
+N 20 -90 20 -70 {lab=y}
+C {lab_pin.sym} 20 -70 0 1 {name=l6 sig_type=std_logic lab=y}
 N -20 -120 -60 -120 {lab=in}
 C {lab_pin.sym} -60 -120 0 0 {name=l7 sig_type=std_logic lab=in}
 N 20 -120 100 -120 {lab=out}
 C {lab_pin.sym} 100 -120 0 1 {name=l8 sig_type=std_logic lab=out}
-T {MF follower, well at its source, drain at X,
-44 nA in range 0, 0.17 uA in range 1 (tt). W/L 1/4
-raises its Vsg so that Vsd = out - X stays at 0.15
-V or more at slow_cold. L 4u, not 8u: the long
-channel's charge couples out into X and cost 0.5
-dB of peaking into 1 pF at fast_hot; not 2u, for
-its gds and 1/f noise.} -60 -40 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 -480 0 0 {name=MSH l=0.45u w=2u ng=1 m=8 model=sg13_hv_nmos spiceprefix=X}
+T {MF follower, well at its source, drain at Y,
+43 nA in range 0, 0.17 uA in range 1 (tt). W/L 1/4
+raises its Vsg, so Vsd = out - Y is 0.27 V at
+slow_cold (0.17 V with the drain on an hv X, where
+its gds cost 0.13 dB of DC gain). L 4u, not 8u:
+the long channel's charge couples out into its
+drain; not 2u, for its gds and 1/f noise. 1.5u/4u
+gains 0.007 dB and peaks 0.2 dB more into 1 pF.} -60 -40 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -480 0 0 {name=MSH l=2u w=0.15u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
 N 620 -510 620 -530 {lab=out}
 C {lab_pin.sym} 620 -530 0 1 {name=l9 sig_type=std_logic lab=out}
 N 620 -450 620 -430 {lab=vss}
@@ -60,10 +63,10 @@ C {lab_pin.sym} 700 -480 0 1 {name=l12 sig_type=std_logic lab=vss}
 T {MSH shunt, 8 copies of MD (m: a ratio, not a
 matched pair): loop gain about 8, 18 dB; it
 sinks the load's current, 80 nA in range 0.
-Ratio 8: 9 peaks by 0.9 dB into 1 pF at
-fast_hot; 8 still leaves 94 kHz into 13.5 pF
-at slow_cold in range 0.} 540 -400 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 -120 0 0 {name=MD l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+Its gds over the loop gain is the larger part
+of the DC loss, hence L 2u. Ratio 8: 9 peaks
+0.5 dB more into 1 pF at fast_hot.} 540 -400 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -120 0 0 {name=MD l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 620 -150 620 -170 {lab=x}
 C {lab_pin.sym} 620 -170 0 1 {name=l13 sig_type=std_logic lab=x}
 N 620 -90 620 -70 {lab=vss}
@@ -74,25 +77,26 @@ N 620 -120 700 -120 {lab=vss}
 C {lab_pin.sym} 700 -120 0 1 {name=l16 sig_type=std_logic lab=vss}
 T {MD diode at X, 9 nA in range 0: X's pole is
 gm(MD) over X's capacitance, mostly the MSH
-gates. Minimum L keeps those gates small; W 2u
-keeps X (MD's Vgs) low enough for MF's Vsd, 28
-mV under a 1u diode. hv: an lv diode sits at
-0.04 V at fast_hot and puts MS in triode.} 540 -40 0 0 0.25 0.25 {}
+gates. lv, so X (0.06 to 0.32 V) sits well under
+Y. Minimum W and 2u long: 0.3 um2 of gate a unit
+keeps X fast, and the length keeps MSH's gds
+down. 0.3u/1u lost 0.025 dB more; 1u/1u
+peaked by 3 dB into 1 pF.} 540 -40 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -120 0 0 {name=MS l=8u w=0.5u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
-N 1220 -150 1220 -170 {lab=x}
-C {lab_pin.sym} 1220 -170 0 1 {name=l17 sig_type=std_logic lab=x}
+N 1220 -150 1220 -170 {lab=y}
+C {lab_pin.sym} 1220 -170 0 1 {name=l17 sig_type=std_logic lab=y}
 N 1220 -90 1220 -70 {lab=vss}
 C {lab_pin.sym} 1220 -70 0 1 {name=l18 sig_type=std_logic lab=vss}
 N 1180 -120 1140 -120 {lab=vbnb}
 C {lab_pin.sym} 1140 -120 0 0 {name=l19 sig_type=std_logic lab=vbnb}
 N 1220 -120 1300 -120 {lab=vss}
 C {lab_pin.sym} 1300 -120 0 1 {name=l20 sig_type=std_logic lab=vss}
-T {MS sink at X, 4 units of bias_ref's vbnb diode
-MNBN, 35 nA in range 0 and 0.13 uA in range 1:
+T {MS sink at Y, 4 units of bias_ref's vbnb diode
+MNBN, 34 nA in range 0 and 0.13 uA in range 1:
 MF carries it on top of MD's current, so gm(MF),
 and with it the output conductance gm(MF)(1 +
 loop gain), rises with no more supply current.
-L 8u: low gds at X, so the loop gain stays high.
+L 8u: low gds at Y.
 Its gate line is shared by both followers, so
 that line's noise cancels in the differential
 output.} 1140 -40 0 0 0.25 0.25 {}
@@ -108,14 +112,38 @@ C {lab_pin.sym} 1300 -480 0 1 {name=l24 sig_type=std_logic lab=vss}
 T {MPD output pull-down in power-down, hv
 0.3u/0.45u: MB is off then, so only
 leakage opposes it} 1140 -400 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -120 0 0 {name=MC l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 1820 -150 1820 -170 {lab=y}
+C {lab_pin.sym} 1820 -170 0 1 {name=l25 sig_type=std_logic lab=y}
+N 1820 -90 1820 -70 {lab=x}
+C {lab_pin.sym} 1820 -70 0 1 {name=l26 sig_type=std_logic lab=x}
+N 1780 -120 1740 -120 {lab=vss}
+C {lab_pin.sym} 1740 -120 0 0 {name=l27 sig_type=std_logic lab=vss}
+N 1820 -120 1900 -120 {lab=vdd}
+C {lab_pin.sym} 1900 -120 0 1 {name=l28 sig_type=std_logic lab=vdd}
+T {MC common gate, gate at vss, passes MD's share
+from Y down to X, 9 nA in range 0, and holds Y at
+its own Vsg (0.49 V at slow_cold, 0.33 to 0.38 V
+at fast_hot). 0.5u/0.5u: its Cgs loads Y, whose pole
+is gm(MC) over Y; 3u wide peaked by 0.9 dB into
+1 pF. Well at vdd: with the well on Y, Y fell to
+0.17 V at fast_hot, under MS's and MC's
+saturation.} 1740 -40 0 0 0.25 0.25 {}
 C {capa.sym} 0 330 0 0 {name=Cwx m=1 value=3f}
 N 0 300 0 280 {lab=x}
 C {lab_pin.sym} 0 280 0 1 {name=l_Cwx_a sig_type=std_logic lab=x}
 N 0 360 0 380 {lab=vss}
 C {lab_pin.sym} 0 380 0 1 {name=l_Cwx_b sig_type=std_logic lab=vss}
 T {Cwx: estimated wire load
-MF drain to MD and the x8 MSH
+MC drain to MD and the x8 MSH
 gates, 30 um at about 0.1 fF/um of Metal2} 30 310 0 0 0.25 0.25 {}
+C {capa.sym} 1000 330 0 0 {name=Cwy m=1 value=2f}
+N 1000 300 1000 280 {lab=y}
+C {lab_pin.sym} 1000 280 0 1 {name=l_Cwy_a sig_type=std_logic lab=y}
+N 1000 360 1000 380 {lab=vss}
+C {lab_pin.sym} 1000 380 0 1 {name=l_Cwy_b sig_type=std_logic lab=vss}
+T {Cwy: estimated wire load
+MF drain to MS and MC, 20 um} 1030 310 0 0 0.25 0.25 {}
 C {capa.sym} 500 330 0 0 {name=Cwo m=1 value=5f}
 N 500 300 500 280 {lab=out}
 C {lab_pin.sym} 500 280 0 1 {name=l_Cwo_a sig_type=std_logic lab=out}

@@ -126,12 +126,13 @@ def role_sum(paths: list[str], model: str, param: str) -> str:
 
 
 # The output follower's devices by their nets: (role, model, gate net, {drain, source}). The
-# schematic gives one line a device (MSH with m=20); a flat extraction gives fingers.
-BUFFER_ROLES = [("MF", "sg13_lv_pmos", "in", frozenset({"out", "x"})),
+# schematic gives one line a device (MSH with m=8); a flat extraction gives fingers.
+BUFFER_ROLES = [("MF", "sg13_lv_pmos", "in", frozenset({"out", "y"})),
                 ("MB", "sg13_lv_pmos", "vbpb", frozenset({"out", "vdd"})),
-                ("MSH", "sg13_hv_nmos", "x", frozenset({"out", "vss"})),
-                ("MD", "sg13_hv_nmos", "x", frozenset({"x", "vss"})),
-                ("MS", "sg13_lv_nmos", "vbnb", frozenset({"x", "vss"})),
+                ("MC", "sg13_lv_pmos", "vss", frozenset({"y", "x"})),
+                ("MSH", "sg13_lv_nmos", "x", frozenset({"out", "vss"})),
+                ("MD", "sg13_lv_nmos", "x", frozenset({"x", "vss"})),
+                ("MS", "sg13_lv_nmos", "vbnb", frozenset({"y", "vss"})),
                 ("MPD", "sg13_hv_nmos", "pd", frozenset({"out", "vss"}))]
 _ALL_MOS = ("sg13_lv_pmos", "sg13_lv_nmos", "sg13_hv_pmos", "sg13_hv_nmos")
 

@@ -16,12 +16,14 @@ FLAT = (Path(__file__).parent / "cases" / "out_buffer_flat.spice").read_text()
 SCHEMATIC = """.subckt out_buffer vdd vss in out vbpb vbnb pd
 *.PININFO vdd:B vss:B in:B out:B vbpb:B vbnb:B pd:B
 XMB out vbpb vdd vdd sg13_lv_pmos w=0.4u l=2u ng=1 m=9
-XMF x in out out sg13_lv_pmos w=1u l=4u ng=1 m=1
-XMSH out x vss vss sg13_hv_nmos w=2u l=0.45u ng=1 m=8
-XMD x x vss vss sg13_hv_nmos w=2u l=0.45u ng=1 m=1
-XMS x vbnb vss vss sg13_lv_nmos w=0.5u l=8u ng=1 m=4
+XMF y in out out sg13_lv_pmos w=1u l=4u ng=1 m=1
+XMSH out x vss vss sg13_lv_nmos w=0.15u l=2u ng=1 m=8
+XMD x x vss vss sg13_lv_nmos w=0.15u l=2u ng=1 m=1
+XMS y vbnb vss vss sg13_lv_nmos w=0.5u l=8u ng=1 m=4
 XMPD out pd vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1
+XMC x vss y vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 m=1
 Cwx x vss 3f m=1
+Cwy y vss 2f m=1
 Cwo out vss 5f m=1
 .ends
 """
@@ -29,9 +31,10 @@ Cwo out vss 5f m=1
 
 def test_flat_roles_collect_fingers_and_skip_the_dummy():
     roles = buffer_roles(buffer_block(FLAT))
-    assert roles["MSH"] == (["x2", "x3", "x4"], "sg13_hv_nmos")
+    assert roles["MSH"] == (["x2", "x3", "x4"], "sg13_lv_nmos")
     assert roles["MF"] == (["x1"], "sg13_lv_pmos")
-    assert roles["MD"] == (["x5"], "sg13_hv_nmos")
+    assert roles["MC"] == (["x10"], "sg13_lv_pmos")
+    assert roles["MD"] == (["x5"], "sg13_lv_nmos")
     assert roles["MS"] == (["x6", "x7"], "sg13_lv_nmos")
     assert roles["MB"] == (["x0"], "sg13_lv_pmos")
     assert roles["MPD"] == (["x9"], "sg13_hv_nmos")
@@ -40,18 +43,18 @@ def test_flat_roles_collect_fingers_and_skip_the_dummy():
 def test_schematic_roles_are_the_named_devices():
     roles = buffer_roles(buffer_block(SCHEMATIC))
     assert {label: names for label, (names, _) in roles.items()} == {
-        "MF": ["xmf"], "MB": ["xmb"], "MSH": ["xmsh"], "MD": ["xmd"], "MS": ["xms"],
+        "MF": ["xmf"], "MB": ["xmb"], "MC": ["xmc"], "MSH": ["xmsh"], "MD": ["xmd"], "MS": ["xms"],
         "MPD": ["xmpd"]}
 
 
 def test_a_device_that_fits_no_role_is_an_error():
     with pytest.raises(ValueError, match="x6"):
-        buffer_roles(buffer_block(FLAT.replace("X6 x vbnb vss", "X6 x vbpb vss")))
+        buffer_roles(buffer_block(FLAT.replace("X6 y vbnb vss", "X6 y vbpb vss")))
 
 
 def test_a_missing_role_is_an_error():
     with pytest.raises(ValueError, match="MD"):
-        buffer_roles(buffer_block(FLAT.replace("X5 x x vss vss sg13_hv_nmos w=2u l=0.5u\n", "")))
+        buffer_roles(buffer_block(FLAT.replace("X5 x x vss vss sg13_lv_nmos w=0.15u l=2u\n", "")))
 
 
 def probed_block(text):
@@ -64,17 +67,18 @@ def probed_block(text):
 def test_flat_probe_moves_only_the_shunt_gates_onto_xg():
     lines = probed_block(FLAT)
     assert [ln.split()[0] for ln in lines if " xg " in f" {ln} " and ln[0] == "X"] == ["X2", "X3", "X4"]
-    assert "X3 vss xg out vss sg13_hv_nmos w=2u l=0.5u" in lines
-    assert "X5 x x vss vss sg13_hv_nmos w=2u l=0.5u" in lines
-    assert "X1 out in x out sg13_lv_pmos w=2u l=8u" in lines
+    assert "X3 vss xg out vss sg13_lv_nmos w=0.15u l=2u" in lines
+    assert "X5 x x vss vss sg13_lv_nmos w=0.15u l=2u" in lines
+    assert "X10 y vss x vdd sg13_lv_pmos w=0.5u l=0.5u" in lines
     assert "Cw0 x vss 2.1e-15" in lines
     assert lines[-3:] == ["Vinj xg x dc 0 ac 0", "Iinj 0 x dc 0 ac 0", ".ends"]
 
 
 def test_schematic_probe():
     lines = probed_block(SCHEMATIC)
-    assert "XMSH out xg vss vss sg13_hv_nmos w=2u l=0.45u ng=1 m=8" in lines
-    assert "XMD x x vss vss sg13_hv_nmos w=2u l=0.45u ng=1 m=1" in lines
+    assert "XMSH out xg vss vss sg13_lv_nmos w=0.15u l=2u ng=1 m=8" in lines
+    assert "XMD x x vss vss sg13_lv_nmos w=0.15u l=2u ng=1 m=1" in lines
+    assert "XMC x vss y vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 m=1" in lines
     assert "Cwx x vss 3f m=1" in lines
 
 
@@ -92,12 +96,14 @@ def test_top_level_probes_xbufp_only():
 
 
 def test_dc_loop_gain_from_conductances():
-    """tt, code 0 of range 0 (uS): a = (2.0553 + 0.0130) / (0.3361 + 0.0059 + 0.0438 + 0.0130) = 5.186;
-    T = 5.186 x 7.4818 / (0.1302 + 0.0214 + 2.0553 + 0.0130 (1 - 5.186)) = 18.03 (25.12 dB), against
-    18.02 from the injections at the same operating point."""
-    g = {("MF", "gm"): 2.0553, ("MF", "gds"): 0.0130, ("MD", "gm"): 0.3361, ("MD", "gds"): 0.0059,
-         ("MS", "gds"): 0.0438, ("MSH", "gm"): 7.4818, ("MSH", "gds"): 0.1302, ("MB", "gds"): 0.0214}
-    assert dc_loop_gain(g) == pytest.approx(18.03, rel=1e-3)
+    """tt, code 0 of range 0 (uS): c = (0.2777 + 0.0376 + 0.0010) / (0.2539 + 0.0034 + 0.0010) = 1.2245;
+    b = (0.9074 + 0.0037) / (0.0037 + 0.0146 + 0.3153 + 0.0010 (1 - 1.2245)) = 2.7330; T = 1.2245 x 2.7330 x
+    2.3061 / (0.0179 + 0.0031 + 0.9074 + 0.0037 (1 - 2.7330)) = 8.371 (18.46 dB), against 18.45 dB from the
+    injections at the same operating point."""
+    g = {("MF", "gm"): 0.9074, ("MF", "gds"): 0.0037, ("MC", "gm"): 0.2777, ("MC", "gmb"): 0.0376,
+         ("MC", "gds"): 0.0010, ("MD", "gm"): 0.2539, ("MD", "gds"): 0.0034, ("MS", "gds"): 0.0146,
+         ("MSH", "gm"): 2.3061, ("MSH", "gds"): 0.0179, ("MB", "gds"): 0.0031}
+    assert dc_loop_gain(g) == pytest.approx(8.371, rel=1e-3)
 
 
 def test_light_fixture_has_one_cap_a_side_and_keeps_the_rest():

@@ -380,13 +380,76 @@ Failures on the way (scratch runs of the bench's measurement on variant netlists
   term but Cc (CL + Cx) to the s^2 term, and into 1 pF the second wins: with 10 fF, Q rises from 0.87
   to 1.09 (tt, range 0).
 
-Left open: the follower's DC gain. With 17.8 dB of loop gain and MF at 0.18 V of Vsd, range 1 loses
-0.21 dB at slow_cold (0.10 dB before), and the lowest scan gain of the model at slow_cold fell from
-10.537 dB (previous follower, same commit, scratch run of the model bench) to 10.424 dB, 24 mdB over
-its limit of 10.4 dB. MF 1.5u/6u, MSH 2u/0.6u, a fifth MS unit and two more MB copies moved the loss
-by at most 0.025 dB, the fifth MS unit at 0.88 dB of peaking. The loss is set by MF's Vsd, which x's
-hv Vgs bounds. The next step is to split MF's drain from x: MS sinks from MF's drain and a PMOS
-common-gate device passes MD's share into an lv diode at a lower x.
+The follower's DC gain fell with this redesign: range 1 lost 0.22 dB at slow_cold (0.10 dB before),
+and the lowest scan gain of the model at slow_cold fell from 10.537 dB (previous follower, scratch run
+of the model bench) to 10.424 dB. MF 1.5u/6u, MSH 2u/0.6u, a fifth MS unit and two more MB copies
+moved the loss by at most 0.025 dB, the fifth MS unit at 0.88 dB of peaking. The next section mends it.
+
+### MF's drain split from x (DC gain)
+At DC the follower gives vout/vin = gm(MF) / (gm(MF) + gds(MF) + gL/(1+T) + gds(MF) gL/((1+T) gx)),
+with gL = gds(MSH) + gds(MB), T = gm(MSH)/gx and gx = gm(MD) + gds(MD) + gds(MS). At slow_cold, code 31
+of range 1, the follower above had MF at 0.172 V of Vsd (out 0.758 V, x 0.586 V), where its gm/gds
+is only 65. The three loss terms were 0.134, 0.089 and 0.003 dB (0.224 dB in all, as the follower
+bench prints at 1 Hz), and at code 0 of range 1 0.148, 0.089 and 0.003 dB. So MF's gds was the larger
+part, and it was set by x, the hv diode's Vgs. These operating points come from a scratch deck of the
+fixture on the schematic netlists, printing gm and gds of each role as the follower bench does.
+
+MF's drain now goes to a node y of its own, where MS sinks its share. A common-gate lv PMOS MC (gate
+at vss, 0.5u/0.5u) passes the rest, MD's share, down to x. MC holds y at its own Vsg (0.49 V at
+slow_cold), and the diode at x is now lv (0.15u/2u, and MSH 8 copies of it), so x sits at 0.32 V at
+slow_cold and 0.06 V at fast_hot, well under y. The loop is unchanged in form (out, MF, y, MC, x, MSH,
+out), and the currents are the same, since MD still takes (I(MB) - I(MS))/9. At slow_cold, code 31 of
+range 1, MF now has 0.270 V of Vsd and gm/gds 188, and MSH's gm/gds is 121 against 48 for the hv
+2u/0.45u unit. The follower bench's loop estimate gains MC's terms (benches/follower.py, dc_loop_gain)
+and still agrees with the injections within 0.01 dB.
+
+Results (`signoff sim signoff/espira.toml follower --corner C`, schematic netlists; follower gain at
+1 Hz from the bench's own notes; "before" is the follower of the previous section):
+
+| figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| follower gain, code 0 of range 0 (dB) | -0.057 (before -0.115) | -0.051 (-0.139) | -0.084 (-0.108) |
+| follower gain, code 31 of range 1 (dB) | -0.090 (-0.184) | -0.084 (-0.224) | -0.125 (-0.176) |
+| DC loop gain, same codes (dB) | 18.45, 18.27 | 18.40, 18.18 | 17.89, 18.15 |
+| margin into the fixture, same codes (deg) | 94.2, 94.4 | 94.6, 94.8 | 94.5, 94.2 |
+| margin into 1 pF, same codes (deg) | 70.2, 69.2 | 72.8, 72.0 | 69.7, 66.7 |
+| peaking into 1 pF, same codes (dB) | 0.02, 0.06 | 0.00, 0.00 | 0.07, 0.23 |
+| -3 dB into the fixture, code 0 of range 0 (kHz) | 106.4 | 95.0 | 111.1 |
+
+The "before" figures at tt and fast_hot come from the same scratch operating-point deck, which gives the
+bench's -0.224 dB at slow_cold. Into 1 pF the margin is now 66.7 degrees or more and the peaking 0.23 dB
+or less, against 66.1 degrees and 0.48 dB before, because the lv units are small (0.3 um2 of gate each)
+and x holds less than before.
+
+Other benches on the same netlists (schematic): `signoff sim signoff/espira.toml model --corner
+slow_cold` gives scan_gain_min 10.557 dB (10.424 dB before) and f0 error 0.67%;
+`signoff sim signoff/espira.toml gain thd thd64 thd8k --corner slow_cold -j 3` gives peak_gain_q2_min
+10.55 dB at the 8 kHz code of range 1 (10.41 dB before), thd -50.31 dB, thd64 -53.35 dB and thd8k
+-50.31 dB. At tt, `signoff sim signoff/espira.toml model noise thd thd64 thd8k idd idd4k powerdown
+--corner tt -j 3` gives scan_gain_min 10.698 dB (10.605 dB before), noise 170.16 uV (168.2 uV before,
+limit 220 uV for the range-0 row), thd -51.52 dB, thd64 -54.90 dB, thd8k -51.93 dB, idd 1.648 uA,
+idd4k 0.380 uA and every power-down row met (0.196 nA in power-down, wake-up 1.19 ms).
+
+fast_hot loses most now, 0.125 dB at code 31 of range 1. There the core's output is low (0.23 V) and
+MF's Vsg small, so out sits at 0.61 V, y at 0.38 V and MF has only 0.23 V of Vsd (scratch operating
+point, schematic). The gain rows have their widest margin at fast_hot, so this was left as it is.
+
+Failures on the way (scratch runs of the follower bench's own measurement and of the operating point
+on variant netlists, loop figures at fast_hot into 1 pF, code 0 of range 0 unless named, DC loss at
+slow_cold, code 31 of range 1):
+- An lv diode of 1u/1u with MC 1u/0.5u: 0.113 dB of loss, but 2.99 dB of peaking (46.3 degrees) at tt,
+  and 2u/2u 4.76 dB. Cause: the lv gates on x (12 fF for eight 1u/1u units against 5.6 fF for the hv
+  2u/0.45u) and a current ratio of 12.7 instead of 8 from the short lv channel's DIBL, which raised
+  the loop gain to 20.5 dB. Fix: narrow, long units (0.15u/2u: ratio 8.9).
+- 0.3u/1u units: 0.105 to 0.109 dB with 0.34 to 0.43 dB of peaking; 0.2u/1.5u 0.095 dB with 0.09 dB;
+  0.15u/2u 0.084 dB with 0.07 dB (0.23 dB at code 31 of range 1). Kept the last.
+- MC 3u/0.5u: y 25 mV lower and 0.004 dB less loss, but 0.87 dB of peaking against 0.43 dB with
+  1u/0.5u. Its Cgs sits on y and slows y's pole. MC 0.5u/0.5u kept.
+- MC's well on y (no body effect, y 0.1 V lower): 0.012 dB less loss, but at fast_hot y fell to
+  0.168 V at code 0 of range 0, MC's Vsd to 0.109 V (under its Vdsat of 0.124 V) and MS's to 0.168 V.
+  Not kept; the well stays at vdd.
+- MF 2u/4u or 1.5u/4u: 0.007 to 0.014 dB less loss for 0.17 to 0.51 dB more peaking. Not kept.
+- Ratio 9 with 0.2u/1.5u units: 0.0045 dB less loss, peaking from 0.09 to 0.60 dB. Not kept.
 
 ### The range-0 fraction F of the follower bias
 F stays 1/4 (MNBA 2 of 8 units). The row it is bound by is the bandwidth into the fixture in range 0
