@@ -31,7 +31,9 @@ CODES = {"r0_code0": (0, 0, 0), "r1_code31": (31, 31, 1)}
 SPELLS = {"short": (0.2e-3, 3.2e-3), "long": (None, 2e-3)}
 T_EDGE = 1e-6         # s: each edge of pd
 T_AFTER = 5e-3        # s: simulated after pd falls
-T_MAX = 2e-6          # s: the largest time step
+# s: the largest time step, tried in turn where ngspice stops with "timestep too small" at an edge of
+# pd (design notes, power-down)
+STEPS = (2e-6, 1e-6, 0.5e-6)
 WINDOW = 1e-3         # s: the last stretch of power-down that is averaged
 VOCM_BAND = 5e-3      # V
 VCM_ZERO = 0.1        # V: an operating point with vcm under this is the zero state
@@ -44,19 +46,30 @@ def pd_wave(vdd: float, down: float | None, up: float) -> str:
     return f"[ {rise} {up:g} {vdd:g} {up + T_EDGE:g} 0 ]"
 
 
-def deck(c, code) -> str:
-    lines = [deck_head(c, f"powerdown, code {code}").rstrip(),
+def deck(c, code, spell: str, step: float) -> str:
+    down, up = SPELLS[spell]
+    lines = [deck_head(c, f"powerdown, code {code}, {spell} spell").rstrip(),
              ".control", "set filetype=binary", set_code(code).rstrip(),
-             "op", f"print v(outp) v(outn) {VCM}"]
-    for spell, (down, up) in SPELLS.items():
-        lines += [f"alter @vpd[pwl] = {pd_wave(c.vdd, down, up)}",
-                  f"tran {T_MAX / 2:g} {up + T_AFTER:g} 0 {T_MAX:g}" + (" uic" if down is None else ""),
-                  f"write {spell}.raw v(pd) v(outp) v(outn) {VCM} i(vdd)"]
-    lines += [".endc", ".end", ""]
+             "op", f"print v(outp) v(outn) {VCM}",
+             f"alter @vpd[pwl] = {pd_wave(c.vdd, down, up)}",
+             f"tran {step / 2:g} {up + T_AFTER:g} 0 {step:g}" + (" uic" if down is None else ""),
+             f"write {spell}.raw v(pd) v(outp) v(outn) {VCM} i(vdd)", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def spell_figures(c, tag, spell, path, settled) -> dict[str, float]:
+def run_spell(c, tag: str, spell: str, folder) -> tuple[str, float]:
+    """ngspice's output for one spell, and the largest step that ran through."""
+    for step in STEPS:
+        try:
+            return run_deck(deck(c, CODES[tag], spell, step), folder, f"{tag}_{spell}"), step
+        except SimulationError as err:
+            if "timestep too small" not in str(err).lower():
+                raise
+            note(f"{tag}, {spell}: stopped with a largest step of {step * 1e6:g} us ({err}); run again")
+    raise SimulationError(f"{tag}, {spell}: timestep too small with every largest step of {STEPS}")
+
+
+def spell_figures(c, tag, spell, path, settled, step) -> dict[str, float]:
     down, up = SPELLS[spell]
     try:
         plot = [p for p in read_raw(path) if "transient" in p.plotname.lower()][-1]
@@ -64,7 +77,7 @@ def spell_figures(c, tag, spell, path, settled) -> dict[str, float]:
         raise SimulationError(f"{tag}, {spell}: no transient in {path}: {err}") from err
     t = plot.scale
     waves = {k: np.real(plot[k]) for k in ("v(pd)", "i(vdd)", "v(outp)", "v(outn)", VCM)}
-    if abs(t[-1] - (up + T_AFTER)) > 1e-9 or len(t) < (up + T_AFTER) / T_MAX:
+    if abs(t[-1] - (up + T_AFTER)) > 1e-9 or len(t) < (up + T_AFTER) / step:
         raise SimulationError(f"{tag}, {spell}: the transient ran to {t[-1]} s in {len(t)} points")
     found = release_figures(t, waves["v(pd)"], -waves["i(vdd)"], waves["v(outp)"], waves["v(outn)"],
                             waves[VCM], up, c.vdd, settled, f"{tag}, {spell}")
@@ -105,13 +118,15 @@ def release_figures(t, pd, current, outp, outn, vcm, up, vdd, settled, what) -> 
 
 def measure(c, tag: str) -> dict[str, float]:
     folder = c.folder / "powerdown" / tag
-    out = run_deck(deck(c, CODES[tag]), folder, tag)
-    settled = printed(out, ["v(outp)", "v(outn)", VCM], tag)
-    if settled[VCM] < VCM_ZERO:
-        raise SimulationError(f"{tag}: the operating point found vcm at {settled[VCM]:.4f} V, the zero state")
-    note(f"{tag}: settled (operating point, pd at 0): vcm {settled[VCM] * 1e3:.2f} mV, outputs "
-         f"{settled['v(outp)'] * 1e3:.2f} and {settled['v(outn)'] * 1e3:.2f} mV")
-    spells = {s: spell_figures(c, tag, s, folder / f"{s}.raw", settled) for s in SPELLS}
+    spells = {}
+    for spell in SPELLS:
+        out, step = run_spell(c, tag, spell, folder)
+        settled = printed(out, ["v(outp)", "v(outn)", VCM], tag)
+        if settled[VCM] < VCM_ZERO:
+            raise SimulationError(f"{tag}: the operating point found vcm at {settled[VCM]:.4f} V, the zero state")
+        note(f"{tag}, {spell}: settled (operating point, pd at 0): vcm {settled[VCM] * 1e3:.2f} mV, outputs "
+             f"{settled['v(outp)'] * 1e3:.2f} and {settled['v(outn)'] * 1e3:.2f} mV; largest step {step * 1e6:g} us")
+        spells[spell] = spell_figures(c, tag, spell, folder / f"{spell}.raw", settled, step)
     return {k: max(r[k] for r in spells.values()) for k in FIGURES}
 
 

@@ -492,7 +492,15 @@ keeps flowing into MN0. The figures below come from `signoff sim signoff/espira.
   "timestep too small, trouble with node ibias_src" during the rising edge.
 - Cause: not found. A largest step of 1 us, or an edge of 0.1 us, both ran through (scratch runs of
   the bench's deck with `ngspice -b`).
-- Fix: edges of 1 us and a largest step of 2 us, which ran at every corner.
+- Edges of 1 us and a largest step of 2 us ran at every corner, until the follower's first redesign:
+  then the release at code 31 of range 1 stopped the same way at tt (whole sign-off run of 00bddb7),
+  and with a largest step of 1 us the release from the long power-down stopped at slow_cold. A
+  10 us edge with a 2 us step stopped too, and trapezoidal integration ran for over 400 s without
+  finishing. Each setting fails at some edge and circuit, so no single one can be trusted.
+- Fix: each release is its own deck, and one that stops with "timestep too small" runs again with
+  the next largest step of 2, 1 and 0.5 us. The bench notes each run again, and fails where all three
+  stop. The figures come from a simulation that ran through, so a run again changes no figure's
+  meaning.
 
 ### A short power-down hides the wake-up time
 - Failed: after 3 ms in power-down the outputs were back within 5 mV in 0.03 to 0.10 ms. The core's
