@@ -1,43 +1,50 @@
-"""idd: mean supply current over the last millisecond of a 5 ms transient, at a Q-nearest-2 code with no input.
+"""idd: mean supply current over the last millisecond of a 5 ms transient, at Q-nearest-2 codes with no input.
 
-With no argument: the 16 kHz code of range 1, figure idd_ua (the specification, section 'How each row
-is measured': idd.idd_ua, at 1.2 V and 27 C at each corner's process, from a transient and not from
-an operating point). With the argument 4k: the 4 kHz code of range 0, figure idd_4k_ua, where the
-followers run at a quarter of their range-1 bias. The reference current comes from the bench's own
-source, not from Vdd, so it is not counted."""
+The 16 kHz code of range 1 gives idd_ua (the specification, section 'How each row is measured':
+idd.idd_ua, at 1.2 V and 27 C at each corner's process, from a transient and not from an operating
+point). The 4 kHz code of range 0 gives idd_4k_ua, where the followers run at a quarter of their
+range-1 bias. The reference current comes from the bench's own source, not from Vdd, so it is not
+counted."""
 
-import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
 from espira.bench import figure, main, note
-from espira.search import q_nearest_2
-from espira.sim import SimulationError, corner, transient
+from espira.search import searcher
+from espira.sim import SimulationError, corner, jobs, transient
 
 TSTOP = 5e-3
 TSTEP = 5e-6
 TARGETS = {"16k": (16000.0, 1, "idd_ua", 4.0), "4k": (4000.0, 0, "idd_4k_ua", 0.5)}
 
 
-def run():
-    c = corner()
-    tag = sys.argv[1] if len(sys.argv) > 1 else "16k"
-    if tag not in TARGETS or len(sys.argv) > 2:
-        raise SimulationError(f"unknown argument {sys.argv[1:]}; the targets are {list(TARGETS)}")
-    target, rng, name, limit = TARGETS[tag]
-    if abs(c.vdd - 1.2) > 1e-9 or abs(c.temp - 27.0) > 1e-9:
-        raise SimulationError(f"idd runs at 1.2 V and 27 C; this run is at {c.vdd} V and {c.temp} C")
-    code, bp = q_nearest_2(target, rng, c, f"i{tag}")
+def measure(c, tag, code, f0) -> float:
+    _, rng, _, limit = TARGETS[tag]
     plot = transient(code, 0.0, 1e3, TSTOP, TSTEP, "i(vdd)", c.folder / "tran", f"idd_{tag}")
     t, i = plot.scale, -np.real(plot["i(vdd)"])
     keep = t >= TSTOP - 1e-3
     if keep.sum() < 50:
         raise SimulationError("too few time points in the last millisecond")
     mean = np.trapezoid(i[keep], t[keep]) / (t[keep][-1] - t[keep][0])
-    note(f"code n1 {code[0]} n4 {code[1]} range {rng} (f0 {bp.f0_hz:.1f} Hz): mean supply current {mean * 1e6:.3f} uA over 4 to 5 ms")
+    note(f"code n1 {code[0]} n4 {code[1]} range {rng} (f0 {f0:.1f} Hz): mean supply current "
+         f"{mean * 1e6:.3f} uA over 4 to 5 ms")
     if mean > limit * 1e-6:
         note(f"miss: supply current {mean * 1e6:.3f} uA above {limit:g} uA")
-    figure(name, mean * 1e6)
+    return mean * 1e6
+
+
+def run():
+    c = corner()
+    if abs(c.vdd - 1.2) > 1e-9 or abs(c.temp - 27.0) > 1e-9:
+        raise SimulationError(f"idd runs at 1.2 V and 27 C; this run is at {c.vdd} V and {c.temp} C")
+    search = searcher(c, "search")
+    codes = {tag: search.q_nearest_2(*TARGETS[tag][:2]) for tag in TARGETS}
+    with ThreadPoolExecutor(max_workers=min(jobs(), len(TARGETS))) as pool:
+        futures = {tag: pool.submit(measure, c, tag, code, bp.f0_hz) for tag, (code, bp) in codes.items()}
+        results = {tag: fut.result() for tag, fut in futures.items()}
+    for tag in TARGETS:
+        figure(TARGETS[tag][2], results[tag])
 
 
 if __name__ == "__main__":

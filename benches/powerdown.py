@@ -2,16 +2,16 @@
 of range 1.
 
 Each code runs two transients. In the first the channel runs from its operating point with pd at 0,
-pd rises at 0.2 ms and falls at 3.2 ms. A power-down of 3 ms leaves the core's nodes near their
+pd rises at 0.1 ms and falls at 2.1 ms. A power-down of 2 ms leaves the core's nodes near their
 running levels. After a long one they have leaked away, so the second transient starts with every
-node at 0 (uic) and pd at vdd, and pd falls at 2 ms. Each edge of pd takes 1 us, through the
+node at 0 (uic) and pd at vdd, and pd falls at 1.5 ms. Each edge of pd takes 1 us, through the
 fixture's 1 kohm.
 The settled values are those of the operating point with pd at 0. Each figure is the worst over both
 transients and both codes:
 - idd_pd_na: mean current from Vdd over the last millisecond before pd falls, nA.
 - vout_pd_mv: the higher output over that millisecond, mV above vss.
 - t_wake_ms: the time after pd falls from which the outputs' common mode stays within 5 mV of its
-  settled value, ms. One still outside at the end (5 ms after release) is printed as 5, a lower bound.
+  settled value, ms. One still outside at the end (3 ms after release) is printed as 3, a lower bound.
 - vcm_err_mv: |vcm - its settled value| 1 ms after pd falls, mV.
 """
 
@@ -28,9 +28,9 @@ from espira.sim import SimulationError, corner, deck_head, jobs, printed, run_de
 
 CODES = {"r0_code0": (0, 0, 0), "r1_code31": (31, 31, 1)}
 # (pd rises, pd falls) of each transient; None: pd high from the start, every node at 0
-SPELLS = {"short": (0.2e-3, 3.2e-3), "long": (None, 2e-3)}
+SPELLS = {"short": (0.1e-3, 2.1e-3), "long": (None, 1.5e-3)}
 T_EDGE = 1e-6         # s: each edge of pd
-T_AFTER = 5e-3        # s: simulated after pd falls
+T_AFTER = 3e-3        # s: simulated after pd falls
 # s: the largest time step, tried in turn where ngspice stops with "timestep too small" at an edge of
 # pd (design notes, power-down)
 STEPS = (2e-6, 1e-6, 0.5e-6)

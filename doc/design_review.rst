@@ -114,7 +114,7 @@ Review of the first cut
      - The follower's pole near 135 kHz took 0.9 to 1.0 dB at the 64 kHz code.
      - medium
      - A PMOS follower with shunt feedback (MF into MD, mirrored x20 by MSH), its pole near 700 kHz.
-     - ``gain`` at 64 kHz; ``thd64`` (r2_thd_64k); ``follower`` (follower_loop_pm)
+     - ``gain`` at 64 kHz; ``thd`` (r2_thd_64k); ``follower`` (follower_loop_pm)
    * - R3
      - vcm's self-biased loop had no start-up path. At slow_cold it stayed under 2 mV for 0.55 ms
        and started only on the simulator's gmin current.

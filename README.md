@@ -150,8 +150,9 @@ use.
 
 ## Commands
 
-- The main job at the typical corner (every bench once at tt, with the netlists made first):
-  `make tt`
+- The main job at the typical corner (every bench once at tt, with the netlists and the layout made
+  first), one `signoff sim` call with every bench side by side on as many jobs as `nproc` gives
+  (`make tt JOBS=4` for fewer): `make tt`
 - The tests (the command CI runs: pytest, the netlists, the layout of c4_core, the whole sign-off of
   the channel and of the drawn core, then the pending list): `make ci`
 
@@ -168,7 +169,8 @@ transistors by hand: `signoff sim signoff/espira.toml point --corner tt --at n1=
 The datasheet's maps and plots, from a whole sign-off run (`make signoff`):
 `python3 doc/maps.py --run build/signoff/espira` (the code maps in `doc/maps/`, the heat maps and the
 Q-against-ratio curve) and `python3 doc/plots.py --run build/signoff/espira` (AC responses, noise
-spectrum, THD against amplitude, mismatch histogram). Both need matplotlib, which CI does not use.
+spectrum, THD against amplitude, mismatch histogram, the followers' response into 13.45 pF and
+1 pF). Both need matplotlib, which CI does not use.
 
 ## Tools this project needs
 
@@ -190,7 +192,9 @@ spectrum, THD against amplitude, mismatch histogram). Both need matplotlib, whic
 - `benches/`: `fixture.spice` (supply, PTAT reference, 1 kohm sources, C1-copy loads, code pins), the
   plain decks (`coverage.sp`, `dac.sp`, `core_f0.sp`) and the command benches with their trim
   searches (Python); `model.py` is the model's bench (its maps, its check against the transistors,
-  the gain scan and the DACs' DNL), `follower.py` the follower's loop, `point.py` one code,
+  the gain scan and the DACs' DNL), `follower.py` the follower's loop into 13.45 pF and 1 pF,
+  `powerdown.py` power-down and release, `idd.py` the supply current (also of the 4 kHz code of
+  range 0), `thd.py` THD (also at 8 kHz of range 0 and 64 kHz of range 1), `point.py` one code,
   `thd_amp.py` THD against the input amplitude.
 - `espira/`: the product code: raw-file reader, f0/Q/gain/THD/noise/phase-margin/DNL extraction,
   worst-case picker, the code law (codes.py), the model's block simulations (blocks.py), the
@@ -198,8 +202,8 @@ spectrum, THD against amplitude, mismatch histogram). Both need matplotlib, whic
   (probes.py), the simulation runner, the core's netlist flattened (netlist.py), the C4 model
   (model.py) and the code chooser (choose.py).
 - `tests/`: pytest; `tests/cases/` holds the inputs the project writes itself; `tests/faults/` the
-  planted faults' patches (no start-up leg, a DAC bit one leg short, C1n strapped to vxp in the
-  layout).
+  planted faults' patches (no start-up leg, a DAC bit one leg short, the follower leg's power-down
+  cut left out, the follower leg's range switch left on, C1n strapped to vxp in the layout).
 - `signoff/`: `espira.toml`, the locked `espira.limits.toml` (an equal copy), `c4_core.toml` (the
   drawn core alone: DRC, LVS, PEX and one row), `pending`.
 - `doc/`: the datasheet, design notes, the review table (`design_review.rst`), the model's code maps (`doc/maps/`, written
