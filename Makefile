@@ -75,9 +75,10 @@ crossings: netlist layout
 test:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-# The README's test command: the tests, then the whole sign-off, then the pending list.
+# The README's test command: the tests, then the whole sign-off, then the pending list. signoff runs a
+# bench a core, so each command bench keeps to one ngspice process.
 ci: test netlist layout
-	signoff run signoff/espira.toml
+	ESPIRA_JOBS=1 signoff run signoff/espira.toml
 	signoff run signoff/c4_core.toml
 	@echo "--- signoff/pending: what is not met or not built yet ---"
 	@cat signoff/pending
