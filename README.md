@@ -65,28 +65,40 @@ first step from code 0 is sqrt(4/3) in f0 along either code, inside the span of 
 ## Results
 
 Every figure below comes from one sign-off run, `make signoff` (`signoff run signoff/espira.toml`,
-every bench at every corner, then `signoff run signoff/c4_core.toml`), on commit 0b8fa0c in the
-project's tree, 2026-12-23. c4_core was drawn and extracted (capacitance only). The other blocks were
-schematics with estimated wire loads. The clean-clone run of `.ci/run` that closes the work is named
-in its closing note.
+every bench at every corner, then `signoff run signoff/c4_core.toml`), on commit e9b8493 in the
+project's tree, 2026-12-24. c4_core was drawn and extracted (capacitance only). The other blocks were
+schematics with estimated wire loads. Commits after e9b8493 change no circuit or bench figure (a note
+of the power-down bench, the CI job's ngspice count and documents); the clean-clone run of `.ci/run`
+that closes the work is named in its closing note.
 
-Corners: tt (1.20 V, 27 C), slow_cold (ss, 1.08 V, 0 C), fast_hot (ff, 1.32 V, 70 C). The
-supply-current row runs at 1.2 V and 27 C at each corner's process.
+Corners: tt (1.20 V, 27 C), slow_cold (ss, 1.08 V, 0 C), fast_hot (ff, 1.32 V, 70 C). Both
+supply-current rows run at 1.2 V and 27 C at each corner's process.
 
-Verdicts: SIGNOFF PASS for espira, with the stretch rows q4_2k and q4_16k printed as missed (they
-stay on the pending list), and SIGNOFF PASS for c4_core (DRC, LVS, PEX, the core's row, the planted
-layout fault caught by LVS). Both planted circuit faults are caught: without the start-up leg
-startup_vcm reads 256.9 mV at slow_cold, and with bit 4 of the I1 DAC one leg short dnl_i1 reads
-1.00 LSB.
+Verdicts: SIGNOFF PASS for espira (58 of 58 rows, the stretch rows q4_2k and q4_16k printed as
+missed and kept on the pending list) and SIGNOFF PASS for c4_core (DRC, LVS, PEX, the core's row, the
+planted layout fault caught by LVS). The four planted circuit faults are caught: without the start-up
+leg startup_vcm fails at slow_cold, with bit 4 of the I1 DAC one leg short dnl_i1 fails, without the
+power-down cut of the follower leg powerdown_current fails, and with the follower leg's range switch
+left on range0_supply_current fails.
+
+The modes in brief (the rows below give every corner):
+- Range 0 draws 0.377 to 0.380 uA at the 4 kHz code (1.2 V, 27 C, each process), against 1.011 uA
+  before the followers' bias followed the range bit (scratch decks on the netlists of commit 41c1804,
+  tt), and 1.65 to 1.67 uA in range 1 at the 16 kHz code. The followers' -3 dB frequency into
+  13.45 pF in range 0 is 95 kHz or more.
+- In power-down the channel draws 4.9 nA at fast_hot and under 0.2 nA at tt and slow_cold, with both
+  outputs within 4 uV of vss. After release the outputs are back within 5 mV in 1.42 ms at worst
+  (slow_cold, code 0 of range 0, released from the state with every node at 0).
+- The follower keeps 66.7 degrees or more and at most 0.23 dB of peaking into 1 pF, and 94 degrees
+  into 13.45 pF.
 
 The table is the output of `python3 doc/results_table.py` on that run. The thinnest margins are:
-- peak_gain_q2_min, 10.53 dB at slow_cold (the 8 kHz code of range 1, n1 = n4 = 1, Q 1.86), 0.53 dB
-  over its limit. Before the grid of the foot was redesigned it was 10.03 dB at tt.
-- range0_low_edge, 951 Hz at fast_hot, 4.9% under 1 kHz.
-- dr9_q09_2k, two codes with Q <= 0.9 in the 2 kHz window at fast_hot, the least its row allows
-  (design notes, grid of the foot).
-- The model's own gain scan (every f0 of its maps scaled over 0.95 to 1.05) spans 10.54 to 13.30 dB,
-  inside the 10.4 to 13.6 dB of its rows.
+- dr9_q09_2k and dr9_model_q09_2k, exactly two codes with Q <= 0.9 in the 2 kHz window at fast_hot,
+  the least their rows allow (design notes, grid of the foot).
+- range0_low_edge, 951.6 Hz at fast_hot, 4.8% under 1 kHz.
+- scan_gain_min, the model's gain scan at slow_cold, 10.56 dB against 10.4 dB, and peak_gain_q2_min,
+  10.55 dB at slow_cold (the 8 kHz code of range 1). The follower's DC loss at slow_cold costs them
+  0.084 dB (design notes, MF's drain split from x).
 
 `make crossings` runs each block's shortest bench at the 81 crossings of process, passive corner,
 temperature and supply, outside CI. Its results are in the design notes, section 'Crossings'.
@@ -96,57 +108,67 @@ use.
 
 | row (figure) | limit | tt | slow_cold | fast_hot | worst (corner) | margin | status |
 |---|---|---|---|---|---|---|---|
-| range0_low_edge (coverage.r0_f0_lowest_hz) | <= 1000 Hz | 849.1 | 773.1 | 951.2 | 951.2 (fast_hot) | 48.75 Hz | met |
-| range0_high_edge (coverage.r0_f0_highest_hz) | >= 8000 Hz | 9585 | 8707 | 10742 | 8707 (slow_cold) | 707.0 Hz | met |
-| range1_low_edge (coverage.r1_f0_lowest_hz) | <= 8000 Hz | 6774 | 6159 | 7501 | 7501 (fast_hot) | 499.4 Hz | met |
-| range1_high_edge (coverage.r1_f0_highest_hz) | >= 64000 Hz | 72874 | 66006 | 80756 | 66006 (slow_cold) | 2006 Hz | met |
-| range0_full (coverage.r0_worst_miss_pct) | <= 10 % | 5.549 | 4.750 | 7.095 | 7.095 (fast_hot) | 2.905 % | met |
-| range1_full (coverage.r1_worst_miss_pct) | <= 10 % | 5.448 | 4.672 | 7.098 | 7.098 (fast_hot) | 2.902 % | met |
-| q_low_2k (qrange.q_lo_2k) | <= 1  | 0.7438 | 0.6731 | 0.8661 | 0.8661 (fast_hot) | 0.1339 | met |
-| q_high_2k (qrange.q_hi_2k) | >= 3  | 4.306 | 4.615 | 3.887 | 3.887 (fast_hot) | 0.8867 | met |
-| q_low_16k (qrange.q_lo_16k) | <= 1  | 0.7445 | 0.6612 | 0.839 | 0.839 (fast_hot) | 0.161 | met |
-| q_high_16k (qrange.q_hi_16k) | >= 3  | 4.210 | 4.474 | 3.878 | 3.878 (fast_hot) | 0.8779 | met |
-| q_steps_2k (qrange.q_worst_miss_2k_pct) | <= 10 % | 3.329 | 3.662 | 5.379 | 5.379 (fast_hot) | 4.621 % | met |
-| q_steps_16k (qrange.q_worst_miss_16k_pct) | <= 10 % | 3.281 | 3.614 | 6.990 | 6.990 (fast_hot) | 3.010 % | met |
-| peak_gain_q2_min (gain.peak_gain_min_db) | >= 10 dB | 11.82 | 10.53 | 10.86 | 10.53 (slow_cold) | 0.5329 dB | met |
-| peak_gain_q2_max (gain.peak_gain_max_db) | <= 14 dB | 13.26 | 11.88 | 12.16 | 13.26 (tt) | 0.7352 dB | met |
-| f0_drift (drift.f0_drift_pct) | <= 8 % | 0.4896 | 0.4523 | 0.9454 | 0.9454 (fast_hot) | 7.055 % | met |
-| thd_4k (thd.thd_db) | <= -40 dB | -51.58 | -50.48 | -53.23 | -50.48 (slow_cold) | 10.48 dB | met |
-| output_noise (noise.vn_uvrms) | <= 400 uV | 158.5 | - | - | 158.5 (tt) | 241.5 uV | met |
-| supply_current (idd.idd_ua) | <= 4 uA | 1.474 | 1.600 | 1.331 | 1.600 (slow_cold) | 2.400 uA | met |
-| model_f0 (model.f0_error_pct) | <= 5 % | 0.4417 | 0.7282 | 0.4444 | 0.7282 (slow_cold) | 4.272 % | met |
-| cmfb_pm_low_current (cmloop_lo.pm_r0_code0_deg) | >= 45 deg | 89.46 | 89.50 | 89.60 | 89.46 (tt) | 44.46 deg | met |
-| cmfb_pm_high_current (cmloop_hi.pm_r1_code31_deg) | >= 45 deg | 90.42 | 93.60 | 90.32 | 90.32 (fast_hot) | 45.32 deg | met |
-| follower_loop_pm (follower.pm_deg) | >= 45 deg | 69.06 | 72.61 | 64.87 | 64.87 (fast_hot) | 19.87 deg | met |
-| startup_vcm (powerup.vcm_err_mv) | <= 2 mV | 0.002589 | 0.005034 | 0.0009777 | 0.005034 (slow_cold) | 1.995 mV | met |
-| startup_vout_cm (powerup.t_vocm_ms) | <= 2.5 ms | 1.260 | 1.501 | 0.9937 | 1.501 (slow_cold) | 0.9993 ms | met |
-| f0_sigma_mismatch (mismatch.f0_hz) | <= 0.03  | 0.01081 | - | - | 0.01081 (tt) | 0.01919 | met (stretch) |
-| q4_2k (qrange.q_hi_2k) | >= 4  | 4.306 | 4.615 | 3.887 | 3.887 (fast_hot) | -0.1133 | missed (stretch) |
-| q4_16k (qrange.q_hi_16k) | >= 4  | 4.210 | 4.474 | 3.878 | 3.878 (fast_hot) | -0.1221 | missed (stretch) |
-| dr1_min_branch (branches.min_branch_na) | >= 1 nA | 1.228 | 1.114 | 1.429 | 1.114 (slow_cold) | 0.1137 nA | met |
-| dr2_a_r0_code0 (loopgain.a_r0_code0) | >= 150  | 1083 | 1396 | 360.6 | 360.6 (fast_hot) | 210.6 | met |
-| dr2_a_r0_code31 (loopgain.a_r0_code31) | >= 150  | 719.6 | 775.3 | 539.5 | 539.5 (fast_hot) | 389.5 | met |
-| dr2_a_r1_code0 (loopgain.a_r1_code0) | >= 150  | 802.7 | 873.6 | 570.9 | 570.9 (fast_hot) | 420.9 | met |
-| dr2_a_r1_code31 (loopgain.a_r1_code31) | >= 150  | 392.3 | 432.2 | 297.9 | 297.9 (fast_hot) | 147.9 | met |
-| dr4_cm_r0_code0 (cm.cm_err_r0_code0_mv) | >= -25 and <= 25 mV | 0.9223 | 0.708 | 3.764 | 3.764 (fast_hot) | 21.24 mV | met |
-| dr4_cm_r1_code31 (cm.cm_err_r1_code31_mv) | >= -25 and <= 25 mV | 8.393 | 5.480 | 11.70 | 11.70 (fast_hot) | 13.30 mV | met |
-| review2_vsd4 (headroom.vsd4_min_v) | >= 0.16 V | 0.3902 | 0.5078 | 0.2306 | 0.2306 (fast_hot) | 0.07055 V | met |
-| r2_thd_64k (thd64.thd_64k_db) | <= -40 dB | -52.56 | -51.64 | -53.77 | -51.64 (slow_cold) | 11.64 dB | met |
+| range0_low_edge (coverage.r0_f0_lowest_hz) | <= 1000 Hz | 849.3 | 773.4 | 951.6 | 951.6 (fast_hot) | 48.44 Hz | met |
+| range0_high_edge (coverage.r0_f0_highest_hz) | >= 8000 Hz | 9580 | 8705 | 10737 | 8705 (slow_cold) | 704.6 Hz | met |
+| range1_low_edge (coverage.r1_f0_lowest_hz) | <= 8000 Hz | 6774 | 6159 | 7501 | 7501 (fast_hot) | 499.5 Hz | met |
+| range1_high_edge (coverage.r1_f0_highest_hz) | >= 64000 Hz | 72499 | 65708 | 80299 | 65708 (slow_cold) | 1708 Hz | met |
+| range0_full (coverage.r0_worst_miss_pct) | <= 10 % | 5.549 | 4.752 | 7.095 | 7.095 (fast_hot) | 2.905 % | met |
+| range1_full (coverage.r1_worst_miss_pct) | <= 10 % | 5.449 | 4.667 | 7.098 | 7.098 (fast_hot) | 2.902 % | met |
+| q_low_2k (qrange.q_lo_2k) | <= 1  | 0.7445 | 0.6739 | 0.8667 | 0.8667 (fast_hot) | 0.1333 | met |
+| q_high_2k (qrange.q_hi_2k) | >= 3  | 4.307 | 4.616 | 3.886 | 3.886 (fast_hot) | 0.886 | met |
+| q_low_16k (qrange.q_lo_16k) | <= 1  | 0.7485 | 0.6669 | 0.842 | 0.842 (fast_hot) | 0.158 | met |
+| q_high_16k (qrange.q_hi_16k) | >= 3  | 4.201 | 4.464 | 3.868 | 3.868 (fast_hot) | 0.8676 | met |
+| q_steps_2k (qrange.q_worst_miss_2k_pct) | <= 10 % | 3.330 | 3.664 | 5.379 | 5.379 (fast_hot) | 4.621 % | met |
+| q_steps_16k (qrange.q_worst_miss_16k_pct) | <= 10 % | 3.293 | 3.627 | 6.983 | 6.983 (fast_hot) | 3.017 % | met |
+| peak_gain_q2_min (gain.peak_gain_min_db) | >= 10 dB | 11.46 | 10.55 | 10.79 | 10.55 (slow_cold) | 0.5536 dB | met |
+| peak_gain_q2_max (gain.peak_gain_max_db) | <= 14 dB | 13.30 | 11.91 | 12.15 | 13.30 (tt) | 0.7003 dB | met |
+| f0_drift (drift.f0_drift_pct) | <= 8 % | 0.4911 | 0.4539 | 0.9475 | 0.9475 (fast_hot) | 7.053 % | met |
+| thd_4k (thd.thd_db) | <= -40 dB | -51.52 | -50.31 | -53.48 | -50.31 (slow_cold) | 10.31 dB | met |
+| output_noise (noise.vn_uvrms) | <= 400 uV | 170.2 | - | - | 170.2 (tt) | 229.8 uV | met |
+| supply_current (idd.idd_ua) | <= 4 uA | 1.648 | 1.674 | 1.655 | 1.674 (slow_cold) | 2.326 uA | met |
+| model_f0 (model.f0_error_pct) | <= 5 % | 0.4411 | 0.6668 | 0.4498 | 0.6668 (slow_cold) | 4.333 % | met |
+| cmfb_pm_low_current (cmloop_lo.pm_r0_code0_deg) | >= 45 deg | 89.45 | 89.49 | 89.58 | 89.45 (tt) | 44.45 deg | met |
+| cmfb_pm_high_current (cmloop_hi.pm_r1_code31_deg) | >= 45 deg | 90.46 | 93.03 | 90.38 | 90.38 (fast_hot) | 45.38 deg | met |
+| follower_loop_pm (follower.pm_deg) | >= 45 deg | 94.22 | 94.58 | 94.17 | 94.17 (fast_hot) | 49.17 deg | met |
+| startup_vcm (powerup.vcm_err_mv) | <= 2 mV | 0.002366 | 0.004381 | 0.0009345 | 0.004381 (slow_cold) | 1.996 mV | met |
+| startup_vout_cm (powerup.t_vocm_ms) | <= 2.5 ms | 1.264 | 1.500 | 0.9994 | 1.500 (slow_cold) | 1.000 ms | met |
+| f0_sigma_mismatch (mismatch.f0_hz) | <= 0.03  | 0.01036 | - | - | 0.01036 (tt) | 0.01964 | met (stretch) |
+| q4_2k (qrange.q_hi_2k) | >= 4  | 4.307 | 4.616 | 3.886 | 3.886 (fast_hot) | -0.114 | missed (stretch) |
+| q4_16k (qrange.q_hi_16k) | >= 4  | 4.201 | 4.464 | 3.868 | 3.868 (fast_hot) | -0.1324 | missed (stretch) |
+| dr1_min_branch (branches.min_branch_na) | >= 1 nA | 1.228 | 1.114 | 1.430 | 1.114 (slow_cold) | 0.1137 nA | met |
+| dr2_a_r0_code0 (loopgain.a_r0_code0) | >= 150  | 1079 | 1391 | 359.3 | 359.3 (fast_hot) | 209.3 | met |
+| dr2_a_r0_code31 (loopgain.a_r0_code31) | >= 150  | 712.2 | 767.2 | 530.1 | 530.1 (fast_hot) | 380.1 | met |
+| dr2_a_r1_code0 (loopgain.a_r1_code0) | >= 150  | 794.9 | 865.2 | 561.4 | 561.4 (fast_hot) | 411.4 | met |
+| dr2_a_r1_code31 (loopgain.a_r1_code31) | >= 150  | 386.6 | 426.4 | 290.5 | 290.5 (fast_hot) | 140.5 | met |
+| dr4_cm_r0_code0 (cm.cm_err_r0_code0_mv) | >= -25 and <= 25 mV | 0.6757 | 0.6058 | 3.172 | 3.172 (fast_hot) | 21.83 mV | met |
+| dr4_cm_r1_code31 (cm.cm_err_r1_code31_mv) | >= -25 and <= 25 mV | 8.995 | 6.286 | 12.46 | 12.46 (fast_hot) | 12.54 mV | met |
+| review2_vsd4 (headroom.vsd4_min_v) | >= 0.16 V | 0.3908 | 0.5085 | 0.2311 | 0.2311 (fast_hot) | 0.07109 V | met |
+| r2_thd_64k (thd.thd_64k_db) | <= -40 dB | -54.90 | -53.35 | -57.09 | -53.35 (slow_cold) | 13.35 dB | met |
+| m3_follower_pm_1pf (follower.pm_1pf_deg) | >= 45 deg | 69.23 | 71.97 | 66.74 | 66.74 (fast_hot) | 21.74 deg | met |
+| m3_follower_peaking_1pf (follower.peak_1pf_db) | <= 1 dB | 0.0572 | 1.957e-15 | 0.2267 | 0.2267 (fast_hot) | 0.7733 dB | met |
+| m3_follower_bw_r0 (follower.bw_r0_code0_hz) | >= 80000 Hz | 106352 | 94967 | 111071 | 94967 (slow_cold) | 14967 Hz | met |
 | dr9_model_q09_2k (model.dr9_q09_2k) | >= 2  | 7.000 | 9.000 | 2.000 | 2.000 (fast_hot) | 0 | met |
 | dr9_model_q33_2k (model.dr9_q33_2k) | >= 2  | 9.000 | 13.00 | 6.000 | 6.000 (fast_hot) | 4.000 | met |
-| dr9_model_q09_16k (model.dr9_q09_16k) | >= 2  | 7.000 | 9.000 | 3.000 | 3.000 (fast_hot) | 1.000 | met |
+| dr9_model_q09_16k (model.dr9_q09_16k) | >= 2  | 7.000 | 10.00 | 3.000 | 3.000 (fast_hot) | 1.000 | met |
 | dr9_model_q33_16k (model.dr9_q33_16k) | >= 2  | 9.000 | 14.00 | 6.000 | 6.000 (fast_hot) | 4.000 | met |
 | dr9_q09_2k (qrange.n_q09_2k) | >= 2  | 7.000 | 9.000 | 2.000 | 2.000 (fast_hot) | 0 | met |
 | dr9_q33_2k (qrange.n_q33_2k) | >= 2  | 9.000 | 13.00 | 6.000 | 6.000 (fast_hot) | 4.000 | met |
 | dr9_q09_16k (qrange.n_q09_16k) | >= 2  | 7.000 | 10.00 | 3.000 | 3.000 (fast_hot) | 1.000 | met |
-| dr9_q33_16k (qrange.n_q33_16k) | >= 2  | 9.000 | 13.00 | 6.000 | 6.000 (fast_hot) | 4.000 | met |
-| dr3_offleg_i1 (dac.offleg_i1_pct) | <= 1 % | 0.004137 | 0.000184 | 0.2195 | 0.2195 (fast_hot) | 0.7805 % | met |
-| dr3_offleg_i4 (dac.offleg_i4_pct) | <= 1 % | 0.002013 | -0.001191 | 0.1692 | 0.1692 (fast_hot) | 0.8308 % | met |
+| dr9_q33_16k (qrange.n_q33_16k) | >= 2  | 9.000 | 14.00 | 6.000 | 6.000 (fast_hot) | 4.000 | met |
+| dr3_offleg_i1 (dac.offleg_i1_pct) | <= 1 % | 0.004446 | 0.0003868 | 0.2195 | 0.2195 (fast_hot) | 0.7805 % | met |
+| dr3_offleg_i4 (dac.offleg_i4_pct) | <= 1 % | 0.003401 | 0.0002597 | 0.1692 | 0.1692 (fast_hot) | 0.8308 % | met |
 | dr3_offleg_range (dac.offleg_range_pct) | <= 1 % | 8.758e-05 | 1.527e-06 | 0.008727 | 0.008727 (fast_hot) | 0.9913 % | met |
-| scan_gain_min (model.scan_gain_min_db) | >= 10.4 dB | 10.71 | 10.54 | 10.89 | 10.54 (slow_cold) | 0.1363 dB | met |
-| scan_gain_max (model.scan_gain_max_db) | <= 13.6 dB | 13.30 | 12.98 | 13.28 | 13.30 (tt) | 0.2995 dB | met |
-| dnl_i1 (model.dnl_i1_lsb) | <= 0.5 LSB | 0.001185 | 0.0009073 | 0.005493 | 0.005493 (fast_hot) | 0.4945 LSB | met |
-| dnl_i4 (model.dnl_i4_lsb) | <= 0.5 LSB | 0.001826 | 0.00422 | 0.01012 | 0.01012 (fast_hot) | 0.4899 LSB | met |
+| scan_gain_min (model.scan_gain_min_db) | >= 10.4 dB | 10.70 | 10.56 | 10.83 | 10.56 (slow_cold) | 0.1574 dB | met |
+| scan_gain_max (model.scan_gain_max_db) | <= 13.6 dB | 13.33 | 13.00 | 13.22 | 13.33 (tt) | 0.2652 dB | met |
+| dnl_i1 (model.dnl_i1_lsb) | <= 0.5 LSB | 0.001446 | 0.0006344 | 0.005527 | 0.005527 (fast_hot) | 0.4945 LSB | met |
+| dnl_i4 (model.dnl_i4_lsb) | <= 0.5 LSB | 0.001929 | 0.004509 | 0.01325 | 0.01325 (fast_hot) | 0.4868 LSB | met |
+| powerdown_current (powerdown.idd_pd_na) | <= 20 nA | 0.1976 | 0.02876 | 4.933 | 4.933 (fast_hot) | 15.07 nA | met |
+| powerdown_outputs (powerdown.vout_pd_mv) | <= 50 mV | 0.0001308 | 1.641e-05 | 0.003553 | 0.003553 (fast_hot) | 50.00 mV | met |
+| powerdown_wake (powerdown.t_wake_ms) | <= 2.5 ms | 1.193 | 1.419 | 0.8661 | 1.419 (slow_cold) | 1.081 ms | met |
+| powerdown_vcm (powerdown.vcm_err_mv) | <= 2 mV | 0.001748 | 0.003236 | 0.0005927 | 0.003236 (slow_cold) | 1.997 mV | met |
+| range0_supply_current (idd.idd_4k_ua) | <= 0.5 uA | 0.3795 | 0.3786 | 0.3767 | 0.3795 (tt) | 0.1205 uA | met |
+| thd_8k_range0 (thd.thd_8k_db) | <= -45 dB | -51.93 | -50.31 | -54.25 | -50.31 (slow_cold) | 5.313 dB | met |
+| output_noise_range0 (noise.vn_uvrms) | <= 220 uV | 170.2 | - | - | 170.2 (tt) | 49.84 uV | met |
 
 ## Commands
 
