@@ -10,10 +10,10 @@ espira.choose, reads) and draws, from the typical corner:
   beside them.
 Every figure says it is the model's; the transistor points say they are the transistors'.
 
-The committed files were made from the sign-off run of commit 0b8fa0c (`make signoff`, its folder
+The committed files were made from the sign-off run of commit e9b8493 (`make signoff`, its folder
 build/signoff/espira kept as a copy, here RUN) by
 
-    python3 doc/maps.py --run RUN --name "the sign-off run of 0b8fa0c"
+    python3 doc/maps.py --run RUN --name "the sign-off run of e9b8493"
 
 --name is how the CSV headers and the captions name the run; without it they give the folder's path
 under the project, or its own name outside it.

@@ -1,9 +1,9 @@
 """The datasheet's transistor figures as PNGs in doc/, drawn from sign-off run folders.
 
 The committed PNGs were made by these commands, from the project's root (c4_core extracted, the other
-cells schematic, typical corner), from the sign-off run of commit 0b8fa0c (`make signoff`, its folder
-build/signoff/espira kept as a copy, here RUN) and one run of thd_amp at the same commit (a bench that
-`signoff run` leaves out, since no row reads it):
+cells schematic, typical corner), from the sign-off run of commit e9b8493 (`make signoff`, its folder
+build/signoff/espira kept as a copy, here RUN) and one run of thd_amp at commit a92d35a, whose circuits
+are those of e9b8493 (a bench that `signoff run` leaves out, since no row reads it):
 
     signoff sim signoff/espira.toml thd_amp --corner tt --out build/runs/ds_thd
     python3 doc/plots.py --run build/runs/ds_thd --run RUN
