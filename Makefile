@@ -75,10 +75,9 @@ crossings: netlist layout
 test:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-# The README's test command: the tests, then the whole sign-off, then the pending list. signoff runs a
-# bench a core, so each command bench keeps to one ngspice process.
+# The README's test command: the tests, then the whole sign-off, then the pending list.
 ci: test netlist layout
-	ESPIRA_JOBS=1 signoff run signoff/espira.toml
+	signoff run signoff/espira.toml
 	signoff run signoff/c4_core.toml
 	@echo "--- signoff/pending: what is not met or not built yet ---"
 	@cat signoff/pending

@@ -1,9 +1,10 @@
 """The datasheet's transistor figures as PNGs in doc/, drawn from sign-off run folders.
 
 The committed PNGs were made by these commands, from the project's root (c4_core extracted, the other
-cells schematic, typical corner), from the sign-off run of commit e9b8493 (`make signoff`, its folder
-build/signoff/espira kept as a copy, here RUN) and one run of thd_amp at commit a92d35a, whose circuits
-are those of e9b8493 (a bench that `signoff run` leaves out, since no row reads it):
+cells schematic, tt, and the follower also at slow_cold and fast_hot), from the sign-off run of commit
+e9b8493 (`make signoff`, its folder build/signoff/espira kept as a copy, here RUN) and one run of
+thd_amp at commit a92d35a, whose circuits are those of e9b8493 (a bench that `signoff run` leaves out,
+since no row reads it):
 
     signoff sim signoff/espira.toml thd_amp --corner tt --out build/runs/ds_thd
     python3 doc/plots.py --run build/runs/ds_thd --run RUN
@@ -279,7 +280,7 @@ def plot_follower(runs: list[Path], out: Path) -> None:
     ax.set_ylabel("v(out) / v(in) (dB)")
     ax.grid(True, which="both", alpha=0.3)
     ax.legend(fontsize=7, loc="lower left", frameon=False)
-    save(plt, fig, ax, "Follower response into 13.45 pF (solid) and 1 pF (dashed); thin: slow_cold, fast_hot",
+    save(plt, fig, ax, "Follower into 13.45 pF (solid) and 1 pF (dashed), thin: other corners",
          label(run, "follower", "tt, slow_cold, fast_hot", folder), out / "follower_response.png")
 
 
