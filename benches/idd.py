@@ -6,13 +6,11 @@ point). The 4 kHz code of range 0 gives idd_4k_ua, where the followers run at a 
 range-1 bias. The reference current comes from the bench's own source, not from Vdd, so it is not
 counted."""
 
-from concurrent.futures import ThreadPoolExecutor
-
 import numpy as np
 
 from espira.bench import figure, main, note
-from espira.search import searcher
-from espira.sim import SimulationError, corner, jobs, transient
+from espira.search import measure_targets
+from espira.sim import SimulationError, corner, transient
 
 TSTOP = 5e-3
 TSTEP = 5e-6
@@ -38,11 +36,7 @@ def run():
     c = corner()
     if abs(c.vdd - 1.2) > 1e-9 or abs(c.temp - 27.0) > 1e-9:
         raise SimulationError(f"idd runs at 1.2 V and 27 C; this run is at {c.vdd} V and {c.temp} C")
-    search = searcher(c, "search")
-    codes = {tag: search.q_nearest_2(*TARGETS[tag][:2]) for tag in TARGETS}
-    with ThreadPoolExecutor(max_workers=min(jobs(), len(TARGETS))) as pool:
-        futures = {tag: pool.submit(measure, c, tag, code, bp.f0_hz) for tag, (code, bp) in codes.items()}
-        results = {tag: fut.result() for tag, fut in futures.items()}
+    results = measure_targets(c, {tag: TARGETS[tag][:2] for tag in TARGETS}, measure)
     for tag in TARGETS:
         figure(TARGETS[tag][2], results[tag])
 

@@ -7,12 +7,11 @@ review of the first cut, R2). One argument (4k, 8k or 64k) runs that target alon
 from a window of whole periods after at least 10 periods of settling."""
 
 import sys
-from concurrent.futures import ThreadPoolExecutor
 
 from espira.bench import figure, main, note
 from espira.extract import thd_db
-from espira.search import searcher
-from espira.sim import SimulationError, corner, jobs, transient
+from espira.search import measure_targets
+from espira.sim import SimulationError, corner, transient
 
 VIN_PP = 0.020      # differential, peak to peak
 SETTLE = 12         # periods before the window (the specification asks for at least 10)
@@ -40,11 +39,7 @@ def run():
     tags = sys.argv[1:] or list(TARGETS)
     if any(tag not in TARGETS for tag in tags) or len(tags) > 1 and sys.argv[1:]:
         raise SimulationError(f"unknown argument {sys.argv[1:]}; give one of {list(TARGETS)} or none")
-    search = searcher(c, "search")
-    codes = {tag: search.q_nearest_2(*TARGETS[tag][:2]) for tag in tags}
-    with ThreadPoolExecutor(max_workers=min(jobs(), len(tags))) as pool:
-        futures = {tag: pool.submit(measure, c, tag, code, bp.f0_hz) for tag, (code, bp) in codes.items()}
-        results = {tag: fut.result() for tag, fut in futures.items()}
+    results = measure_targets(c, {tag: TARGETS[tag][:2] for tag in tags}, measure)
     for tag in tags:
         figure(TARGETS[tag][2], results[tag])
 

@@ -12,11 +12,12 @@ whole widened window.
 from __future__ import annotations
 
 import os
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from .blocks import at_temperature, build
 from .extract import Bandpass, nearest, within
-from .sim import Code, Corner, SimulationError, sweep
+from .sim import Code, Corner, SimulationError, jobs, sweep
 
 WINDOW = 0.10
 # The model's largest f0 error against the transistors over both ranges and the three corners was
@@ -154,6 +155,16 @@ def searcher(c: Corner, tag: str, log=print, temp: float | None = None, full: bo
     """A code search of this run: the model at the run's corner (at temp, where given), then the search."""
     model = model_figures(c, c.folder / f"{tag}_model", lambda s: log(f"# model: {s}"), temp)
     return CodeSearch(c.folder / tag, model, temp, log, full)
+
+
+def measure_targets(c: Corner, targets: dict, measure) -> dict:
+    """The Q-nearest-2 code of each target {tag: (f0 in Hz, range)}, found on one model, then
+    measure(c, tag, code, f0) of every code side by side: {tag: what measure returned}."""
+    search = searcher(c, "search")
+    codes = {tag: search.q_nearest_2(target, rng) for tag, (target, rng) in targets.items()}
+    with ThreadPoolExecutor(max_workers=min(jobs(), len(codes))) as pool:
+        futures = {tag: pool.submit(measure, c, tag, code, bp.f0_hz) for tag, (code, bp) in codes.items()}
+        return {tag: fut.result() for tag, fut in futures.items()}
 
 
 def q_nearest_2(target: float, rng: int, c: Corner, tag: str, log=print) -> tuple[Code, Bandpass]:
