@@ -808,6 +808,8 @@ bench runs 81 cases. The rows hold the figures that the sign-off already judges:
 | dac | bias_ref, dac_i1, dac_i4 | I1 and I4 at code 0 | at least 1.0 nA |
 | gain_foot | the channel | peak gain of the 1 kHz and 8 kHz Q-nearest-2 codes | 10 to 14 dB |
 | follower | out_buffer in the channel | phase margin of the follower's own loop | at least 45 degrees |
+| follower | out_buffer in the channel | margin and peaking into 1 pF, -3 dB into 13.45 pF in range 0 | 45 degrees, 1 dB, 80 kHz |
+| powerdown | the channel | current and outputs in power-down, wake-up time, vcm 1 ms after release | 20 nA, 50 mV, 2.5 ms, 2 mV |
 
 The configuration is not named espira.toml, because signoff applies the rows of signoff/pending to
 every configuration of that file name. A first run at commit ac2c084 (without the follower, the
