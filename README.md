@@ -101,7 +101,10 @@ The table is the output of `python3 doc/results_table.py` on that run. The thinn
   0.084 dB (design notes, MF's drain split from x).
 
 `make crossings` runs each block's shortest bench at the 81 crossings of process, passive corner,
-temperature and supply, outside CI. Its results are in the design notes, section 'Crossings'.
+temperature and supply, outside CI. Its results are in the design notes, section 'Crossings'. At
+commit 50f44e0 every case of core_f0, dac, gain_foot and follower met its rows. powerdown met them
+in the 18 cases that finished, and the run was stopped where its transient stalled in the simulator.
+The power-down rows at the crossings stay on the pending list.
 
 The datasheet (`doc/datasheet.md`) gives these rows with the code tables, the plots and the limits of
 use.
@@ -180,8 +183,9 @@ use.
 
 One bench at one corner while designing: `make sim BENCH=gain CORNER=tt` (that is
 `signoff sim signoff/espira.toml gain --corner tt`). Each block's shortest bench at the 81 crossings
-of process, passive corner, temperature and supply, outside CI: `make crossings` (about 15 minutes on
-4 cores).
+of process, passive corner, temperature and supply, outside CI: `make crossings` (CROSSINGS_JOBS=8 for
+every core). Its last run finished every case but the power-down ones, which stall in the simulator
+at some crossings (design notes, Crossings).
 
 A code for a wanted f0 and Q, from the model's map of a corner, with the transistors' figures of that
 code beside it: `python3 -m espira.choose --f0 4000 --q 2 --corner tt --simulate`. One code on the

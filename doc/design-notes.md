@@ -742,6 +742,21 @@ What the model leaves out, each below 0.3% of f0 by its size:
   its codes are unchanged.
 - Not done then: letting the model choose the candidates (next note).
 
+### The sign-off grew past 12 minutes with the modes
+- Failed: `make signoff` of e9b8493 took 13 min 10 s on 8 cores with nothing else running (the
+  netlists, the layout, 10 min 58 s for the channel's rows, 2 min for its faults, then c4_core),
+  against 7 min 16 s for the whole `.ci/run` of 41c1804. The channel's sign-off used 88 CPU-minutes.
+- Cause: new benches and faults. powerdown takes about 108 CPU-seconds a corner (four transients),
+  its fault runs it again at every corner, and the fault follower_range_switch_on runs idd again.
+  thd and idd gained a code each, and follower a second load.
+- Tried: thd with its three codes and idd with its two on one model each (8 fewer model builds a
+  sign-off), which changed the wall time by under 2%. One ngspice process a command bench in CI
+  (ESPIRA_JOBS=1) cut the CPU time to 83 minutes but made the channel's rows take 12 min (qrange at
+  slow_cold alone 434 s), so the clean-clone run took 14 min 32 s. Shorter power-down spells saved
+  15% of that bench only and moved its tt figure, so they were not kept.
+- Not mended: the long searches (coverage, qrange, drift, gain) set the time, as before, and the
+  CPU time sets the wall time on 8 cores.
+
 ### The datasheet's diagonal table lost its source when coverage became a command
 - Failed: `python3 doc/maps.py --run ... --table` on the sign-off run of 0b8fa0c stopped with "post.log
   is missing".
@@ -866,6 +881,34 @@ code 0 keeps 11% above the 1 nA rule. Note that the deck feeds an ideal 100 nA P
 margin covers the mirrors and the DACs but not the reference's own spread or mismatch. The I4 off-leg
 share reads slightly negative in some cases (-0.002% at worst), since it is the difference of two
 nearly equal currents.
+
+### The run of commit 50f44e0, stopped in the power-down cases
+`make crossings CROSSINGS_JOBS=8` at commit 50f44e0, 2026-12-24 (c4_core extracted, the other blocks
+schematic). Its first four benches finished all 81 cases, the last of them 8 minutes in, and every
+case met its row. The figures below are the worst case of each row, read from each case's log,
+because the run was stopped after 41 minutes and signoff wrote no report:
+
+| row | worst case | figure | limit |
+|---|---|---|---|
+| core_f0_code0 | ss, bcs, 0 C, 1.32 V | 948.5 Hz | 1000 Hz |
+| offleg_i1, offleg_i4, offleg_range | ff, wcs, 70 C, 1.32 V | 0.220%, 0.169%, 0.0087% | 1% |
+| i1_code0, i4_code0 | ss, bcs, 0 C, 1.08 V; ff, bcs, 0 C, 1.08 V | 1.114 nA, 1.427 nA | 1 nA |
+| foot_gain_min, foot_gain_max | ss, wcs, 0 C, 1.08 V; tt, typ, 70 C, 1.32 V | 10.55 dB, 13.46 dB | 10 and 14 dB |
+| follower_loop_pm | ff, bcs, 0 C, 1.32 V | 93.6 deg | 45 deg |
+| m3_follower_pm_1pf, m3_follower_peaking_1pf | ff, bcs, 0 C, 1.32 V | 65.4 deg, 0.32 dB | 45 deg, 1 dB |
+| m3_follower_bw_r0 | ff, wcs, 70 C, 1.08 V | 89.7 kHz | 80 kHz |
+
+powerdown finished 18 of its 81 cases, all at ss (bcs, typ and wcs), and each met its rows: at most
+0.76 nA in power-down (wcs, 70 C, 1.32 V), outputs within 0.5 uV of vss, wake-up at most 1.42 ms
+(wcs, 0 C, 1.2 V) and vcm within 3.4 uV of its settled value. One case (typ, 70 C, 1.32 V) ran one
+release again with a smaller step. The transient of code 31 of range 1 after 2 ms of power-down did
+not finish in four cases at 1.32 V (typ and wcs, 0 and 27 C): after 13 to 28 minutes it was still
+running, without the error that the bench runs again. A scratch run of one of them (wcs, 27 C,
+1.32 V, the bench's deck with `ngspice -b`) finished in 38 s with a largest step of 5 us, while steps
+of 1 and 2 us, and a 10 us edge, were still running after 240 s. The run was stopped there, and the
+other 63 power-down cases (ss, bcs at 70 C, and every tt and ff case) were not run. The stall is in
+the simulator's step control, not in the channel, but the power-down rows at those crossings are
+not shown, so they stay on the pending list.
 
 ### The 2 kHz window's low-Q codes at the crossings of fast_hot
 dr9_q09_2k holds at its limit of 2 at fast_hot, so qrange ran once more at the crossings of that
