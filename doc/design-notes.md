@@ -755,7 +755,9 @@ What the model leaves out, each below 0.3% of f0 by its size:
   slow_cold alone 434 s), so the clean-clone run took 14 min 32 s. Shorter power-down spells saved
   15% of that bench only and moved its tt figure, so they were not kept.
 - Not mended: the long searches (coverage, qrange, drift, gain) set the time, as before, and the
-  CPU time sets the wall time on 8 cores.
+  CPU time sets the wall time on 8 cores. `.ci/run` on a clean clone of 5723204 with an empty HOME
+  and nothing else running took 13 min 33 s (the channel's rows 674 s, its faults 123 s, 88
+  CPU-minutes), and every figure equalled the sign-off run of e9b8493.
 
 ### The datasheet's diagonal table lost its source when coverage became a command
 - Failed: `python3 doc/maps.py --run ... --table` on the sign-off run of 0b8fa0c stopped with "post.log
