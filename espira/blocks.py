@@ -67,44 +67,70 @@ def _check_temperature(c, seen: list[float], what: str) -> None:
 
 # ---- 1. bias and DACs ------------------------------------------------------------------------------------
 
+def _bit_source(k: int, vdd: float) -> str:
+    """Bit k of the swept code on node b<k>: vdd where the bit is set (code read from the node code)."""
+    return (f"Bb{k} b{k} 0 V = {vdd}*(floor(v(code)/{2 ** k}+0.01) - 2*floor(v(code)/{2 ** (k + 1)}+0.005))")
+
+
+def _dac_circuit(c, bits: list[str]) -> list[str]:
+    return [block_head(c, "model: bias_ref and both DACs, outputs held"),
+            "Bref 0 ibias I = 100n*(temper+273.15)/300.15",
+            "Vrng rng 0 0", *bits,
+            "Vpd pd 0 0", "Xbr vdd 0 ibias rng pd vbp1 vbp4 vbpb vcm vbnb bias_ref",
+            "Xd1 vdd 0 vbp1 b0 b1 b2 b3 b4 outp outn dac_i1",
+            "Xd4 vdd 0 vbp4 b0 b1 b2 b3 b4 tail cmta cmtb dac_i4",
+            "Vop outp 0 0.5", "Von outn 0 0.5", "Vt tail 0 0.7", "Va cmta 0 0.6", "Vb cmtb 0 0.6",
+            "* the difference of the two I1 output currents, as a voltage (1 V per nA) for .noise",
+            "Hdp hd1 0 Vop 1e9", "Hdn hd hd1 Von -1e9"]
+
+
+DAC_VECTORS = {"i1p": "i(vop)", "i1n": "i(von)", "i4t": "i(vt)", "i4a": "i(va)", "i4b": "i(vb)", "vcm": "v(vcm)"}
+
+
 def dac_currents(c, hold: dict[int, dict[str, float]], folder: Path, noise_code=None) -> dict:
     """Every code's DAC currents in each range: {rng: {'i1p': [...], 'i1n', 'i4t', 'i4a', 'i4b', 'vcm'}}
     (A, V), the outputs held at hold[rng] (vx, vs, cmt). With noise_code, also the density of the
-    difference of the two I1 outputs' noise currents at that code (A^2/Hz at 100 Hz to 100 kHz)."""
-    lines = [block_head(c, "model: bias_ref and both DACs, outputs held"),
-             "Bref 0 ibias I = 100n*(temper+273.15)/300.15",
-             "Vrng rng 0 0", *[f"Vb{k} b{k} 0 0" for k in range(BITS)],
-             "Vpd pd 0 0", "Xbr vdd 0 ibias rng pd vbp1 vbp4 vbpb vcm vbnb bias_ref",
-             "Xd1 vdd 0 vbp1 b0 b1 b2 b3 b4 outp outn dac_i1",
-             "Xd4 vdd 0 vbp4 b0 b1 b2 b3 b4 tail cmta cmtb dac_i4",
-             "Vop outp 0 0.5", "Von outn 0 0.5", "Vt tail 0 0.7", "Va cmta 0 0.6", "Vb cmtb 0 0.6",
-             "* the difference of the two I1 output currents, as a voltage (1 V per nA) for .noise",
-             "Hdp hd1 0 Vop 1e9", "Hdn hd hd1 Von -1e9",
-             *control(c)]
-    keys = ["i(vop)", "i(von)", "i(vt)", "i(va)", "i(vb)", "v(vcm)", "v(tsense)"]
+    difference of the two I1 outputs' noise currents at that code (A^2/Hz at 100 Hz to 100 kHz).
+
+    Each range is one DC sweep of the code: the bits come from a swept source through B-sources, and
+    each code starts from the last code's solution. A fresh operating point at each code ran into gmin
+    stepping at every other code and took three times as long (design notes)."""
+    lines = [*_dac_circuit(c, [_bit_source(k, c.vdd) for k in range(BITS)]), "Vcode code 0 0",
+             *control(c), "set filetype=binary"]
     for rng in (0, 1):
         h = hold[rng]
         lines += [f"alter vrng dc = {c.vdd * rng}", f"alter vop dc = {h['vx']}", f"alter von dc = {h['vx']}",
-                  f"alter vt dc = {h['vs']}", f"alter va dc = {h['cmt']}", f"alter vb dc = {h['cmt']}"]
-        for n in range(32):
-            lines += _bits("b", n, c.vdd) + ["op", *[f"print {k}" for k in keys]]
+                  f"alter vt dc = {h['vs']}", f"alter va dc = {h['cmt']}", f"alter vb dc = {h['cmt']}",
+                  "dc vcode 0 31 1", f"write dac_r{rng}.raw v(code) {' '.join(DAC_VECTORS.values())} "
+                  "v(tsense) v(b0) v(b1) v(b2) v(b3) v(b4)", "destroy all"]
     lines += [".endc", ".end", ""]
-    out = run_deck("\n".join(lines), folder, "dac")
-    rows = _parse_prints(out, keys, "the DAC simulation")
-    if len(rows) != 64:
-        raise SimulationError(f"the DAC simulation printed {len(rows)} operating points, not 64")
-    _check_temperature(c, [r["v(tsense)"] for r in rows], "the DAC simulation")
+    run_deck("\n".join(lines), folder, "dac")
     result = {}
     for rng in (0, 1):
-        part = rows[32 * rng: 32 * rng + 32]
-        result[rng] = {"i1p": [r["i(vop)"] for r in part], "i1n": [r["i(von)"] for r in part],
-                       "i4t": [r["i(vt)"] for r in part], "i4a": [r["i(va)"] for r in part],
-                       "i4b": [r["i(vb)"] for r in part], "vcm": [r["v(vcm)"] for r in part]}
+        try:
+            plot = read_raw(folder / f"dac_r{rng}.raw")[-1]
+            got = {k: np.asarray(plot[v]).real for k, v in DAC_VECTORS.items()}
+            tsense = np.asarray(plot["v(tsense)"]).real
+            code = np.asarray(plot["v(code)"]).real
+            bits = [np.asarray(plot[f"v(b{k})"]).real for k in range(BITS)]
+        except (OSError, RawFileError, IndexError, KeyError) as err:
+            raise SimulationError(f"no DAC sweep of range {rng}: {err}") from err
+        if len(code) != 32 or np.any(np.abs(code - np.arange(32)) > 1e-6):
+            raise SimulationError(f"the DAC sweep of range {rng} ran {len(code)} codes, not 0 to 31")
+        word = sum(np.rint(b / c.vdd).astype(int) << k for k, b in enumerate(bits))
+        if np.any(word != np.arange(32)):
+            raise SimulationError(f"the DAC sweep of range {rng} set the bits {list(word)}, not 0 to 31")
+        _check_temperature(c, list(tsense), "the DAC simulation")
+        # bias_ref does not see the code: one vcm for every code, or the sweep left the loop's state
+        if np.ptp(got["vcm"]) > 1e-4:
+            raise SimulationError(f"vcm moved by {1e3 * np.ptp(got['vcm']):.3f} mV over the codes of range {rng}")
+        result[rng] = {k: [float(x) for x in v] for k, v in got.items()}
         for k in ("i1p", "i1n", "i4t", "i4a", "i4b"):
             if min(result[rng][k]) <= 0:
                 raise SimulationError(f"the DAC simulation gave a current of {min(result[rng][k])} A at {k}, range {rng}")
     if noise_code is not None:
-        result["noise"] = _dac_noise(c, hold, noise_code, folder, "\n".join(lines[:lines.index(".control")]))
+        circuit = "\n".join(_dac_circuit(c, [f"Vb{k} b{k} 0 0" for k in range(BITS)]))
+        result["noise"] = _dac_noise(c, hold, noise_code, folder, circuit)
     return result
 
 

@@ -759,6 +759,29 @@ What the model leaves out, each below 0.3% of f0 by its size:
   and nothing else running took 13 min 33 s (the channel's rows 674 s, its faults 123 s, 88
   CPU-minutes), and every figure equalled the sign-off run of e9b8493.
 
+### The DAC block of the model bench spent most of its time in gmin stepping
+- Failing case: the model bench's DAC block ran one .op per code, 64 in all, and took 29 s of its
+  deck alone at tt (7202 iterations). Each .op started from zero and fell back to gmin stepping.
+- Cause: bias_ref's loop has no initial solution near zero. Fewer gmin steps (gminsteps 10 or 0)
+  converged to wrong currents at zero state; more iterations (itl1, itl2), rshunt and nodesets did
+  not help.
+- Fix: one DC sweep of a code source a range (`dc vcode 0 31 1`), with each bit made from the code
+  by a B-source, so that each code starts from the last code's solution. The reader checks that the
+  sweep ran codes 0 to 31 and that the bits formed each code, and that vcm moved by at most 0.1 mV over
+  the codes. The DAC deck now takes 9.4 s, and the model bench at tt 44 s instead of about 83 s.
+- The model's figures moved only below their tolerances (`make tt`, tt, extracted core): dnl_i1
+  0.00145 to 0.00158 LSB, dnl_i4 0.00193 to 0.00187 LSB, noise_error 0.0164 to 0.0168%, q_error
+  0.34472 to 0.34476%. Every other figure of that run equals the sign-off run of e9b8493.
+
+### The longest bench started last
+- Failing case: in the clean-clone run of 5723204, signoff started powerdown at 533 s, after every
+  other bench of its corner, and it ran alone for 140 s at the end of the channel's rows.
+- Cause: signoff starts the benches in the order of `signoff/espira.toml`, as many at once as it has
+  jobs, and powerdown stood near the end.
+- Fix: powerdown stands right after coverage, so the three longest benches (coverage, powerdown,
+  qrange) start first. With the model bench's shorter DAC block, the durations of that run give
+  about 8 minutes for the channel's rows and a little over 1 minute for the faults.
+
 ### The datasheet's diagonal table lost its source when coverage became a command
 - Failed: `python3 doc/maps.py --run ... --table` on the sign-off run of 0b8fa0c stopped with "post.log
   is missing".
