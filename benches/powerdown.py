@@ -34,6 +34,11 @@ T_AFTER = 3e-3        # s: simulated after pd falls
 # s: the largest time step, tried in turn where ngspice stops with "timestep too small" at an edge of
 # pd (design notes, power-down)
 STEPS = (2e-6, 1e-6, 0.5e-6)
+# A: ngspice's absolute current tolerance in these transients, in place of its 1 pA. In power-down most
+# branches carry picoamperes: at 1 pA each time point took about 20 iterations (tt), and at four
+# crossings of 1.32 V the step was cut without end. At 5 pA each row's figure at the three corners
+# moved by under 2% (design notes, power-down)
+ABSTOL = 5e-12
 WINDOW = 1e-3         # s: the last stretch of power-down that is averaged
 VOCM_BAND = 5e-3      # V
 VCM_ZERO = 0.1        # V: an operating point with vcm under this is the zero state
@@ -52,6 +57,7 @@ def deck(c, code, spell: str, step: float) -> str:
              ".control", "set filetype=binary", set_code(code).rstrip(),
              "op", f"print v(outp) v(outn) {VCM}",
              f"alter @vpd[pwl] = {pd_wave(c.vdd, down, up)}",
+             f"option abstol={ABSTOL:g}",
              f"tran {step / 2:g} {up + T_AFTER:g} 0 {step:g}" + (" uic" if down is None else ""),
              f"write {spell}.raw v(pd) v(outp) v(outn) {VCM} i(vdd)", ".endc", ".end", ""]
     return "\n".join(lines)

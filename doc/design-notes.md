@@ -514,6 +514,29 @@ keeps flowing into MN0. The figures below come from `signoff sim signoff/espira.
   long power-down. Code 0 of range 0 then wakes in 1.18 ms (tt), 1.41 ms (slow_cold) and 0.84 ms
   (fast_hot), against 2.5 ms. The bench takes the worse release.
 
+### Power-down spent its time in Newton iterations on picoampere branches
+- Failing case: the powerdown bench took 136 s at tt in the clean-clone run of e945f93, the last bench
+  to end. The short spell of code 0 of range 0 alone took 79 s (`ngspice -b` of the bench's deck,
+  scratch): 42869 iterations for 3413 time points, 95% of them in the 2 ms of power-down (about 20
+  iterations a point; after release about 3). At four crossings of 1.32 V (ss, typ and wcs, 0 and
+  27 C) the same spell ran for over 400 s without an end (Crossings, the run of 50f44e0).
+- Cause: in power-down most branches carry picoamperes, and ngspice's absolute current tolerance
+  of 1 pA asks each device's current to settle within it; the off and pulled-up hv devices of
+  bias_ref chattered below a picovolt on their internal nodes from one iteration to the next. A
+  larger iteration limit (itl4 4 or 100), chgtol 1e-12, trtol 20 and vntol 10 uV changed the count
+  by under 6%.
+- Fix: the bench's transients run with abstol 5 pA (scratch at tt: 6789 iterations, 16 s; 10 pA gave
+  13 s). `signoff sim signoff/espira.toml powerdown --corner tt,slow_cold,fast_hot -j 3` took 52 s
+  instead of 136 s at tt alone. Each row's figure moved by under 2% against the clean-clone run of
+  e945f93: the current 0.197623 to 0.197633 nA (tt), 0.028765 to 0.028739 nA (slow_cold), 4.93257 to
+  4.93256 nA (fast_hot); the wake-up 1.19299 to 1.19422 ms (tt), 1.41921 to 1.41924 ms (slow_cold),
+  0.866121 to 0.86682 ms (fast_hot); vcm's error, a few microvolts, by 0.6 to 9.5%; the outputs not
+  at all. A figure of a few picoamperes moves by the tolerance's size: code 0 of range 0 at tt went
+  from 42.95 to 48.22 pA (at 10 pA, 48.24 pA).
+- The four crossings that had stalled finish: `signoff sim crossings/crossings.toml powerdown
+  --corner ss_typ,ss_wcs --at temp=0,27 --at vdd=1.32 -j 4` met every row in 4 min 25 s (at most
+  0.071 nA, wake-up at most 1.426 ms, vcm within 3.6 uV).
+
 ## Start-up of vcm's loop (design review of the first cut, R3)
 
 ### Lowering gmin does not stop the first cut's loop at every corner
@@ -776,11 +799,14 @@ What the model leaves out, each below 0.3% of f0 by its size:
 ### The longest bench started last
 - Failing case: in the clean-clone run of 5723204, signoff started powerdown at 533 s, after every
   other bench of its corner, and it ran alone for 140 s at the end of the channel's rows.
-- Cause: signoff starts the benches in the order of `signoff/espira.toml`, as many at once as it has
-  jobs, and powerdown stood near the end.
-- Fix: powerdown stands right after coverage, so the three longest benches (coverage, powerdown,
-  qrange) start first. With the model bench's shorter DAC block, the durations of that run give
-  about 8 minutes for the channel's rows and a little over 1 minute for the faults.
+- First fix, which failed: powerdown's [[bench]] moved up beside coverage in `signoff/espira.toml`.
+  The clean-clone run of e945f93 (8 cores, empty HOME) still started it at 508 s, and at tt it ran
+  136 s, so the channel's rows took 644 s and the whole run 12 min 42 s.
+- Cause: signoff starts a corner's benches in the order of the rows that first use them, the locked
+  rows first, not in the order of the [[bench]] tables (read off each bench folder's first and last
+  file times in that run). powerdown's rows stood among the last of the project's.
+- Fix: powerdown's rows lead the project's own rows, so it starts next after the locked benches, and
+  its transients take a third of their time (below).
 
 ### The datasheet's diagonal table lost its source when coverage became a command
 - Failed: `python3 doc/maps.py --run ... --table` on the sign-off run of 0b8fa0c stopped with "post.log
