@@ -67,9 +67,12 @@ first step from code 0 is sqrt(4/3) in f0 along either code, inside the span of 
 Every figure below comes from one sign-off run, `make signoff` (`signoff run signoff/espira.toml`,
 every bench at every corner, then `signoff run signoff/c4_core.toml`), on commit e9b8493 in the
 project's tree, 2026-12-24. c4_core was drawn and extracted (capacitance only). The other blocks were
-schematics with estimated wire loads. Commits after e9b8493 change no circuit or bench figure (a note
-of the power-down bench, the CI job's ngspice count and documents); the clean-clone run of `.ci/run`
-that closes the work is named in its closing note.
+schematics with estimated wire loads. Commits after e9b8493 change no circuit. Two of them move bench
+figures a little: the model bench's DAC block runs as one DC sweep a range (the model's figures move
+below their tolerances), and powerdown's transients run with an absolute current tolerance of 5 pA
+(its figures move by under 2%). The design notes give both changes with their figures, under the
+model's notes and under 'Power-down'. The clean-clone run of `.ci/run` that closes the work is named
+in its closing note.
 
 Corners: tt (1.20 V, 27 C), slow_cold (ss, 1.08 V, 0 C), fast_hot (ff, 1.32 V, 70 C). Both
 supply-current rows run at 1.2 V and 27 C at each corner's process.

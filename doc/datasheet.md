@@ -35,6 +35,11 @@ Each figure also names the run that made it. There are three:
   commit a92d35a, **extracted**, on the maps of the sign-off run. Its netlists are those of the
   sign-off run as well.
 
+Later commits change no circuit. Two move bench figures a little, and this datasheet keeps the sign-off
+run's: the model bench's DAC block became one DC sweep a range (the model's figures move below their
+tolerances), and powerdown's transients run with an absolute current tolerance of 5 pA (its figures
+move by under 2%). The design notes give both with their figures.
+
 ## 1. Pins
 
 | pin | kind | what it is |
