@@ -44,7 +44,7 @@ PYTHON_EXE ?= python3
 
 layout: build/layout/c4_core.mag
 
-build/layout/c4_core.mag: layout/c4_core.tcl design/c4_core.sch
+build/layout/c4_core.mag: layout/c4_core.tcl layout/draw.tcl design/c4_core.sch
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/c4_core.tcl </dev/null
 	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
 

@@ -21,9 +21,9 @@ Vb1 b1 0 0
 Vb2 b2 0 0
 Vb3 b3 0 0
 Vb4 b4 0 0
-Xbr vdd 0 ibias rng pd vbp1 vbp4 vbpb vcm vbnb bias_ref
-Xd1 vdd 0 vbp1 b0 b1 b2 b3 b4 outp outn dac_i1
-Xd4 vdd 0 vbp4 b0 b1 b2 b3 b4 tail cmta cmtb dac_i4
+Xbr vdd 0 ibias rng pd vbp1 vbp4 vbpb vcm vbnb pdb bias_ref
+Xd1 vdd 0 vbp1 b0 b1 b2 b3 b4 outp outn pdb dac_i1
+Xd4 vdd 0 vbp4 b0 b1 b2 b3 b4 tail cmta cmtb pdb dac_i4
 Vop outp 0 0.55
 Von outn 0 0.55
 Vt tail 0 0.7

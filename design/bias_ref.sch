@@ -16,6 +16,7 @@ C {iopin.sym} 840 -60 0 0 {name=p7 lab=vbpb}
 C {iopin.sym} 980 -60 0 0 {name=p8 lab=vcm}
 C {iopin.sym} 1120 -60 0 0 {name=p9 lab=vbnb}
 C {iopin.sym} 1260 -60 0 0 {name=p10 lab=pd}
+C {iopin.sym} 1400 -60 0 0 {name=p11 lab=pdb}
 C {sg13g2_pr/sg13_hv_nmos.sym} 60 120 0 0 {name=MN0 l=10u w=10.06u ng=1 m=9 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 40 120 0 0 {name=l_MN0_g sig_type=std_logic lab=ibias}
 N 80 120 180 120 {lab=vss}
@@ -69,29 +70,6 @@ N 80 410 180 410 {lab=n1c}
 C {lab_pin.sym} 180 410 0 1 {name=l_MS1B_s sig_type=std_logic lab=n1c}
 T {range switch, gate rng; hv: off leak about 2
 pA at fast_hot} 290 335 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 380 0 0 {name=MP1 l=10u w=2u ng=1 m=54 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 700 380 0 0 {name=l_MP1_g sig_type=std_logic lab=vbp1}
-N 740 380 840 380 {lab=vdd}
-C {lab_pin.sym} 840 380 0 1 {name=l_MP1_b sig_type=std_logic lab=vdd}
-N 740 350 840 350 {lab=vdd}
-C {lab_pin.sym} 840 350 0 1 {name=l_MP1_s sig_type=std_logic lab=vdd}
-N 740 410 840 410 {lab=x1}
-C {lab_pin.sym} 840 410 0 1 {name=l_MP1_d sig_type=std_logic lab=x1}
-T {vbp1 diode: 54 copies of the dac_i1 unit
-(LSB1 = Iu1/3, Iu1 1.23 nA at 27 C); 54 sets
-every f0 5.6% over the first cut's 57 (grid
-of the foot, design notes); m: the kit's
-mismatch scales with m x W x L here} 950 335 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1380 380 0 0 {name=MP1S l=4u w=0.3u ng=1 m=54 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1360 380 0 0 {name=l_MP1S_g sig_type=std_logic lab=vss}
-N 1400 380 1500 380 {lab=vdd}
-C {lab_pin.sym} 1500 380 0 1 {name=l_MP1S_b sig_type=std_logic lab=vdd}
-N 1400 350 1500 350 {lab=x1}
-C {lab_pin.sym} 1500 350 0 1 {name=l_MP1S_s sig_type=std_logic lab=x1}
-N 1400 410 1500 410 {lab=vbp1}
-C {lab_pin.sym} 1500 410 0 1 {name=l_MP1S_d sig_type=std_logic lab=vbp1}
-T {54 copies of the unit series switch, gate at
-vss: the diode is built like the DAC legs} 1610 335 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2040 380 0 0 {name=MN4A l=10u w=10u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 380 0 0 {name=l_MN4A_g sig_type=std_logic lab=ibias}
 N 2060 380 2160 380 {lab=vss}
@@ -129,28 +107,6 @@ C {lab_pin.sym} 1500 610 0 1 {name=l_MS4B_d sig_type=std_logic lab=vbp4}
 N 1400 670 1500 670 {lab=n4c}
 C {lab_pin.sym} 1500 670 0 1 {name=l_MS4B_s sig_type=std_logic lab=n4c}
 T {range switch, gate rng} 1610 595 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2040 640 0 0 {name=MP4 l=10u w=2u ng=1 m=21 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2020 640 0 0 {name=l_MP4_g sig_type=std_logic lab=vbp4}
-N 2060 640 2160 640 {lab=vdd}
-C {lab_pin.sym} 2160 640 0 1 {name=l_MP4_b sig_type=std_logic lab=vdd}
-N 2060 610 2160 610 {lab=vdd}
-C {lab_pin.sym} 2160 610 0 1 {name=l_MP4_s sig_type=std_logic lab=vdd}
-N 2060 670 2160 670 {lab=x4}
-C {lab_pin.sym} 2160 670 0 1 {name=l_MP4_d sig_type=std_logic lab=x4}
-T {vbp4 diode: 21 copies of the dac_i4 double
-unit (2 LSB4, the step of each 2 I4 output):
-Iu4 = 3 LSB4 = 1.58 nA, Iu4/Iu1 = 27/21 x
-54/57 = 1.218 times the first cut's ratio} 2270 595 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 60 900 0 0 {name=MP4S l=4u w=0.3u ng=1 m=21 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 40 900 0 0 {name=l_MP4S_g sig_type=std_logic lab=vss}
-N 80 900 180 900 {lab=vdd}
-C {lab_pin.sym} 180 900 0 1 {name=l_MP4S_b sig_type=std_logic lab=vdd}
-N 80 870 180 870 {lab=x4}
-C {lab_pin.sym} 180 870 0 1 {name=l_MP4S_s sig_type=std_logic lab=x4}
-N 80 930 180 930 {lab=vbp4}
-C {lab_pin.sym} 180 930 0 1 {name=l_MP4S_d sig_type=std_logic lab=vbp4}
-T {21 copies of the unit series switch, gate at
-vss} 290 855 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1380 900 0 0 {name=MPB l=2u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1360 900 0 0 {name=l_MPB_g sig_type=std_logic lab=vbpb}
 N 1400 900 1500 900 {lab=vdd}
@@ -398,24 +354,6 @@ N 80 3250 180 3250 {lab=nst}
 C {lab_pin.sym} 180 3250 0 1 {name=l_MSST_s sig_type=std_logic lab=nst}
 T {power-down switch of the start-up leg: with
 vcm at vss it would draw from vdd} 290 3175 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 720 3220 0 0 {name=MUP1 l=1u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 700 3220 0 0 {name=l_MUP1_g sig_type=std_logic lab=pdb}
-N 740 3220 840 3220 {lab=vdd}
-C {lab_pin.sym} 840 3220 0 1 {name=l_MUP1_b sig_type=std_logic lab=vdd}
-N 740 3190 840 3190 {lab=vdd}
-C {lab_pin.sym} 840 3190 0 1 {name=l_MUP1_s sig_type=std_logic lab=vdd}
-N 740 3250 840 3250 {lab=vbp1}
-C {lab_pin.sym} 840 3250 0 1 {name=l_MUP1_d sig_type=std_logic lab=vbp1}
-T {vbp1 to vdd in power-down} 950 3175 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1380 3220 0 0 {name=MUP4 l=1u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1360 3220 0 0 {name=l_MUP4_g sig_type=std_logic lab=pdb}
-N 1400 3220 1500 3220 {lab=vdd}
-C {lab_pin.sym} 1500 3220 0 1 {name=l_MUP4_b sig_type=std_logic lab=vdd}
-N 1400 3190 1500 3190 {lab=vdd}
-C {lab_pin.sym} 1500 3190 0 1 {name=l_MUP4_s sig_type=std_logic lab=vdd}
-N 1400 3250 1500 3250 {lab=vbp4}
-C {lab_pin.sym} 1500 3250 0 1 {name=l_MUP4_d sig_type=std_logic lab=vbp4}
-T {vbp4 to vdd in power-down} 1610 3175 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2040 3220 0 0 {name=MUPB l=1u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 3220 0 0 {name=l_MUPB_g sig_type=std_logic lab=pdb}
 N 2060 3220 2160 3220 {lab=vdd}

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -80 -10 80 -10 {}
-L 4 -80 190 80 190 {}
-L 4 -80 -10 -80 190 {}
-L 4 80 -10 80 190 {}
+L 4 -80 210 80 210 {}
+L 4 -80 -10 -80 210 {}
+L 4 80 -10 80 210 {}
 B 5 -102.5 7.5 -97.5 12.5 {name=vdd dir=inout}
 L 4 -100 10 -80 10 {}
 T {vdd} -75 4 0 0 0.2 0.2 {}
@@ -41,5 +41,8 @@ T {vcm} 72 144 0 1 0.2 0.2 {}
 B 5 97.5 167.5 102.5 172.5 {name=vbnb dir=inout}
 L 4 80 170 100 170 {}
 T {vbnb} 72 164 0 1 0.2 0.2 {}
+B 5 97.5 187.5 102.5 192.5 {name=pdb dir=inout}
+L 4 80 190 100 190 {}
+T {pdb} 72 184 0 1 0.2 0.2 {}
 T {@symname} -60 -30 0 0 0.25 0.25 {}
-T {@name} -60 195 0 0 0.2 0.2 {}
+T {@name} -60 215 0 0 0.2 0.2 {}

@@ -16,6 +16,7 @@ C {iopin.sym} 840 -60 0 0 {name=p7 lab=b3}
 C {iopin.sym} 980 -60 0 0 {name=p8 lab=b4}
 C {iopin.sym} 1120 -60 0 0 {name=p9 lab=outp}
 C {iopin.sym} 1260 -60 0 0 {name=p10 lab=outn}
+C {iopin.sym} 1400 -60 0 0 {name=p11 lab=pdb}
 C {sg13g2_pr/sg13_hv_pmos.sym} 60 120 0 0 {name=MIP0 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 40 120 0 0 {name=l_MIP0_g sig_type=std_logic lab=b0}
 N 80 120 180 120 {lab=vdd}
@@ -437,3 +438,35 @@ C {lab_pin.sym} 3500 1900 0 1 {name=l_Cwb4_b sig_type=std_logic lab=vss}
 T {Cwb4: estimated wire load
 inverter to both outputs'
 switches, 100 um} 3530 1830 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 60 2160 0 0 {name=MP1 l=10u w=2u ng=1 m=54 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 40 2160 0 0 {name=l_MP1_g sig_type=std_logic lab=vbp1}
+N 80 2160 180 2160 {lab=vdd}
+C {lab_pin.sym} 180 2160 0 1 {name=l_MP1_b sig_type=std_logic lab=vdd}
+N 80 2130 180 2130 {lab=vdd}
+C {lab_pin.sym} 180 2130 0 1 {name=l_MP1_s sig_type=std_logic lab=vdd}
+N 80 2190 180 2190 {lab=x1}
+C {lab_pin.sym} 180 2190 0 1 {name=l_MP1_d sig_type=std_logic lab=x1}
+T {vbp1 diode: 54 copies of the dac_i1 unit
+(LSB1 = Iu1/3, Iu1 1.23 nA at 27 C); 54 sets
+every f0 5.6% over the first cut's 57 (grid
+of the foot, design notes); m: the kit's
+mismatch scales with m x W x L here} 290 2115 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 720 2160 0 0 {name=MP1S l=4u w=0.3u ng=1 m=54 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 700 2160 0 0 {name=l_MP1S_g sig_type=std_logic lab=vss}
+N 740 2160 840 2160 {lab=vdd}
+C {lab_pin.sym} 840 2160 0 1 {name=l_MP1S_b sig_type=std_logic lab=vdd}
+N 740 2130 840 2130 {lab=x1}
+C {lab_pin.sym} 840 2130 0 1 {name=l_MP1S_s sig_type=std_logic lab=x1}
+N 740 2190 840 2190 {lab=vbp1}
+C {lab_pin.sym} 840 2190 0 1 {name=l_MP1S_d sig_type=std_logic lab=vbp1}
+T {54 copies of the unit series switch, gate at
+vss: the diode is built like the DAC legs} 950 2115 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1380 2160 0 0 {name=MUP1 l=1u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1360 2160 0 0 {name=l_MUP1_g sig_type=std_logic lab=pdb}
+N 1400 2160 1500 2160 {lab=vdd}
+C {lab_pin.sym} 1500 2160 0 1 {name=l_MUP1_b sig_type=std_logic lab=vdd}
+N 1400 2130 1500 2130 {lab=vdd}
+C {lab_pin.sym} 1500 2130 0 1 {name=l_MUP1_s sig_type=std_logic lab=vdd}
+N 1400 2190 1500 2190 {lab=vbp1}
+C {lab_pin.sym} 1500 2190 0 1 {name=l_MUP1_d sig_type=std_logic lab=vbp1}
+T {vbp1 to vdd in power-down} 1610 2115 0 0 0.25 0.25 {}

@@ -41,5 +41,8 @@ T {outp} 72 164 0 1 0.2 0.2 {}
 B 5 97.5 187.5 102.5 192.5 {name=outn dir=inout}
 L 4 80 190 100 190 {}
 T {outn} 72 184 0 1 0.2 0.2 {}
+B 5 -102.5 167.5 -97.5 172.5 {name=pdb dir=inout}
+L 4 -100 170 -80 170 {}
+T {pdb} -75 164 0 0 0.2 0.2 {}
 T {@symname} -60 -30 0 0 0.25 0.25 {}
 T {@name} -60 215 0 0 0.2 0.2 {}

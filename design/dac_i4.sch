@@ -17,6 +17,7 @@ C {iopin.sym} 980 -60 0 0 {name=p8 lab=b4}
 C {iopin.sym} 1120 -60 0 0 {name=p9 lab=tail}
 C {iopin.sym} 1260 -60 0 0 {name=p10 lab=cmta}
 C {iopin.sym} 1400 -60 0 0 {name=p11 lab=cmtb}
+C {iopin.sym} 1540 -60 0 0 {name=p12 lab=pdb}
 C {sg13g2_pr/sg13_hv_pmos.sym} 60 120 0 0 {name=MIP0 l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 40 120 0 0 {name=l_MIP0_g sig_type=std_logic lab=b0}
 N 80 120 180 120 {lab=vdd}
@@ -577,3 +578,34 @@ C {lab_pin.sym} 4000 2420 0 1 {name=l_Cwb4_b sig_type=std_logic lab=vss}
 T {Cwb4: estimated wire load
 inverter to three outputs'
 switches, 150 um} 4030 2350 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 60 2680 0 0 {name=MP4 l=10u w=2u ng=1 m=21 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 40 2680 0 0 {name=l_MP4_g sig_type=std_logic lab=vbp4}
+N 80 2680 180 2680 {lab=vdd}
+C {lab_pin.sym} 180 2680 0 1 {name=l_MP4_b sig_type=std_logic lab=vdd}
+N 80 2650 180 2650 {lab=vdd}
+C {lab_pin.sym} 180 2650 0 1 {name=l_MP4_s sig_type=std_logic lab=vdd}
+N 80 2710 180 2710 {lab=x4}
+C {lab_pin.sym} 180 2710 0 1 {name=l_MP4_d sig_type=std_logic lab=x4}
+T {vbp4 diode: 21 copies of the dac_i4 double
+unit (2 LSB4, the step of each 2 I4 output):
+Iu4 = 3 LSB4 = 1.58 nA, Iu4/Iu1 = 27/21 x
+54/57 = 1.218 times the first cut's ratio} 290 2635 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 720 2680 0 0 {name=MP4S l=4u w=0.3u ng=1 m=21 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 700 2680 0 0 {name=l_MP4S_g sig_type=std_logic lab=vss}
+N 740 2680 840 2680 {lab=vdd}
+C {lab_pin.sym} 840 2680 0 1 {name=l_MP4S_b sig_type=std_logic lab=vdd}
+N 740 2650 840 2650 {lab=x4}
+C {lab_pin.sym} 840 2650 0 1 {name=l_MP4S_s sig_type=std_logic lab=x4}
+N 740 2710 840 2710 {lab=vbp4}
+C {lab_pin.sym} 840 2710 0 1 {name=l_MP4S_d sig_type=std_logic lab=vbp4}
+T {21 copies of the unit series switch, gate at
+vss} 950 2635 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1380 2680 0 0 {name=MUP4 l=1u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1360 2680 0 0 {name=l_MUP4_g sig_type=std_logic lab=pdb}
+N 1400 2680 1500 2680 {lab=vdd}
+C {lab_pin.sym} 1500 2680 0 1 {name=l_MUP4_b sig_type=std_logic lab=vdd}
+N 1400 2650 1500 2650 {lab=vdd}
+C {lab_pin.sym} 1500 2650 0 1 {name=l_MUP4_s sig_type=std_logic lab=vdd}
+N 1400 2710 1500 2710 {lab=vbp4}
+C {lab_pin.sym} 1500 2710 0 1 {name=l_MUP4_d sig_type=std_logic lab=vbp4}
+T {vbp4 to vdd in power-down} 1610 2635 0 0 0.25 0.25 {}

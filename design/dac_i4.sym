@@ -44,5 +44,8 @@ T {cmta} 72 184 0 1 0.2 0.2 {}
 B 5 97.5 207.5 102.5 212.5 {name=cmtb dir=inout}
 L 4 80 210 100 210 {}
 T {cmtb} 72 204 0 1 0.2 0.2 {}
+B 5 -102.5 167.5 -97.5 172.5 {name=pdb dir=inout}
+L 4 -100 170 -80 170 {}
+T {pdb} -75 164 0 0 0.2 0.2 {}
 T {@symname} -60 -30 0 0 0.25 0.25 {}
 T {@name} -60 235 0 0 0.2 0.2 {}

@@ -76,9 +76,9 @@ def _dac_circuit(c, bits: list[str]) -> list[str]:
     return [block_head(c, "model: bias_ref and both DACs, outputs held"),
             "Bref 0 ibias I = 100n*(temper+273.15)/300.15",
             "Vrng rng 0 0", *bits,
-            "Vpd pd 0 0", "Xbr vdd 0 ibias rng pd vbp1 vbp4 vbpb vcm vbnb bias_ref",
-            "Xd1 vdd 0 vbp1 b0 b1 b2 b3 b4 outp outn dac_i1",
-            "Xd4 vdd 0 vbp4 b0 b1 b2 b3 b4 tail cmta cmtb dac_i4",
+            "Vpd pd 0 0", "Xbr vdd 0 ibias rng pd vbp1 vbp4 vbpb vcm vbnb pdb bias_ref",
+            "Xd1 vdd 0 vbp1 b0 b1 b2 b3 b4 outp outn pdb dac_i1",
+            "Xd4 vdd 0 vbp4 b0 b1 b2 b3 b4 tail cmta cmtb pdb dac_i4",
             "Vop outp 0 0.5", "Von outn 0 0.5", "Vt tail 0 0.7", "Va cmta 0 0.6", "Vb cmtb 0 0.6",
             "* the difference of the two I1 output currents, as a voltage (1 V per nA) for .noise",
             "Hdp hd1 0 Vop 1e9", "Hdn hd hd1 Von -1e9"]
@@ -283,7 +283,7 @@ def follower(c, rng: int, vin: float, folder: Path) -> dict:
     lines' noise moves both outputs alike and leaves it)."""
     lines = [block_head(c, f"model: the two out_buffer followers alone, range {rng}"),
              "Bref 0 ibias I = 100n*(temper+273.15)/300.15", f"Vrng rng 0 {c.vdd * rng}",
-             "Vpd pd 0 0", "Xbr vdd 0 ibias rng pd vbp1 vbp4 vbpb vcm vbnb bias_ref",
+             "Vpd pd 0 0", "Xbr vdd 0 ibias rng pd vbp1 vbp4 vbpb vcm vbnb pdb bias_ref",
              f"Vinp inp 0 dc {vin:.6g} ac 0.5", f"Vinn inn 0 dc {vin:.6g} ac -0.5",
              "Xbufp vdd 0 inp outp vbpb vbnb pd out_buffer", "Xbufn vdd 0 inn outn vbpb vbnb pd out_buffer",
              *fixture_load(), *control(c), "set filetype=binary",

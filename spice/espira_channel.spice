@@ -4,13 +4,14 @@
 * architecture plan, section 'Block diagram'. Codes and the range bit are static pins; there is no logic.
 .subckt espira_channel vdd vss inp inn outp outn ibias
 + i1b0 i1b1 i1b2 i1b3 i1b4 i4b0 i4b1 i4b2 i4b3 i4b4 rng pd
-* Reference chain: unit-current gate lines for both DACs (x8 in range 1), the followers' pull-up
-* (vbpb) and sink (vbnb) gate lines (a quarter in range 0), vcm. pd at vdd stops every current from vdd.
-Xbias vdd vss ibias rng pd vbp1 vbp4 vbpb vcm vbnb bias_ref
+* Reference chain: the unit currents of both DACs (x8 in range 1) into their diodes at vbp1 and vbp4,
+* the followers' pull-up (vbpb) and sink (vbnb) gate lines (a quarter in range 0), vcm. pd at vdd
+* stops every current from vdd, and pdb carries it to the DACs' gate-line pull-ups.
+Xbias vdd vss ibias rng pd vbp1 vbp4 vbpb vcm vbnb pdb bias_ref
 * I1 = (n1 + 3)/3 Iu1 into each vx node (an always-on part of 3 LSB legs and 5 binary bits).
-Xdac1 vdd vss vbp1 i1b0 i1b1 i1b2 i1b3 i1b4 vxp vxn dac_i1
+Xdac1 vdd vss vbp1 i1b0 i1b1 i1b2 i1b3 i1b4 vxp vxn pdb dac_i1
 * 2 I4 into the pair sources vs, and 2 I4 into each CMFB pair tail, I4 = (n4 + 3)/3 Iu4.
-Xdac4 vdd vss vbp4 i4b0 i4b1 i4b2 i4b3 i4b4 vs cmta cmtb dac_i4
+Xdac4 vdd vss vbp4 i4b0 i4b1 i4b2 i4b3 i4b4 vs cmta cmtb pdb dac_i4
 * The C4 core: two halves and the CMFB.
 Xcore vdd vss inp inn voutp voutn vxp vxn vs cmta cmtb vcm c4_core
 * PMOS followers, wells at their sources, each with shunt feedback; both sinks share vbnb. In
