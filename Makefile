@@ -1,6 +1,6 @@
 # Espira channel: netlists, simulations, sign-off and tests.
 #   make netlist                     xschem netlists of the leaf cells into build/netlist/
-#   make layout                      the drawn c4_core (Magic, layout/c4_core.tcl) into build/layout/
+#   make layout                      the drawn blocks (Magic, layout/*.tcl) into build/layout/
 #   make layout-png                  doc/c4_core_layout.png from that layout (KLayout)
 #   make tt                          every bench once at the typical corner, one signoff sim on JOBS cores
 #   make sim BENCH=gain CORNER=tt    one bench at one corner (signoff sim)
@@ -37,15 +37,17 @@ build/netlist/%.spice: design/%.sch $(wildcard design/*.sch design/*.sym)
 	@test -s $@ && grep -qi '^\.subckt $* ' $@ && ! grep -q 'IS MISSING' $@ \
 	  || { echo "xschem wrote no complete subcircuit $* into $@"; rm -f $@; exit 1; }
 
-# The drawn c4_core: Magic runs the script, which writes build/layout/c4_core.mag and the .mag of each
-# generated device (output, never committed). The script checks the dummy count of design/c4_core.sch.
+# Drawn blocks: Magic runs layout/CELL.tcl, which writes build/layout/CELL.mag and the .mag of each
+# generated device (output, never committed).
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-layout: build/layout/c4_core.mag
+LAYOUTS := $(patsubst layout/%.tcl,%,$(filter-out layout/draw.tcl,$(wildcard layout/*.tcl)))
 
-build/layout/c4_core.mag: layout/c4_core.tcl layout/draw.tcl design/c4_core.sch
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/c4_core.tcl </dev/null
+layout: $(LAYOUTS:%=build/layout/%.mag)
+
+build/layout/%.mag: layout/%.tcl layout/draw.tcl design/%.sch
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl </dev/null
 	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
 
 # The picture of the layout (KLayout's Python module renders the GDS that Magic writes from it).
@@ -61,9 +63,11 @@ BENCHES = $(shell $(PYTHON) -c "import tomllib; print(' '.join(b['name'] for b i
 tt: netlist layout
 	signoff sim signoff/espira.toml $(BENCHES) --corner tt -j $(JOBS)
 
+# The channel's configuration first, then each drawn block's own (kind analog).
+CONFIGS := signoff/espira.toml $(filter-out signoff/espira.toml signoff/%.limits.toml,$(wildcard signoff/*.toml))
+
 signoff: netlist layout
-	signoff run signoff/espira.toml
-	signoff run signoff/c4_core.toml
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # Process against passives, temperature and supply (crossings/crossings.toml), kept out of CI for its
 # length. Each command bench runs one ngspice process, and signoff CROSSINGS_JOBS runs at once (4 by
@@ -77,8 +81,7 @@ test:
 
 # The README's test command: the tests, then the whole sign-off, then the pending list.
 ci: test netlist layout
-	signoff run signoff/espira.toml
-	signoff run signoff/c4_core.toml
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 	@echo "--- signoff/pending: what is not met or not built yet ---"
 	@cat signoff/pending
 
