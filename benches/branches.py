@@ -1,10 +1,4 @@
-"""branches (design review DR-1; second review, case 1): the smallest current of any core branch at
-code 0 of range 0. The requirement: capacitors are sized so that no core branch carries less than
-1 nA at the lowest code; the worst corner is slow_cold, where the PTAT reference is 91 nA.
-
-The core's devices are found by their nets in the netlist that signoff simulates (espira.probes,
-core_roles): one device a branch in the schematic, the fingers of each branch in the extraction of
-the drawn core, whose two CMFB diodes are merged (each is read as half of their sum)."""
+"""Smallest core branch current at code 0 of range 0."""
 
 from espira.bench import figure, main, note
 from espira.extract import worst_case

@@ -1,5 +1,4 @@
-"""cm (design review DR-4): vout's common mode against vcm at code 0 of range 0 and code 31 of range 1.
-The load current spans 256:1 over codes and ranges; the CMFB must hold vout at vcm at both ends."""
+"""Output common mode against vcm at both ends of the load current."""
 
 from espira.bench import figure, main, note
 from espira.probes import net

@@ -1,11 +1,4 @@
-"""cmloop (design review DR-5): phase margin of the common-mode loop at code 0 of range 0 and code 31
-of range 1, by voltage injection (Middlebrook) at ng, the CMFB's diode output that drives both loads.
-
-Each end is its own [[bench]] (the tag as argument), so that a loop with no gain at one end does
-not void the other's figure. The probe is written into a copy of the netlist in the run folder: in c4_core the CMFB's output is
-renamed ng_drv and a source Vinj (ac 1) joins ng_drv to ng (probed_netlist). The diode drives ng at about 1/gm while
-the load gates are capacitive, so T = -v(ng_drv)/v(ng) is the loop gain. The input's AC is set to
-zero. The figures are 180 + phase(T) at |T| = 1, in degrees, and the loop gain at 1 Hz, in dB."""
+"""Phase margin of the common-mode loop, broken at ng by voltage injection."""
 
 import re
 import sys
@@ -16,6 +9,8 @@ from espira.probes import core_block, core_roles
 from espira.rawfile import read_raw
 from espira.sim import SimulationError, corner, deck_head, run_deck, set_code
 
+# Each end runs as its own [[bench]], so that a loop with no gain at one end cannot void the
+# other end's figure.
 CODES = {"r0_code0": (0, 0, 0), "r1_code31": (31, 31, 1)}
 
 
@@ -78,6 +73,7 @@ def run():
                 + f"ac dec 50 1 10e6\nwrite {tag}.raw v(xdut.xcore.ng) v(xdut.xcore.ng_drv)\n.endc\n.end\n")
         run_deck(text, folder, tag)
         plot = read_raw(folder / f"{tag}.raw")[-1]
+        # the CMFB diode drives ng at about 1/gm into capacitive gates, so this ratio is the loop gain
         t = -plot["v(xdut.xcore.ng_drv)"] / plot["v(xdut.xcore.ng)"]
         try:
             loop = phase_margin(plot.scale, t)

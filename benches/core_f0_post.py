@@ -1,9 +1,4 @@
-"""Figures of the core_f0 deck: f0, Q and peak gain of the C4 core alone at code 0 of range 0.
-
-Reads core_f0.raw (one AC plot of v(voutp) and v(voutn) for 1 V differential in) that
-benches/core_f0.sp wrote in $SIGNOFF_DIR, and extracts the bandpass figures as the specification
-defines them (espira.extract.bandpass). A missing or garbled file, or no peak in the sweep, fails the
-bench and prints no figure."""
+"""f0, Q and peak gain of the C4 core alone, from the core_f0 deck's AC sweep."""
 
 import os
 from pathlib import Path

@@ -1,4 +1,4 @@
-"""coverage: the deck benches/coverage.sp run as two ngspice processes, one a range, then its figures."""
+"""Coverage of both ranges, one ngspice process a range."""
 
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path

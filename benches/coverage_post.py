@@ -1,14 +1,4 @@
-"""Figures of the coverage deck: f0 and Q of every simulated code, the lowest and highest f0 of each
-range's diagonal, the worst miss of each range ("fully covered"), and the codes that miss: f0 not
-rising with the code along the diagonal, no bandpass peak in the sweep, or a saturated stack (design
-review DR-7): the tail DAC left with under 80 mV (where it holds 95% of its current at slow_cold) or
-vout's common mode more than 25 mV from vcm.
-
-Reads coverage_r0.raw and coverage_r1.raw (32 diagonal AC plots each, code 0 first),
-coverage_foot_r0.raw and coverage_foot_r1.raw (56 AC plots each: n1 and n4 of 0 to 7 off the
-diagonal, n1 outer), and coverage_op_r0.raw and coverage_op_r1.raw (32 operating points each) that
-benches/coverage.sp wrote in $SIGNOFF_DIR. A missing or short file, or a range with no code to judge,
-fails the bench."""
+"""Figures of the coverage deck: each range's ends, its worst miss and the codes that miss."""
 
 import os
 from pathlib import Path

@@ -1,15 +1,11 @@
-"""drift: f0 drift from 0 to 70 C of the eight Q-nearest-2 codes, at the corner's process and supply.
-
-The specification, section 'How each row is measured': drift.f0_drift_pct ("at a fixed code", which
-names no code). The eight codes of the gain row are chosen at 27 C and kept; the figure is the
-largest |f0(T) / f0(27 C) - 1| x 100 at T = 0 C and 70 C over the eight. The bench sets each
-temperature itself and prints it back from the simulator, with the PTAT reference current."""
+"""f0 drift from 0 to 70 C at the eight Q-nearest-2 codes."""
 
 from espira.bench import figure, main, note
 from espira.extract import Bandpass, worst_case
 from espira.search import EIGHT_TARGETS, full_search, searcher
 from espira.sim import SimulationError, corner, reference_at, sweep
 
+# The codes are chosen at 27 C and kept at the other temperatures.
 TEMPS = (27.0, 0.0, 70.0)
 
 

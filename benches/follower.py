@@ -1,17 +1,4 @@
-"""follower (design review B2 and M3): the output follower's own loop (out -> MF -> y -> MC -> x -> MSH ->
-out) at code 0 of range 0 and code 31 of range 1, with the channel driving the follower, into the fixture's
-C1 copy and into 1 pF. The row's figure pm_deg is the worse margin of the two codes into the fixture's
-load; pm_1pf_deg and peak_1pf_db are the worse of the two codes into 1 pF.
-
-Only Xbufp is probed, through a copy of out_buffer (out_buffer_probed) and of the top level, both
-written into the run folder. The break is at x, between the diode side (MD and MC's drain) and the
-gates of MSH, which move to xg. Neither side is low impedance against the other there:
-MSH's gates hold most of the capacitance of x, and MD drives them at 1/gm of a few Mohm. A voltage
-injection alone reads 20 to 24 degrees too much margin, so both of Middlebrook's injections are made
-at that break (Vinj in series, Iinj into x) and combined (espira.extract.double_injection). The
-follower's response is v(outp) - v(outn) over v(xdut.voutp) - v(xdut.voutn), from the same netlist
-with both probe sources at zero. The 1 pF load is one cap_cmim on each output, in the bench's own
-copy of the fixture."""
+"""The output follower's own loop and response, into the fixture's load and into 1 pF."""
 
 import re
 from concurrent.futures import ThreadPoolExecutor
@@ -25,6 +12,9 @@ from espira.probes import buffer_block, buffer_roles, dev
 from espira.rawfile import read_raw
 from espira.sim import FIXTURE, TOP, SimulationError, corner, deck_head, jobs, printed, run_deck, set_code
 
+# The loop is broken at x, between MD's side and MSH's gates, and neither side is low impedance
+# against the other there: voltage injection alone reads 20 to 24 degrees too much margin, so both
+# injections are made and combined. Only Xbufp is probed.
 CODES = {"r0_code0": (0, 0, 0), "r1_code31": (31, 31, 1)}
 INSTANCE = "xbufp"
 PROBED = "out_buffer_probed"

@@ -1,8 +1,4 @@
-"""gain: peak gain over the eight Q-nearest-2 codes, the codes within 10% of 1, 2, 4 and 8 kHz in
-range 0 and of 8, 16, 32 and 64 kHz in range 1 whose Q is nearest 2.
-
-The specification, section 'How each row is measured': gain.peak_gain_min_db and peak_gain_max_db
-("at Q of 2", which names no f0). Prints each code with its f0, Q and gain."""
+"""Peak gain at the eight Q-nearest-2 codes of 1 to 8 kHz and 8 to 64 kHz."""
 
 import sys
 

@@ -1,7 +1,4 @@
-"""headroom (second review, case 2): M4's source-drain voltage Vsd4 = Vsg1 + Vsg4 at I1 code 0 with
-I4 code 4 and 5 of range 0, the codes that give Q >= 3 near 2 kHz. Below about 0.16 V M4 leaves
-saturation and A = gm4/go, and with it Q, collapses; fast_hot is the worst corner. Code (0, 0) is
-printed too, for information; the figure is taken over I4 codes 4 and 5."""
+"""Source-drain voltage of M4 at the high-Q codes near 2 kHz."""
 
 from espira.bench import figure, main, note
 from espira.extract import worst_case

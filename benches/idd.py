@@ -1,10 +1,4 @@
-"""idd: mean supply current over the last millisecond of a 5 ms transient, at Q-nearest-2 codes with no input.
-
-The 16 kHz code of range 1 gives idd_ua (the specification, section 'How each row is measured':
-idd.idd_ua, at 1.2 V and 27 C at each corner's process, from a transient and not from an operating
-point). The 4 kHz code of range 0 gives idd_4k_ua, where the followers run at a quarter of their
-range-1 bias. The reference current comes from the bench's own source, not from Vdd, so it is not
-counted."""
+"""Mean supply current at the 16 kHz code of range 1 and the 4 kHz code of range 0."""
 
 import numpy as np
 
@@ -19,6 +13,7 @@ TARGETS = {"16k": (16000.0, 1, "idd_ua", 4.0), "4k": (4000.0, 0, "idd_4k_ua", 0.
 
 def measure(c, tag, code, f0) -> float:
     _, rng, _, limit = TARGETS[tag]
+    # the reference current comes from the bench's own source, so Vdd's current leaves it out
     plot = transient(code, 0.0, 1e3, TSTOP, TSTEP, "i(vdd)", c.folder / "tran", f"idd_{tag}")
     t, i = plot.scale, -np.real(plot["i(vdd)"])
     keep = t >= TSTOP - 1e-3

@@ -1,8 +1,4 @@
-"""loopgain (design review DR-2): A = gm4 / go at vout, go = gds4 + gds3 (the only conductances on
-vout), at code 0 and code 31 of each range, both halves. The plan asks A >= 150 at every corner.
-
-M4 and M3 of each half are found by their nets (espira.probes, core_roles): one device each in the
-schematic, the sum over their fingers in the extraction of the drawn core."""
+"""DC gain gm4/go at vout, codes 0 and 31 of each range, both halves."""
 
 from espira.bench import figure, main, note
 from espira.extract import worst_case

@@ -1,11 +1,4 @@
-"""mismatch: f0, Q and peak gain of one fixed code under device mismatch (one sample a run).
-
-The specification, section 'How each row is measured': mismatch.f0_hz, the stretch row
-f0_sigma_mismatch (30 samples at the typical corner, sigma over mean <= 3%). The code is fixed here:
-the 4 kHz code of range 0 at the typical corner, the Q-nearest-2 code that the searches choose at
-tt (CODE below names that run). signoff runs this bench once a sample, each with its
-own fixed seed; the mismatch of every separate instance (DAC unit legs, pair halves, MIM units) is
-drawn by the kit's models. No search runs here: one AC sweep of one code."""
+"""f0, Q and peak gain of one fixed code, one mismatch sample a run."""
 
 from espira.bench import figure, main, note
 from espira.sim import SimulationError, corner, sweep

@@ -1,4 +1,4 @@
-"""model: the C4 model of every code against the transistors, its gain scan and the DACs' DNL."""
+"""The C4 model against the transistors, its gain scan and the DACs' DNL."""
 
 from __future__ import annotations
 

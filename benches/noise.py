@@ -1,6 +1,4 @@
-"""noise: differential output noise of the 4 kHz code from .noise, 100 Hz to 100 kHz.
-
-The specification, section 'How each row is measured': noise.vn_uvrms (typical corner)."""
+"""Differential output noise of the 4 kHz code, 100 Hz to 100 kHz."""
 
 from espira.bench import figure, main, note
 from espira.extract import integrated_noise

@@ -1,13 +1,4 @@
-"""point: f0, Q and peak gain of one code, from one AC sweep of the whole channel.
-
-The code comes from signoff's parameters: `signoff sim signoff/espira.toml point --corner tt --at n1=3
---at n4=7 --at rng=1` (one --at for each; signoff reads commas inside one --at as a sweep of that
-parameter) sets SIGNOFF_N1, SIGNOFF_N4 and SIGNOFF_RNG, which signoff prints as 3.0, 7.0 and 1.0.
-Without them, as in a whole sign-off run, the bench simulates the fixed code of the mismatch bench
-(benches.mismatch.CODE) and says so in a note. Only some of the three given, a code that is not a
-whole number from 0 to 31, or a range other than 0 or 1, fails the bench. The figures are defined in
-the specification, section 'How each row is measured' (f0, Q, peak gain); no row of the specification
-reads them: the code chooser (espira.choose --simulate) prints them beside the model's."""
+"""f0, Q and peak gain of one code, given as signoff parameters n1, n4 and rng."""
 
 from __future__ import annotations
 
@@ -20,6 +11,7 @@ from espira.choose import pin_levels
 from espira.sim import Code, SimulationError, corner, sweep
 
 # signoff's names for the three parameters given with --at n1=.., --at n4=.., --at rng=...
+# Without parameters, as in a whole sign-off run, the mismatch bench's fixed code is simulated.
 PARAMETERS = (("n1", "SIGNOFF_N1", range(32), "a whole number from 0 to 31"),
               ("n4", "SIGNOFF_N4", range(32), "a whole number from 0 to 31"),
               ("rng", "SIGNOFF_RNG", range(2), "0 or 1"))

@@ -1,19 +1,4 @@
-"""powerdown: pd raised on the running channel and released again, at code 0 of range 0 and code 31
-of range 1.
-
-Each code runs two transients. In the first the channel runs from its operating point with pd at 0,
-pd rises at 0.1 ms and falls at 2.1 ms. A power-down of 2 ms leaves the core's nodes near their
-running levels. After a long one they have leaked away, so the second transient starts with every
-node at 0 (uic) and pd at vdd, and pd falls at 1.5 ms. Each edge of pd takes 1 us, through the
-fixture's 1 kohm.
-The settled values are those of the operating point with pd at 0. Each figure is the worst over both
-transients and both codes:
-- idd_pd_na: mean current from Vdd over the last millisecond before pd falls, nA.
-- vout_pd_mv: the higher output over that millisecond, mV above vss.
-- t_wake_ms: the time after pd falls from which the outputs' common mode stays within 5 mV of its
-  settled value, ms. One still outside at the end (3 ms after release) is printed as 3, a lower bound.
-- vcm_err_mv: |vcm - its settled value| 1 ms after pd falls, mV.
-"""
+"""Power-down and release at code 0 of range 0 and code 31 of range 1."""
 
 from concurrent.futures import ThreadPoolExecutor
 
@@ -26,18 +11,18 @@ from espira.probes import net
 from espira.rawfile import RawFileError, read_raw
 from espira.sim import SimulationError, corner, deck_head, jobs, printed, run_deck, set_code
 
+# A 2 ms power-down leaves the core's nodes near their running levels, so the second spell starts
+# from every node at 0, the state after a long power-down. Each figure is the worse of both spells
+# and both codes.
 CODES = {"r0_code0": (0, 0, 0), "r1_code31": (31, 31, 1)}
 # (pd rises, pd falls) of each transient; None: pd high from the start, every node at 0
 SPELLS = {"short": (0.1e-3, 2.1e-3), "long": (None, 1.5e-3)}
 T_EDGE = 1e-6         # s: each edge of pd
 T_AFTER = 3e-3        # s: simulated after pd falls
-# s: the largest time step, tried in turn where ngspice stops with "timestep too small" at an edge of
-# pd (design notes, power-down)
+# s: the largest time step, tried in turn where a transient stops at an edge of pd (design notes)
 STEPS = (2e-6, 1e-6, 0.5e-6)
-# A: ngspice's absolute current tolerance in these transients, in place of its 1 pA. In power-down most
-# branches carry picoamperes: at 1 pA each time point took about 20 iterations (tt), and at four
-# crossings of 1.32 V the step was cut without end. At 5 pA each row's figure at the three corners
-# moved by under 2% (design notes, power-down)
+# A, 5 pA in place of ngspice's 1 pA. In power-down most branches carry picoamperes, and at 1 pA the
+# step control stalled at some crossings of 1.32 V; the figures moved by under 2% (design notes).
 ABSTOL = 5e-12
 WINDOW = 1e-3         # s: the last stretch of power-down that is averaged
 VOCM_BAND = 5e-3      # V

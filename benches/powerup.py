@@ -1,30 +1,4 @@
-"""powerup (design review of the first cut, R3): vcm and vout's common mode 1 ms after the supply is
-ramped from the zero state, against their settled values.
-
-vcm comes from a self-biased loop in bias_ref, which has a state where every current in it is zero.
-The bench starts the whole channel with every node at 0 (uic) and ramps the supply, and with it the
-reference current, the input common mode and the code pins at 1, from 0 to the corner's vdd in
-100 us. The reference is the fixture's own PTAT source scaled by v(vdd)/vdd, by a second source in
-this deck that takes the rest back: it never draws from the supply. gmin is set to 1e-18 S (the
-simulator's default is 1e-12 S), so that no conductance of the simulator's own can start the loop.
-It reaches none of the kit's MOS devices, though: the PSP 103 model source in the kit gives each one
-a fixed drain-source conductance of 1e-15 S of its own, and scratch runs of this ramp on the first
-cut (no start-up leg) gave the same vcm at 1 ms, to three digits, for every gmin tried from 1e-9 to
-1e-16 S at tt, slow_cold and fast_hot. What starts the first cut within 1 ms at tt and fast_hot is
-the lv follower MB's own subthreshold current with its gate-source voltage near 0 (about 0.1 nA at
-tt); at slow_cold it is too small, and vcm stays near 0 for more than 1 ms. The settled values come
-from an operating point of the same deck at the full supply; an operating point with vcm under
-0.1 V is the zero state itself and fails the bench.
-
-Figures (code 0 of range 0, the slowest code; another code may be given as 'n1 n4 rng' while
-designing):
-- vcm_err_mv: |vcm(1 ms) - vcm(settled)|, mV.
-- vocm_err_mv: |vout's common mode (1 ms) - its settled value|, mV (voutp and voutn of the core).
-- t_vcm_ms: the time after which vcm stays within 2 mV of its settled value, ms.
-- t_vocm_ms: the time after which vout's common mode stays within 5 mV of its settled value, ms.
-A value still outside its band at the end of the transient (5 ms) is printed as 5 with a 'miss'
-note: a lower bound, which fails any row under 5 ms.
-"""
+"""vcm and the output common mode 1 ms after the supply ramps up from the zero state."""
 
 import re
 import sys
@@ -36,6 +10,10 @@ from espira.probes import net
 from espira.rawfile import RawFileError, read_raw
 from espira.sim import SimulationError, corner, deck_head, run_deck, set_code
 
+# vcm comes from a self-biased loop with a zero state, so the whole channel starts with every node
+# at 0 and the supply, the reference, the input common mode and the code pins ramp together. gmin
+# is set far below the default so that no conductance of the simulator's own starts the loop
+# (each PSP device still keeps its own 1e-15 S from drain to source).
 GMIN = 1e-18          # S: ngspice's default is 1e-12 S
 T_RAMP = 100e-6       # s: the supply's ramp from 0 to vdd
 T_READ = 1e-3         # s: when vcm and vout's common mode are read

@@ -1,11 +1,4 @@
-"""qrange: Q among the codes within 10% of 2 kHz (range 0) and of 16 kHz (range 1).
-
-The specification, section 'How each row is measured': qrange.q_lo_2k, q_hi_2k, q_lo_16k, q_hi_16k
-(lowest and highest Q in each window) and q_worst_miss_2k_pct, q_worst_miss_16k_pct ("programmable
-from 1 to 3": over every Q from 1 to 3, the distance |Q(code)/Q - 1| x 100 to the nearest code of
-the window, at its largest). Prints every code of each window with its f0 and Q, the codes that give
-the figures, and the Q of the worst miss with the two codes around it; for the design review's DR-9
-it also counts the codes with Q <= 0.9 and with Q >= 3.3 in each window."""
+"""Q over the codes within 10% of 2 kHz and of 16 kHz."""
 
 from espira.bench import figure, main, note
 from espira.extract import worst_case, worst_miss
@@ -36,7 +29,7 @@ def run():
         figure(f"q_lo_{tag}", lo)
         figure(f"q_hi_{tag}", hi)
         figure(f"q_worst_miss_{tag}_pct", m.pct)
-        # DR-9: at least two codes with Q <= 0.9 and two with Q >= 3.3 in each window.
+        # codes at the ends of the window's Q
         figure(f"n_q09_{tag}", sum(q <= 0.9 for q in qs.values()))
         figure(f"n_q33_{tag}", sum(q >= 3.3 for q in qs.values()))
 

@@ -1,10 +1,4 @@
-"""thd: THD of a 20 mVpp differential sine at the measured f0 of three Q-nearest-2 codes.
-
-The 4 kHz code of range 0 gives thd_db (the specification, section 'How each row is measured':
-thd.thd_db). The 8 kHz code of range 0 gives thd_8k_db, where the followers run at their range-0
-bias, and the 64 kHz code of range 1 gives thd_64k_db, the follower at the top of range 1 (design
-review of the first cut, R2). One argument (4k, 8k or 64k) runs that target alone. Harmonics 2 to 5,
-from a window of whole periods after at least 10 periods of settling."""
+"""THD of 20 mVpp at the measured f0 of the 4 kHz, 8 kHz and 64 kHz codes."""
 
 import sys
 
@@ -14,7 +8,7 @@ from espira.search import measure_targets
 from espira.sim import SimulationError, corner, transient
 
 VIN_PP = 0.020      # differential, peak to peak
-SETTLE = 12         # periods before the window (the specification asks for at least 10)
+SETTLE = 12         # periods before the window
 WINDOW = 8          # whole periods in the window
 POINTS = 256        # time steps a period
 TARGETS = {"4k": (4000.0, 0, "thd_db", -40.0), "8k": (8000.0, 0, "thd_8k_db", -45.0),

@@ -1,19 +1,4 @@
-"""thd_amp: THD against the differential input amplitude at the 4 kHz code, and two limits of use.
-
-A datasheet figure, not a row of the specification (design review of the first cut, R4: a second
-channel in cascade is overdriven). The 4 kHz code is found as the thd bench finds it (the code within
-10% of 4 kHz in range 0 whose Q is nearest 2); one transient for each amplitude, 5 to 200 mVpp differential,
-each with THD of harmonics 2 to 5 from a window of 8 whole periods after 12 periods of settling (the
-extraction of the thd bench) and the differential output amplitude, peak to peak in the same window.
-
-Two limits of use follow from those points:
-- vin_max_mvpp_thd40: the largest input amplitude with THD at or under -40 dB, THD in dB interpolated
-  linearly against log10 of the amplitude between the two amplitudes around -40 dB;
-- vin_max_mvpp_second_channel: the input amplitude of a first channel whose output amplitude equals
-  vin_max_mvpp_thd40 (so that a second identical channel fed by it stays at or under -40 dB), the
-  output amplitude in dB interpolated the same way.
-A limit with no crossing inside the swept amplitudes fails the bench: no number outside what was
-simulated is printed."""
+"""THD against input amplitude at the 4 kHz code, and the two limits of use that follow."""
 
 from __future__ import annotations
 
@@ -66,6 +51,8 @@ def largest_at_or_under(amps, values, level: float) -> float:
     return 10.0 ** x
 
 
+# The second limit is the first channel's input whose output equals the first limit, so that a
+# second channel in cascade stays at -40 dB. A limit outside the swept amplitudes fails the bench.
 def limits_of_use(amps, thd, vout) -> tuple[float, float]:
     """(vin_max_thd40, vin_max_second_channel) from the input amplitudes, THD in dB and the output
     amplitudes (the same unit as the input's), as the module's docstring defines them."""

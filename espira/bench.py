@@ -1,5 +1,4 @@
-"""What every command bench shares: figures printed as 'name = number', everything else behind '#',
-and a failure that exits non-zero with its reason instead of a number."""
+"""Figure printing and failure handling shared by the command benches."""
 
 from __future__ import annotations
 

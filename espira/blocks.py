@@ -1,5 +1,4 @@
-"""The model's block simulations: bias_ref with both DACs, c4_core alone at every code, one MIM unit and
-the two followers, at the corner of a run, and the C4 model of every code built from them."""
+"""The model's block simulations, and the C4 model of every code built from them."""
 
 from __future__ import annotations
 

@@ -1,23 +1,4 @@
-"""The code chooser: the code for a wanted f0 and Q, from the model's code map of a corner.
-
-    python3 -m espira.choose --f0 HZ --q Q [--corner tt] [--maps DIR] [--simulate]
-
-It reads the corner's map, DIR/model_<corner>.csv (doc/maps by default): comment lines starting with
-'#' first, then the header line HEADER below and one row for each of the 1024 codes of each range.
-The figures of a map are the model's, not the transistors'. Among the codes of either range whose model
-f0 lies within 10% of the wanted f0 (0.9 F to 1.1 F, the specification's window), it picks the one whose
-model Q is nearest the wanted Q; a tie goes to the code whose f0 lies nearer F, then to the lower range,
-n1 and n4. Values are compared as the decimals that the map prints, so that a tie in the map is a tie
-here. It prints the chosen code with its pin levels and model figures, and the next two candidates.
-
-With --simulate it runs the transistors at the chosen code through signoff (the bench `point`, one AC
-sweep of the whole channel, on the netlist that signoff/espira.toml simulates) and prints the
-transistor f0, Q and peak gain beside the model's, with their differences and the run folder.
-
-Exit status 1, with the reason and no pick: a map that is missing, has no comment line, a wrong header,
-a row that does not parse or repeats a code, or not 1024 codes of each range; no code in the window; a
-simulation that fails or prints no figure.
-"""
+"""The code chooser: the code for a wanted f0 and Q, from the model's code map of a corner."""
 
 from __future__ import annotations
 

@@ -1,32 +1,4 @@
-"""Filter figures from simulation results, as the specification defines them.
-
-- f0: frequency of the maximum of |H| in an AC sweep of at least 100 points
-  a decade, refined by a parabola through the three points around the
-  maximum, in dB against log10(f).
-- Q: f0 / (f_hi - f_lo), where f_lo and f_hi are the -3 dB points around the
-  peak, each interpolated linearly in dB against log10(f) between the two
-  bracketing points.
-- Peak gain: 20 log10 |H(f0)|, the value of the refined peak, in dB.
-- THD: 10 log10(sum of |V(k f0)|^2 for k = 2..5 / |V(f0)|^2), from a window
-  of a whole number of periods after at least 10 periods of settling.
-- Output noise: sqrt(integral of the output noise power density from 100 Hz
-  to 100 kHz).
-- Loop gain by injection: T = (Tv Ti - 1) / (Tv + Ti + 2) from a voltage
-  injection (Tv) and a current injection (Ti) at one break (Middlebrook's
-  double injection), exact whatever the impedances on either side.
-- Phase margin: 180 + phase(T) in degrees where |T| first falls through 1,
-  that frequency interpolated linearly in log10|T| against log10(f).
-- Bandwidth: where |H| first falls 3.0103 dB below its value at the
-  sweep start, interpolated linearly in dB against log10(f).
-- Peaking of a low-pass: the largest |H| in dB, refined by a parabola as
-  f0 is, less |H| at the sweep start; 0 when the response never rises.
-- Worst miss of a span [lo, hi] (coverage: "fully covered"; Q steps:
-  "programmable from 1 to 3"): max over x in [lo, hi] of min over the codes
-  of |v(code) / x - 1|, in percent.
-
-Every function checks its input and raises ExtractionError when a figure
-cannot be computed as defined; none returns a placeholder value.
-"""
+"""Filter figures from simulation results, each as the specification defines it."""
 
 from __future__ import annotations
 

@@ -1,52 +1,7 @@
-"""The C4 model of the channel: its transfer function, f0, Q, gain and output noise from gm1, gm4, go and
-the capacitances.
-
-The equations are those of "A Low-Power Programmable Bandpass Filter Section for Higher Order Filter
-Applications" (section II, parts A to C; section III, part A), for the differential half circuit of the
-core (architecture plan, section 'The core half'):
-
-    node vx:    s C1 (vin - vx) = s CW vx + s C2 (vx - vout) + gm1 (vx - vout) + g1 vx
-    node vout:  0 = s CL vout + s C2 (vout - vx) + s Cio (vout - vin) + gm4 vx + go vout
-
-M1 (gate vout, source and well at vx) is the follower that feeds vout back to vx: gm1 (vx - vout) leaves
-vx. M4 (gate vx, source at the tail vs, a virtual ground for the differential signal) drives vout: gm4 vx
-leaves vout. g1 is the conductance left on vx (M1's gds), go the one on vout (gds of M4 and M3): A =
-gm4 / go is the paper's finite gain. Cio is the small direct capacitance from the input to vout. With
-CT = C1 + C2 + CW and CO = C2 + CL + Cio, the two equations solve to
-
-              s C1 (s C2 - gm4) + s Cio (s CT + gm1 + g1)
-    H(s) = --------------------------------------------------------------------------------------------
-           s^2 (CT CO - C2^2) + s (CT go + (gm1 + g1) CO + C2 (gm4 - gm1)) + gm1 gm4 + (gm1 + g1) go
-
-which, with go = g1 = Cio = 0, is the paper's equation (7):
-
-    H(s) = -(C1/C2) s tau_l (1 - s tau_f) / (1 + s (tau_l + tau_f (CO/C2 - 1)) + s^2 tau_h tau_l),
-    tau_l = C2/gm1, tau_f = C2/gm4, tau_h = (CT CO - C2^2)/(C2 gm4)            (equations (2), (6))
-
-and whose centre frequency and Q are the paper's equation (9) and the architecture plan's Q with
-C2' = C2 + CT/A:
-
-    f0 = sqrt(gm1 gm4 / (CO CT)) / 2 pi,   Q = sqrt(CT CO) / (C2' sqrt(gm4/gm1) + CO sqrt(gm1/gm4)).
-
-The transistors add what the C4 alone does not: the output follower, a second-order low-pass a / (1 + s/(wp qp) + s^2/wp^2)
-(the first cut lost about 1.5 dB at 64 kHz to it); its input capacitance is part of CL.
-
-Noise (the method of "Matrix Methods for the Dynamic Range Optimization of Continuous-Time Gm-C
-Filters", section II: each noise current is taken to the output through the circuit's impedance
-matrix): a noise current i_k injected at node k of one half reaches the differential output as
-Z_out,k i_k, where Z is the inverse of the half circuit's nodal admittance matrix
-
-    Y(s) = [[s CT + gm1 + g1, -(s C2 + gm1)],
-            [gm4 - s C2,       s CO + go   ]]
-
-so the output density is the sum over the noise sources of both halves of |Z_out,k|^2 S_k, times the
-follower's |gain|^2, plus the followers' own noise. The devices' noise currents S_k (thermal sid and
-flicker sfl/f) are read from their operating points. The paper's own wide-band form, equation (3),
-q (I4/gm4) CT / (CO C2), is the sum of these terms with M4's noise alone and no follower.
-
-Each figure that this module returns is the model's. What the transistors give is measured by the
-benches; the model is only compared with them (benches/model.py).
-"""
+"""The C4 model of the channel: the core's differential half circuit solved as two nodal equations,
+then the output follower as a fitted second-order low-pass. It gives each code's transfer function,
+f0, Q, peak gain and output noise from gm1, gm4, go and the capacitances. Every figure it returns is
+the model's, and the model bench compares them with the transistors."""
 
 from __future__ import annotations
 
@@ -60,6 +15,23 @@ from .extract import Bandpass, bandpass
 TWO_PI = 2.0 * math.pi
 
 
+# The half circuit follows "A Low-Power Programmable Bandpass Filter Section for Higher Order Filter
+# Applications" (section II, parts A to C; section III, part A), with go, g1 and Cio kept:
+#
+#     node vx:    s C1 (vin - vx) = s CW vx + s C2 (vx - vout) + gm1 (vx - vout) + g1 vx
+#     node vout:  0 = s CL vout + s C2 (vout - vx) + s Cio (vout - vin) + gm4 vx + go vout
+#
+# M1 (gate vout, source and well at vx) feeds vout back to vx, and M4 (gate vx, source at the tail, a
+# virtual ground for the differential signal) drives vout. With CT = C1 + C2 + CW and
+# CO = C2 + CL + Cio the two equations solve to
+#
+#               s C1 (s C2 - gm4) + s Cio (s CT + gm1 + g1)
+#     H(s) = --------------------------------------------------------------------------------------------
+#            s^2 (CT CO - C2^2) + s (CT go + (gm1 + g1) CO + C2 (gm4 - gm1)) + gm1 gm4 + (gm1 + g1) go
+#
+# which with go = g1 = Cio = 0 is the paper's equation (7), and whose centre frequency and Q reduce to
+# its equation (9), f0 = sqrt(gm1 gm4 / (CO CT)) / 2 pi, and to
+# Q = sqrt(CT CO) / (C2' sqrt(gm4/gm1) + CO sqrt(gm1/gm4)) with C2' = C2 + CT/A.
 @dataclass(frozen=True)
 class C4Half:
     """The differential half circuit of the C4 core, in SI units (S, F)."""
@@ -278,6 +250,16 @@ K_BOLTZMANN = 1.380649e-23
 Q_ELECTRON = 1.602176634e-19
 
 
+# Noise follows "Matrix Methods for the Dynamic Range Optimization of Continuous-Time Gm-C Filters"
+# (section II): a noise current i_k at node k of one half reaches the differential output as
+# Z_out,k i_k, where Z is the inverse of the half circuit's nodal admittance matrix
+#
+#     Y(s) = [[s CT + gm1 + g1, -(s C2 + gm1)],
+#             [gm4 - s C2,       s CO + go   ]]
+#
+# The density is the sum of |Z_out,k|^2 S_k over the sources of both halves, times the follower's
+# |gain|^2, plus the followers' own noise. The paper's wide-band form, equation (3),
+# q (I4/gm4) CT / (CO C2), is the same sum with M4's noise alone and no follower.
 def mos_noise(sid: float, sfl: float, f: np.ndarray) -> np.ndarray:
     """A MOS finger's drain noise current density (A^2/Hz): PSP's thermal sid and flicker sfl/f (sfl at
     1 Hz)."""

@@ -1,14 +1,4 @@
-"""The core's elements, flat, as the netlist that a bench simulates gives them.
-
-The C4 model (espira.model) takes every capacitor and transistor of c4_core from the netlist itself:
-the schematic (c4_core holding the halves xp, xn and the CMFB xcm, each a subcircuit of its own) or
-the extraction of the drawn core (one flat subcircuit: devices renumbered, nets named as in the
-schematic, wiring capacitors Cw*). Both flatten to the same nets: every net inside the halves is one of
-their ports, so a flat element names the core's own nets (vxp, voutp, ng, ...) in either netlist.
-
-An element that this module does not understand (a line of an unknown kind, a subcircuit that is not
-in the file, a parameter that does not parse) is an error, never skipped.
-"""
+"""The core's capacitors and transistors, flat, from the netlist that a bench simulates."""
 
 from __future__ import annotations
 

@@ -1,10 +1,4 @@
-"""Names of the channel's inner nets and devices, as the top level and the leaf schematics give them.
-
-The fixture instantiates the channel as xdut; the top level names its blocks xbias, xdac1, xdac4,
-xcore, xbufp, xbufn; c4_core names its halves xp and xn and the CMFB xcm. Device parameters are read
-through the kit's OSDI instance inside each MOS subcircuit (n.<path>.n<model>). Where c4_core is
-the extraction of its layout, core_roles finds its devices by their nets; buffer_roles does the same
-for the output follower out_buffer, in its schematic or in a flat extraction."""
+"""Names of the channel's inner nets and devices in the top level, the leaf cells and their extractions."""
 
 import re
 

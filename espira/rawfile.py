@@ -1,20 +1,4 @@
-"""Reader for ngspice raw files (binary and ASCII).
-
-A raw file holds one or more plots. Each plot has a header of "Key: value"
-lines (Title, Date, Command, Plotname, Flags, No. Variables, No. Points,
-optional Dimensions and Option lines), a "Variables:" list with one line per
-variable ("index name type [attributes]"), then either "Binary:" or
-"Values:" and the points.
-
-Binary: float64 numbers, point by point; in complex plots every variable,
-the scale included, is a real and an imaginary part. ngspice writes the
-host byte order; this reader reads little-endian (x86-64 and AArch64 hosts).
-Values: text, each point being its index followed by one value per
-variable; complex values are written "re,im".
-
-Anything that does not match this layout, or holds fewer or more data than
-the header declares, raises RawFileError. No partial data is returned.
-"""
+"""Reader for ngspice raw files, binary and ASCII."""
 
 from __future__ import annotations
 
@@ -26,6 +10,8 @@ import numpy as np
 __all__ = ["Plot", "RawFileError", "read_raw"]
 
 
+# Binary data are read as little-endian float64 (ngspice writes the host's order, and x86-64 and
+# AArch64 are little-endian).
 class RawFileError(ValueError):
     """The raw file is truncated or does not follow the ngspice layout."""
 

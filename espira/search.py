@@ -1,13 +1,4 @@
-"""Code searches of the command benches: the model chooses which codes to simulate, the transistors decide.
-
-Every search bench builds the model at its own corner first (espira.blocks, about a minute), because
-benches share no results. A Q-nearest-2 search then simulates every code whose model f0 lies within
-the window widened by three times the model's worst f0 error, and whose model |Q - 2| is within
-Q_MARGIN x 2 of the best model code that lies surely inside the window (narrowed by the same amount).
-The transistors' code is chosen among the simulated codes that lie inside the window. Where no model
-code lies surely inside, the whole widened window is simulated. A window search (qrange) simulates the
-whole widened window.
-"""
+"""The command benches' code searches, in which the model picks the codes and the transistors decide."""
 
 from __future__ import annotations
 

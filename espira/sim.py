@@ -1,12 +1,4 @@
-"""Transistor simulations of the whole channel, for the command benches.
-
-A command bench runs under `signoff`, which sets the corner in the environment: SIGNOFF_HEADER (models,
-temperature, .param vdd), SIGNOFF_NETLIST (the listed cells), SIGNOFF_DIR (the run folder),
-SIGNOFF_VDD and SIGNOFF_TEMP. Every deck written here includes those two files, the top level and the
-bench fixture, so that it simulates the very netlist that signoff judges. A failed simulation, a
-missing raw file or a figure that cannot be extracted raises SimulationError: the bench then exits
-non-zero and prints no number.
-"""
+"""Transistor simulations of the whole channel for the command benches, on the netlist that signoff judges."""
 
 from __future__ import annotations
 
