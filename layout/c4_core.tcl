@@ -1,30 +1,4 @@
-# c4_core: the layout of the C4 core with its CMFB (both c4_half and cmfb), IHP SG13G2.
-#
-# A Magic Tcl script run in batch mode from the project's root (`make layout` runs it):
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/c4_core.tcl
-# It places the kit's generated devices (magic::gencell sg13g2::...) and paints the wires between them;
-# it writes build/layout/c4_core.mag and one .mag for each generated device (output, never committed).
-#
-# Floorplan (architecture plan, section 'Layout of the core'):
-# - One common-centroid array of equal 28.5 um cap_cmim units: C1p and C1n interleaved, C2p and C2n
-#   in the centre slot, the Cout units of both halves placed symmetrically, the spare slots and a ring
-#   around the array filled with dummy units whose plates are both tied to vss.
-#   Layers: the top plates (TopMetal1) of C1 and C2 reach the vx lines on TopMetal2 in the channels
-#   between rows; the top plates of Cout reach, through a tab in the channel beside them, the vout
-#   lines on Metal3 that run under the bottom plates; the bottom plates (Metal5) reach inp, inn and
-#   vss lines on Metal4 under each row. So vx (TopMetal2) and vout (Metal3) only cross, four levels
-#   apart, and the bottom plates lie between them wherever the vout lines pass under a unit.
-# - Below the array, one row of transistor blocks, each a generated multi-finger device in its own
-#   guard ring (N-well and substrate ties within about 1 um of every diffusion):
-#   M1 pair in three wells (A | B B | A, dummies at both ends, each well at its own vx), CMFB pair A
-#   (dummy, Ma1, Ma2, dummy; well at cmta), M3 with the CMFB diodes (dummy, A B C C C C B A, dummy),
-#   CMFB pair B (mirror of A; well at cmtb), M4 pair (dummy, A B B A, dummy; well at vdd).
-#   Terminals reach Metal3 bars or Metal4 verticals; vout buses run above the row, vx buses below it.
-#
-# The unit counts may change by one or two while the code grid is tuned: the array is computed from
-# them (Cout on the symmetric groups farthest out, C1 on those nearest the centre; an odd count uses
-# one three-unit group whose centroid is the array's centre as well). The script prints the grid and
-# the dummy count, and stops if design/c4_core.sch holds another number of dummy units.
+# c4_core layout: both C4 halves and the CMFB
 
 # ---------------------------------------------------------------------------------------------------
 # Unit counts, per half (the schematic, design/c4_half.sch, holds the same: C1[N_C1-1:0], Co[N_CO-1:0])
@@ -44,6 +18,10 @@ OPEN c4_core
 # ===================================================================================================
 # 1. The capacitor array
 # ===================================================================================================
+# One common-centroid array of equal MIM units, C2 in the centre slot and a ring of dummies at vss.
+# vx runs on TopMetal2 between rows and vout on Metal3 under the bottom plates, so the two only cross,
+# four levels apart. The array is computed from the unit counts, and the script stops if the
+# schematic holds another number of dummy units.
 set PX [expr {$UNIT + 1.2 + $GX}] ;# column pitch: Metal5 plate (unit + 2 x 0.6 um) and channel
 set PY [expr {$UNIT + 1.2 + $GY}] ;# row pitch
 set HP [expr {($UNIT + 1.2) / 2.0}] ;# half the Metal5 plate
@@ -343,6 +321,8 @@ foreach net {inp inn} s {-1 1} {
 # ===================================================================================================
 # 2. Transistor row below the array
 # ===================================================================================================
+# Each block is one generated multi-finger device in its own guard ring, with dummies at both ends:
+# M1 pair in three wells (A | B B | A), CMFB pair A, M3 with the CMFB diodes, CMFB pair B, M4 pair.
 # Buses 4 um apart (their coupling, voutp to voutn and vxp to vxn, falls with the spacing).
 set YB [expr {$YBOT - 28.0}]       ;# centre line of the transistor row
 set Y_VPA [expr {$YBOT - 4.0}]     ;# voutp bus of the array lines
