@@ -209,63 +209,6 @@ C {lab_pin.sym} 840 1970 0 1 {name=l_MNBN_s sig_type=std_logic lab=vss}
 T {vbnb diode: the unit of each follower's sink MS
 (0.5u/8u, 4 units there, 0.12 to 0.15 uA); L 8u:
 little DIBL, so the sinks' gds stays low} 950 1895 0 0 0.25 0.25 {}
-C {capa.sym} 0 2370 0 0 {name=Cwib m=1 value=60f}
-N 0 2340 0 2320 {lab=ibias}
-C {lab_pin.sym} 0 2320 0 1 {name=l_Cwib_a sig_type=std_logic lab=ibias}
-N 0 2400 0 2420 {lab=vss}
-C {lab_pin.sym} 0 2420 0 1 {name=l_Cwib_b sig_type=std_logic lab=vss}
-T {Cwib: estimated wire load
-gate line along about 50 chain
-units, 600 um at about 0.1 fF/um of Metal2} 30 2350 0 0 0.25 0.25 {}
-C {capa.sym} 500 2370 0 0 {name=Cwv1 m=1 value=25f}
-N 500 2340 500 2320 {lab=vbp1}
-C {lab_pin.sym} 500 2320 0 1 {name=l_Cwv1_a sig_type=std_logic lab=vbp1}
-N 500 2400 500 2420 {lab=vdd}
-C {lab_pin.sym} 500 2420 0 1 {name=l_Cwv1_b sig_type=std_logic lab=vdd}
-T {Cwv1: estimated wire load to vdd (a PMOS
-gate line over its N-well)
-across the 54-leg diode,
-250 um} 530 2350 0 0 0.25 0.25 {}
-C {capa.sym} 1000 2370 0 0 {name=Cwv4 m=1 value=15f}
-N 1000 2340 1000 2320 {lab=vbp4}
-C {lab_pin.sym} 1000 2320 0 1 {name=l_Cwv4_a sig_type=std_logic lab=vbp4}
-N 1000 2400 1000 2420 {lab=vdd}
-C {lab_pin.sym} 1000 2420 0 1 {name=l_Cwv4_b sig_type=std_logic lab=vdd}
-T {Cwv4: estimated wire load to vdd (a PMOS
-gate line over its N-well)
-across the 21-leg diode,
-150 um} 1030 2350 0 0 0.25 0.25 {}
-C {capa.sym} 1500 2370 0 0 {name=Cwcm m=1 value=10f}
-N 1500 2340 1500 2320 {lab=vcm}
-C {lab_pin.sym} 1500 2320 0 1 {name=l_Cwcm_a sig_type=std_logic lab=vcm}
-N 1500 2400 1500 2420 {lab=vss}
-C {lab_pin.sym} 1500 2420 0 1 {name=l_Cwcm_b sig_type=std_logic lab=vss}
-T {Cwcm: estimated wire load
-vcm loop, 100 um} 1530 2350 0 0 0.25 0.25 {}
-C {capa.sym} 2000 2370 0 0 {name=Cwbp m=1 value=10f}
-N 2000 2340 2000 2320 {lab=vbpb}
-C {lab_pin.sym} 2000 2320 0 1 {name=l_Cwbp_a sig_type=std_logic lab=vbpb}
-N 2000 2400 2000 2420 {lab=vdd}
-C {lab_pin.sym} 2000 2420 0 1 {name=l_Cwbp_b sig_type=std_logic lab=vdd}
-T {Cwbp: estimated wire load to vdd (a PMOS
-gate line over its N-well)
-follower pull-up feed, 100 um} 2030 2350 0 0 0.25 0.25 {}
-C {capa.sym} 2500 2370 0 0 {name=Cwbn m=1 value=10f}
-N 2500 2340 2500 2320 {lab=vbnb}
-C {lab_pin.sym} 2500 2320 0 1 {name=l_Cwbn_a sig_type=std_logic lab=vbnb}
-N 2500 2400 2500 2420 {lab=vss}
-C {lab_pin.sym} 2500 2420 0 1 {name=l_Cwbn_b sig_type=std_logic lab=vss}
-T {Cwbn: estimated wire load
-sink gate feed, 100 um} 2530 2350 0 0 0.25 0.25 {}
-C {capa.sym} 3000 2370 0 0 {name=Cwpd m=1 value=5f}
-N 3000 2340 3000 2320 {lab=vbpm}
-C {lab_pin.sym} 3000 2320 0 1 {name=l_Cwpd_a sig_type=std_logic lab=vbpm}
-N 3000 2400 3000 2420 {lab=vdd}
-C {lab_pin.sym} 3000 2420 0 1 {name=l_Cwpd_b sig_type=std_logic lab=vdd}
-T {Cwpd: estimated wire load to vdd (a PMOS
-gate line over its N-well)
-start-up and vcm loop node,
-50 um} 3030 2350 0 0 0.25 0.25 {}
 T {Power-down: pd at vdd stops every current from vdd. pdb cuts each chain leg at its series switch, the PMOS gate lines
 go to vdd and vbnb and vcm to vss. The reference keeps flowing into MN0.} 0 2560 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 60 2700 0 0 {name=MS1P l=1u w=0.3u ng=1 m=14 model=sg13_hv_nmos spiceprefix=X}
@@ -422,11 +365,3 @@ C {lab_pin.sym} 180 3770 0 1 {name=l_MSMB_s sig_type=std_logic lab=nmb}
 T {power-down switch of the follower MB: with vbpm
 at vdd and vcm at vss, MB alone leaks 11 nA at
 fast_hot} 290 3695 0 0 0.25 0.25 {}
-C {capa.sym} 3500 2370 0 0 {name=Cwpdb m=1 value=20f}
-N 3500 2340 3500 2320 {lab=pdb}
-C {lab_pin.sym} 3500 2320 0 1 {name=l_Cwpdb_a sig_type=std_logic lab=pdb}
-N 3500 2400 3500 2420 {lab=vss}
-C {lab_pin.sym} 3500 2420 0 1 {name=l_Cwpdb_b sig_type=std_logic lab=vss}
-T {Cwpdb: estimated wire load
-power-down line along the chain's
-switches, 200 um} 3530 2350 0 0 0.25 0.25 {}
