@@ -21,7 +21,7 @@ Eleg ncf 0 vbpb 0 1
 .control
 op
 let iref = 100e-9*(v(tsense)+273.15)/300.15
-let share = 6.325/(9*10.06)
+let share = 6.33/(9*10.06)
 let vcm_v = v(vcm)
 let follower_r0_na = 1e9*i(vleg)
 let follower_r0_ratio = i(vleg)/(2*share*iref)

@@ -230,7 +230,7 @@ C {lab_pin.sym} 840 2670 0 1 {name=l_MS4P_d sig_type=std_logic lab=n4c}
 N 740 2730 840 2730 {lab=n4b}
 C {lab_pin.sym} 840 2730 0 1 {name=l_MS4P_s sig_type=std_logic lab=n4b}
 T {power-down switch of the x7 I4 part} 950 2655 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1380 2700 0 0 {name=MNBA l=10u w=6.325u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1380 2700 0 0 {name=MNBA l=10u w=6.33u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1360 2700 0 0 {name=l_MNBA_g sig_type=std_logic lab=ibias}
 N 1400 2700 1500 2700 {lab=vss}
 C {lab_pin.sym} 1500 2700 0 1 {name=l_MNBA_b sig_type=std_logic lab=vss}
@@ -239,7 +239,7 @@ C {lab_pin.sym} 1500 2670 0 1 {name=l_MNBA_d sig_type=std_logic lab=nba}
 N 1400 2730 1500 2730 {lab=vss}
 C {lab_pin.sym} 1500 2730 0 1 {name=l_MNBA_s sig_type=std_logic lab=vss}
 T {follower leg, always-on part: 2 of 8 units of
-6.325u (5/8 of a chain unit), F = 1/4 in range 0} 1610 2655 0 0 0.25 0.25 {}
+6.33u (5/8 of a chain unit, on the 10 nm grid), F = 1/4 in range 0} 1610 2655 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2040 2700 0 0 {name=MSBA l=1u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 2700 0 0 {name=l_MSBA_g sig_type=std_logic lab=pdb}
 N 2060 2700 2160 2700 {lab=vss}
@@ -249,7 +249,7 @@ C {lab_pin.sym} 2160 2670 0 1 {name=l_MSBA_d sig_type=std_logic lab=vbpb}
 N 2060 2730 2160 2730 {lab=nba}
 C {lab_pin.sym} 2160 2730 0 1 {name=l_MSBA_s sig_type=std_logic lab=nba}
 T {power-down switch} 2270 2655 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 60 2960 0 0 {name=MNBB l=10u w=6.325u ng=1 m=6 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 60 2960 0 0 {name=MNBB l=10u w=6.33u ng=1 m=6 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 40 2960 0 0 {name=l_MNBB_g sig_type=std_logic lab=ibias}
 N 80 2960 180 2960 {lab=vss}
 C {lab_pin.sym} 180 2960 0 1 {name=l_MNBB_b sig_type=std_logic lab=vss}

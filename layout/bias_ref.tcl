@@ -2,7 +2,7 @@
 
 # Chain units, interdigitated about the centre unit (columns left to right, rows top to bottom).
 # R: MN0, the ibias diode (9 units of 10.06u/10u); 1A, 1B: MN1A, MN1B (2 and 14 of 10u/10u);
-# 4A, 4B: MN4A, MN4B (2 and 14); FA, FB: MNBA, MNBB (2 and 6 of 6.325u/10u). Each row is point
+# 4A, 4B: MN4A, MN4B (2 and 14); FA, FB: MNBA, MNBB (2 and 6 of 6.33u/10u). Each row is point
 # symmetric to its mirror row, so every leg has its centroid on the centre unit. A dummy unit ends
 # each row on both sides.
 set MAP {
@@ -15,7 +15,7 @@ set MAP {
     {1B FB 4B 1B FB 4B 1B}
 }
 set DRAIN {R ibias 1A n1a 1B n1b 4A n4a 4B n4b FA nba FB nbb D vss}
-set WIDTH {R 10.06 FA 6.325 FB 6.325}
+set WIDTH {R 10.06 FA 6.33 FB 6.33}
 set PX 12.8       ;# unit pitch across a row
 set PY 18.4       ;# row pitch, a channel of up to six buses below each row
 set BP 0.8        ;# bus pitch in a channel
