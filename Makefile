@@ -1,7 +1,7 @@
 # Espira channel: netlists, simulations, sign-off and tests.
 #   make netlist                     xschem netlists of the leaf cells into build/netlist/
 #   make layout                      the drawn blocks (Magic, layout/*.tcl) into build/layout/
-#   make layout-png                  doc/c4_core_layout.png from that layout (KLayout)
+#   make layout-png                  doc/CELL_layout.png of each drawn block (KLayout)
 #   make tt                          every bench once at the typical corner, one signoff sim on JOBS cores
 #   make sim BENCH=gain CORNER=tt    one bench at one corner (signoff sim)
 #   make signoff                     every bench at every corner, and the drawn core (signoff run)
@@ -50,9 +50,9 @@ build/layout/%.mag: layout/%.tcl layout/draw.tcl design/%.sch
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl </dev/null
 	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
 
-# The picture of the layout (KLayout's Python module renders the GDS that Magic writes from it).
+# Pictures of the drawn blocks (KLayout's Python module renders the GDS that Magic writes from each).
 layout-png: layout
-	$(PYTHON_EXE) layout/plot_c4_core.py doc/c4_core_layout.png
+	for cell in $(LAYOUTS); do $(PYTHON_EXE) layout/plot_layout.py $$cell doc/$${cell}_layout.png || exit 1; done
 
 sim: netlist
 	signoff sim signoff/espira.toml $(BENCH) --corner $(CORNER)
