@@ -35,4 +35,6 @@ Cwbp4 vbp4 vdd 20f
 Cwbpb vbpb vdd 20f
 Cwbnb vbnb vss 20f
 Cwpd pd vss 20f
+* pdb runs from bias_ref's inverter to the gate-line pull-ups of both DACs
+Cwpdb pdb vss 20f
 .ends espira_channel

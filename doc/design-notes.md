@@ -623,6 +623,49 @@ Failures on the way (each a `signoff run signoff/c4_core.toml` or a Magic batch 
   `signoff sim ... --corner tt` on the extracted core: min_branch_na 1.164, A 1075.5 / 689.9 / 867.4 /
   378.7, phase margins 89.4 and 90.5 degrees.
 
+## The unit diodes move into the DACs (design review of the built channel, B10)
+
+The diodes at vbp1 (54 unit legs with their 54 series devices) and vbp4 (21), and their power-down
+pull-ups, moved from bias_ref into dac_i1 and dac_i4, so each DAC's diode now sits with its legs and
+takes the current of bias_ref's chain leg at pin vbp1 or vbp4. pdb became a pin of all three cells.
+The circuit is the same, node for node. `signoff sim signoff/espira.toml dac idd branches headroom cm
+--corner tt` (extracted core, the other blocks schematic) moved no figure by more than 0.03% against
+the clean-clone run of e945f93: min_branch_na 1.22835 to 1.2287, i1_code0_na 1.2284 to 1.2285,
+cm_err 0.67574 to 0.67578 mV and 8.99512 to 8.9952 mV, idd 1.648 and 0.380 uA unchanged. The
+difference is the simulator's, from the new order of the nodes.
+
+## Layout of bias_ref (layout/bias_ref.tcl)
+
+The chain's 49 units (MN0 9, MN1A and MN4A 2 each, MN1B and MN4B 14 each, MNBA 2, MNBB 6) form one
+7 x 7 array with a dummy unit at both ends of every row. Each row mirrors its opposite row about the
+centre, so every leg's centroid is the centre unit, and the script stops if one is not. Below it lie
+a row of switches, a row of the other NMOS and a row of PMOS, each with a tie strip, and every
+terminal drops to a Metal3 bus in the channel below its row, with Metal4 trunks on the right. The
+cell measures 131.3 x 172.3 um (22,623 um2). `signoff run signoff/bias_ref.toml` passes DRC, LVS
+(45 devices and 25 nets after parallel merging) and PEX, with 1556 fF of wiring capacitance, 847 fF
+of it on ibias (about 585 fF from the units' own gates to the substrate, as Magic extracts a 10u/10u
+device).
+
+Its rows come from benches/bias_ref_op.sp with the fixture's reference and copies of the DACs' diodes
+on vbp1 and vbp4. vcm reads 0.2410 V (tt), 0.2521 V (slow_cold) and 0.2174 V (fast_hot) extracted,
+equal to the schematic within 0.1 mV. The follower leg carries 0.980, 0.975 and 0.985 of its share
+of the reference in range 0, and 4.000 times that in range 1.
+
+- The generator centres a device on the 5 nm grid, so the follower leg's 6.325u units came out 6.33u
+  wide. The schematic now says 6.33u, which raises the follower current by 0.08%.
+- pSD.j and pSD.i (147 and 7 errors): a device with one gate contact inside the generator's guard
+  ring gets the ring's implant too close to its gate. The array's units keep both contacts, with the
+  gate reached by a Via1 on the bottom one; the small devices are drawn without the generator's ring
+  and get a tie strip along each row. That also ended LU.d (tie diffusion over 6 um without a
+  contact).
+- M1.b on the 0.3u/0.45u inverter devices: the generator widens the gate contact's Metal1 for its
+  Via1 to within 0.167 um of the strips. No via on the contact; the Via1 sits 0.35 um above it.
+- M1.d and M2.d (minimum area) on the 0.3 um strips: each strip gets a Metal1 tail and a Metal2
+  drop, and the generator's own gate joining is not used.
+- NW.e: the PMOS row's n-tap strip stood 0.2 um from its well's ends and was shortened.
+- The wire-load estimates left the schematic (LVS refuses ideal capacitors). Those that stood for
+  wires to other blocks (vbp1, vbp4, vcm, vbpb, vbnb and pdb) are in the top level.
+
 ## Benches
 
 ### ngspice's reset restores the deck's temperature
