@@ -219,7 +219,7 @@ spectrum, THD against amplitude, mismatch histogram, the followers' response int
   draws its wires (`make layout` writes the .mag files into build/layout/); `caps_c4_core.py`, the
   extracted capacitance of vx and vout; `plot_c4_core.py`, the generator of doc/c4_core_layout.png.
 - `benches/`: `fixture.spice` (supply, PTAT reference, 1 kohm sources, C1-copy loads, code pins), the
-  plain decks (`coverage.sp`, `dac.sp`, `core_f0.sp`) and the command benches with their trim
+  plain decks (`coverage.sp`, `core_f0.sp`) and the command benches with their trim
   searches (Python); `model.py` is the model's bench (its maps, its check against the transistors,
   the gain scan and the DACs' DNL), `follower.py` the follower's loop into 13.45 pF and 1 pF,
   `powerdown.py` power-down and release, `idd.py` the supply current (also of the 4 kHz code of
