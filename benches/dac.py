@@ -5,7 +5,7 @@ import re
 from espira.bench import figure, main, note
 from espira.blocks import block_head
 from espira.probes import mos_fingers
-from espira.sim import SimulationError, corner, run_deck
+from espira.sim import SimulationError, corner, printed, run_deck
 
 # The code law: I1 = (n1 + 3)/3 Iu1 into each I1 output and 2 I4 = 2 (n4 + 3)/3 Iu4 into each I4
 # output, PTAT from these values at 27 C.
@@ -111,14 +111,7 @@ def run():
     for role, (_, paths) in roles.items():
         note(f"{role}: {len(paths)} finger(s)")
     out = run_deck(deck(c, roles), c.folder / "dac", "dac")
-    values = {}
-    for line in out.splitlines():
-        key, sep, value = line.partition(" = ")
-        if sep and key.strip() in FIGURES:
-            values[key.strip()] = float(value.split()[0])
-    missing = [f for f in FIGURES if f not in values]
-    if missing:
-        raise SimulationError("the DAC deck printed no value for " + ", ".join(missing))
+    values = printed(out, FIGURES, "the DAC deck")
     for f in FIGURES:
         figure(f, values[f])
 
