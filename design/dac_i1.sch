@@ -375,69 +375,6 @@ C {lab_pin.sym} 2160 1450 0 1 {name=l_MSNB4_d sig_type=std_logic lab=outn}
 T {bit 4 switch: one per bit, m=16 on the bit's
 shared drain node (a switch needs no
 matching); on when b4 = 1} 2270 1375 0 0 0.25 0.25 {}
-C {capa.sym} 0 1850 0 0 {name=Cwg m=1 value=30f}
-N 0 1820 0 1800 {lab=vbp1}
-C {lab_pin.sym} 0 1800 0 1 {name=l_Cwg_a sig_type=std_logic lab=vbp1}
-N 0 1880 0 1900 {lab=vdd}
-C {lab_pin.sym} 0 1900 0 1 {name=l_Cwg_b sig_type=std_logic lab=vdd}
-T {Cwg: estimated wire load to vdd (a PMOS
-gate line over its N-well)
-gate line across 68 unit legs
-at 4 um pitch, 300 um at about 0.1 fF/um of Metal2} 30 1830 0 0 0.25 0.25 {}
-C {capa.sym} 500 1850 0 0 {name=Cwop m=1 value=10f}
-N 500 1820 500 1800 {lab=outp}
-C {lab_pin.sym} 500 1800 0 1 {name=l_Cwop_a sig_type=std_logic lab=outp}
-N 500 1880 500 1900 {lab=vss}
-C {lab_pin.sym} 500 1900 0 1 {name=l_Cwop_b sig_type=std_logic lab=vss}
-T {Cwop: estimated wire load
-summing net of 6 switches, 100 um} 530 1830 0 0 0.25 0.25 {}
-C {capa.sym} 1000 1850 0 0 {name=Cwon m=1 value=10f}
-N 1000 1820 1000 1800 {lab=outn}
-C {lab_pin.sym} 1000 1800 0 1 {name=l_Cwon_a sig_type=std_logic lab=outn}
-N 1000 1880 1000 1900 {lab=vss}
-C {lab_pin.sym} 1000 1900 0 1 {name=l_Cwon_b sig_type=std_logic lab=vss}
-T {Cwon: estimated wire load
-summing net of 6 switches, 100 um} 1030 1830 0 0 0.25 0.25 {}
-C {capa.sym} 1500 1850 0 0 {name=Cwb0 m=1 value=10f}
-N 1500 1820 1500 1800 {lab=nb0}
-C {lab_pin.sym} 1500 1800 0 1 {name=l_Cwb0_a sig_type=std_logic lab=nb0}
-N 1500 1880 1500 1900 {lab=vss}
-C {lab_pin.sym} 1500 1900 0 1 {name=l_Cwb0_b sig_type=std_logic lab=vss}
-T {Cwb0: estimated wire load
-inverter to both outputs'
-switches, 100 um} 1530 1830 0 0 0.25 0.25 {}
-C {capa.sym} 2000 1850 0 0 {name=Cwb1 m=1 value=10f}
-N 2000 1820 2000 1800 {lab=nb1}
-C {lab_pin.sym} 2000 1800 0 1 {name=l_Cwb1_a sig_type=std_logic lab=nb1}
-N 2000 1880 2000 1900 {lab=vss}
-C {lab_pin.sym} 2000 1900 0 1 {name=l_Cwb1_b sig_type=std_logic lab=vss}
-T {Cwb1: estimated wire load
-inverter to both outputs'
-switches, 100 um} 2030 1830 0 0 0.25 0.25 {}
-C {capa.sym} 2500 1850 0 0 {name=Cwb2 m=1 value=10f}
-N 2500 1820 2500 1800 {lab=nb2}
-C {lab_pin.sym} 2500 1800 0 1 {name=l_Cwb2_a sig_type=std_logic lab=nb2}
-N 2500 1880 2500 1900 {lab=vss}
-C {lab_pin.sym} 2500 1900 0 1 {name=l_Cwb2_b sig_type=std_logic lab=vss}
-T {Cwb2: estimated wire load
-inverter to both outputs'
-switches, 100 um} 2530 1830 0 0 0.25 0.25 {}
-C {capa.sym} 3000 1850 0 0 {name=Cwb3 m=1 value=10f}
-N 3000 1820 3000 1800 {lab=nb3}
-C {lab_pin.sym} 3000 1800 0 1 {name=l_Cwb3_a sig_type=std_logic lab=nb3}
-N 3000 1880 3000 1900 {lab=vss}
-C {lab_pin.sym} 3000 1900 0 1 {name=l_Cwb3_b sig_type=std_logic lab=vss}
-T {Cwb3: estimated wire load
-inverter to both outputs'
-switches, 100 um} 3030 1830 0 0 0.25 0.25 {}
-C {capa.sym} 3500 1850 0 0 {name=Cwb4 m=1 value=10f}
-N 3500 1820 3500 1800 {lab=nb4}
-C {lab_pin.sym} 3500 1800 0 1 {name=l_Cwb4_a sig_type=std_logic lab=nb4}
-N 3500 1880 3500 1900 {lab=vss}
-C {lab_pin.sym} 3500 1900 0 1 {name=l_Cwb4_b sig_type=std_logic lab=vss}
-T {Cwb4: estimated wire load
-inverter to both outputs'
-switches, 100 um} 3530 1830 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 60 2160 0 0 {name=MP1 l=10u w=2u ng=1 m=54 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 40 2160 0 0 {name=l_MP1_g sig_type=std_logic lab=vbp1}
 N 80 2160 180 2160 {lab=vdd}

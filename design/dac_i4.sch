@@ -508,76 +508,6 @@ C {lab_pin.sym} 2160 1970 0 1 {name=l_MSBB4_d sig_type=std_logic lab=cmtb}
 T {bit 4 switch: one per bit, m=16 on the bit's
 shared drain node (a switch needs no
 matching); on when b4 = 1} 2270 1895 0 0 0.25 0.25 {}
-C {capa.sym} 0 2370 0 0 {name=Cwg m=1 value=40f}
-N 0 2340 0 2320 {lab=vbp4}
-C {lab_pin.sym} 0 2320 0 1 {name=l_Cwg_a sig_type=std_logic lab=vbp4}
-N 0 2400 0 2420 {lab=vdd}
-C {lab_pin.sym} 0 2420 0 1 {name=l_Cwg_b sig_type=std_logic lab=vdd}
-T {Cwg: estimated wire load to vdd (a PMOS
-gate line over its N-well)
-gate line across 102 double units
-at 4 um pitch, 400 um at about 0.1 fF/um of Metal2} 30 2350 0 0 0.25 0.25 {}
-C {capa.sym} 500 2370 0 0 {name=Cwt m=1 value=10f}
-N 500 2340 500 2320 {lab=tail}
-C {lab_pin.sym} 500 2320 0 1 {name=l_Cwt_a sig_type=std_logic lab=tail}
-N 500 2400 500 2420 {lab=vss}
-C {lab_pin.sym} 500 2420 0 1 {name=l_Cwt_b sig_type=std_logic lab=vss}
-T {Cwt: estimated wire load
-summing net of 6 switches, 100 um} 530 2350 0 0 0.25 0.25 {}
-C {capa.sym} 1000 2370 0 0 {name=Cwa m=1 value=10f}
-N 1000 2340 1000 2320 {lab=cmta}
-C {lab_pin.sym} 1000 2320 0 1 {name=l_Cwa_a sig_type=std_logic lab=cmta}
-N 1000 2400 1000 2420 {lab=vss}
-C {lab_pin.sym} 1000 2420 0 1 {name=l_Cwa_b sig_type=std_logic lab=vss}
-T {Cwa: estimated wire load
-summing net of 6 switches, 100 um} 1030 2350 0 0 0.25 0.25 {}
-C {capa.sym} 1500 2370 0 0 {name=Cwb m=1 value=10f}
-N 1500 2340 1500 2320 {lab=cmtb}
-C {lab_pin.sym} 1500 2320 0 1 {name=l_Cwb_a sig_type=std_logic lab=cmtb}
-N 1500 2400 1500 2420 {lab=vss}
-C {lab_pin.sym} 1500 2420 0 1 {name=l_Cwb_b sig_type=std_logic lab=vss}
-T {Cwb: estimated wire load
-summing net of 6 switches, 100 um} 1530 2350 0 0 0.25 0.25 {}
-C {capa.sym} 2000 2370 0 0 {name=Cwb0 m=1 value=15f}
-N 2000 2340 2000 2320 {lab=nb0}
-C {lab_pin.sym} 2000 2320 0 1 {name=l_Cwb0_a sig_type=std_logic lab=nb0}
-N 2000 2400 2000 2420 {lab=vss}
-C {lab_pin.sym} 2000 2420 0 1 {name=l_Cwb0_b sig_type=std_logic lab=vss}
-T {Cwb0: estimated wire load
-inverter to three outputs'
-switches, 150 um} 2030 2350 0 0 0.25 0.25 {}
-C {capa.sym} 2500 2370 0 0 {name=Cwb1 m=1 value=15f}
-N 2500 2340 2500 2320 {lab=nb1}
-C {lab_pin.sym} 2500 2320 0 1 {name=l_Cwb1_a sig_type=std_logic lab=nb1}
-N 2500 2400 2500 2420 {lab=vss}
-C {lab_pin.sym} 2500 2420 0 1 {name=l_Cwb1_b sig_type=std_logic lab=vss}
-T {Cwb1: estimated wire load
-inverter to three outputs'
-switches, 150 um} 2530 2350 0 0 0.25 0.25 {}
-C {capa.sym} 3000 2370 0 0 {name=Cwb2 m=1 value=15f}
-N 3000 2340 3000 2320 {lab=nb2}
-C {lab_pin.sym} 3000 2320 0 1 {name=l_Cwb2_a sig_type=std_logic lab=nb2}
-N 3000 2400 3000 2420 {lab=vss}
-C {lab_pin.sym} 3000 2420 0 1 {name=l_Cwb2_b sig_type=std_logic lab=vss}
-T {Cwb2: estimated wire load
-inverter to three outputs'
-switches, 150 um} 3030 2350 0 0 0.25 0.25 {}
-C {capa.sym} 3500 2370 0 0 {name=Cwb3 m=1 value=15f}
-N 3500 2340 3500 2320 {lab=nb3}
-C {lab_pin.sym} 3500 2320 0 1 {name=l_Cwb3_a sig_type=std_logic lab=nb3}
-N 3500 2400 3500 2420 {lab=vss}
-C {lab_pin.sym} 3500 2420 0 1 {name=l_Cwb3_b sig_type=std_logic lab=vss}
-T {Cwb3: estimated wire load
-inverter to three outputs'
-switches, 150 um} 3530 2350 0 0 0.25 0.25 {}
-C {capa.sym} 4000 2370 0 0 {name=Cwb4 m=1 value=15f}
-N 4000 2340 4000 2320 {lab=nb4}
-C {lab_pin.sym} 4000 2320 0 1 {name=l_Cwb4_a sig_type=std_logic lab=nb4}
-N 4000 2400 4000 2420 {lab=vss}
-C {lab_pin.sym} 4000 2420 0 1 {name=l_Cwb4_b sig_type=std_logic lab=vss}
-T {Cwb4: estimated wire load
-inverter to three outputs'
-switches, 150 um} 4030 2350 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 60 2680 0 0 {name=MP4 l=10u w=2u ng=1 m=21 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 40 2680 0 0 {name=l_MP4_g sig_type=std_logic lab=vbp4}
 N 80 2680 180 2680 {lab=vdd}
