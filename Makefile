@@ -50,6 +50,9 @@ build/layout/%.mag: layout/%.tcl layout/draw.tcl design/%.sch
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl </dev/null
 	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
 
+# dac_i4 is drawn by the body of dac_i1's script
+build/layout/dac_i4.mag: layout/dac_i1.tcl
+
 # Pictures of the drawn blocks (KLayout's Python module renders the GDS that Magic writes from each).
 layout-png: layout
 	for cell in $(LAYOUTS); do $(PYTHON_EXE) layout/plot_layout.py $$cell doc/$${cell}_layout.png || exit 1; done

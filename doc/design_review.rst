@@ -156,7 +156,7 @@ Review of the built channel
      - Two of three planted faults were missing.
      - medium
      - A DAC slip that the model bench's DNL sees, and a layout slip that LVS sees.
-     - faults ``dac_i1_bit4_short`` (dnl_i1) in ``signoff/espira.toml`` and ``c1n_on_vxp`` (lvs) in
+     - faults ``dac_i1_bit4_always_on`` (dnl_i1) in ``signoff/espira.toml`` and ``c1n_on_vxp`` (lvs) in
        ``signoff/c4_core.toml``
    * - B4
      - No crossings were run, and the schematic blocks had no wire loads.
@@ -195,8 +195,8 @@ Review of the built channel
        would not reach the model.
      - medium
      - The DNL of each DAC from the model bench's DAC simulation, and a fault patched into
-       ``design/dac_i1.sch``.
-     - ``model`` (dnl_i1, dnl_i4); fault ``dac_i1_bit4_short``
+       ``design/dac_i1.sch`` and ``layout/dac_i1.tcl``.
+     - ``model`` (dnl_i1, dnl_i4); fault ``dac_i1_bit4_always_on``
    * - B10
      - The unit diodes sit in bias_ref, apart from their DAC legs, where a systematic offset of
        1.7 mV moves Iu by 5.5% at 0 C.
