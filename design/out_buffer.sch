@@ -129,25 +129,3 @@ is gm(MC) over Y; 3u wide peaked by 0.9 dB into
 1 pF. Well at vdd: with the well on Y, Y fell to
 0.17 V at fast_hot, under MS's and MC's
 saturation.} 1740 -40 0 0 0.25 0.25 {}
-C {capa.sym} 0 330 0 0 {name=Cwx m=1 value=3f}
-N 0 300 0 280 {lab=x}
-C {lab_pin.sym} 0 280 0 1 {name=l_Cwx_a sig_type=std_logic lab=x}
-N 0 360 0 380 {lab=vss}
-C {lab_pin.sym} 0 380 0 1 {name=l_Cwx_b sig_type=std_logic lab=vss}
-T {Cwx: estimated wire load
-MC drain to MD and the x8 MSH
-gates, 30 um at about 0.1 fF/um of Metal2} 30 310 0 0 0.25 0.25 {}
-C {capa.sym} 1000 330 0 0 {name=Cwy m=1 value=2f}
-N 1000 300 1000 280 {lab=y}
-C {lab_pin.sym} 1000 280 0 1 {name=l_Cwy_a sig_type=std_logic lab=y}
-N 1000 360 1000 380 {lab=vss}
-C {lab_pin.sym} 1000 380 0 1 {name=l_Cwy_b sig_type=std_logic lab=vss}
-T {Cwy: estimated wire load
-MF drain to MS and MC, 20 um} 1030 310 0 0 0.25 0.25 {}
-C {capa.sym} 500 330 0 0 {name=Cwo m=1 value=5f}
-N 500 300 500 280 {lab=out}
-C {lab_pin.sym} 500 280 0 1 {name=l_Cwo_a sig_type=std_logic lab=out}
-N 500 360 500 380 {lab=vss}
-C {lab_pin.sym} 500 380 0 1 {name=l_Cwo_b sig_type=std_logic lab=vss}
-T {Cwo: estimated wire load
-follower output to its pin, 50 um} 530 310 0 0 0.25 0.25 {}
