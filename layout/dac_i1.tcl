@@ -36,7 +36,6 @@ if {![info exists CELL]} {
 source [file join [file dirname [info script]] draw.tcl]
 OPEN $CELL
 
-proc CUT {layer x y} { R $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}] }
 # Via2 and Via3 on a contact strip, with no Metal2 or Metal4 pad to crowd the neighbours
 proc DRAINVIA {x y} { CUT via2 $x $y; CUT via3 $x $y; PAD m3 $x $y }
 # A gate contact onto Metal2 (the generated Metal1 is too narrow to enclose Via1)

@@ -57,6 +57,9 @@ proc VIA {n x y} {
     PAD $hi $x $y
     R via$n [expr {$x - $a / 2}] [expr {$y - $a / 2}] [expr {$x + $a / 2}] [expr {$y + $a / 2}]
 }
+# A bare 0.2 um cut of one via layer, with no pads.
+proc CUT {layer x y} { R $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}] }
+
 # Vias from level lo up to level hi at one point (stacked Via1 to Via3 pass the kit's DRC deck).
 proc STACK {lo hi x y} { for {set n $lo} {$n < $hi} {incr n} { VIA $n $x $y } }
 

@@ -37,20 +37,18 @@ set bars [dict create]
 set reach [dict create]
 proc BAR {key net y w} { global bars; dict set bars $key [list $net $y $w] }
 proc BARY {key} { global bars; return [lindex [dict get $bars $key] 1] }
+# Via3 carries no pads, because the pads of two risers from opposite sides onto neighbouring bars
+# would come within 0.21 um. The riser's end and the bar enclose it.
 proc RISE {key x y} {
     global reach
     set yb [BARY $key]
-    R via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    CUT via2 $x $y
     PAD m3 $x $y
     set s [expr {$yb > $y ? 1 : -1}]
     VW m3 $x [expr {$y - $s * 0.1}] [expr {$yb + $s * 0.15}] 0.2
-    V3 $x $yb
+    CUT via3 $x $yb
     dict lappend reach $key $x
 }
-# Via3 carries no pads, because the pads of two risers from opposite sides onto neighbouring bars
-# would come within 0.21 um. The riser's end and the bar enclose it.
-proc V3 {x y} { R via3 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}] }
-
 # Source and drain strips of the narrow fingers fall short of the Metal1 and Metal2 minimum areas,
 # so both are lengthened here. In the NMOS rows dy moves the Via2 below the strip, clear of the Metal2
 # line above it.
@@ -66,7 +64,7 @@ proc GV {inst lab where} {
     lassign [T $inst $lab] x y
     if {$where eq "bottom"} { set y [expr {2 * [MIDY $inst] - $y}] }
     R m1 [expr {$x - 0.225}] [expr {$y - 0.105}] [expr {$x + 0.225}] [expr {$y + 0.105}]
-    R via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    CUT via1 $x $y
     return [list $x $y]
 }
 proc GT {key inst lab {where top}} {
@@ -232,7 +230,7 @@ set xl [expr {min([LEFT msa], [LEFT mpd], [LEFT mb]) - 1.0}]
 foreach keys {{D_vss C_vss} {B_outl B_outu}} {
     set ys [lmap k $keys {BARY $k}]
     VW m3 $xl [expr {[tcl::mathfunc::min {*}$ys] - 0.15}] [expr {[tcl::mathfunc::max {*}$ys] + 0.15}] 0.2
-    foreach k $keys { V3 $xl [BARY $k]; dict lappend reach $k $xl }
+    foreach k $keys { CUT via3 $xl [BARY $k]; dict lappend reach $k $xl }
     set xl [expr {$xl - 0.8}]
 }
 
