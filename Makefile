@@ -1,6 +1,7 @@
 # Espira channel: netlists, simulations, sign-off and tests.
 #   make netlist                     xschem netlists of the leaf cells into build/netlist/
 #   make layout                      the drawn blocks (Magic, layout/*.tcl) into build/layout/
+#   make extracted                   the extracted blocks that the channel's benches simulate
 #   make layout-png                  doc/CELL_layout.png of each drawn block (KLayout)
 #   make tt                          every bench once at the typical corner, one signoff sim on JOBS cores
 #   make sim BENCH=gain CORNER=tt    one bench at one corner (signoff sim)
@@ -23,7 +24,7 @@ export PDK_ROOT
 export PDK := ihp-sg13g2
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: netlist layout layout-png tt sim signoff crossings test ci clean
+.PHONY: netlist layout extracted layout-png tt sim signoff crossings test ci clean
 
 netlist: $(NETLISTS)
 
@@ -53,37 +54,51 @@ build/layout/%.mag: layout/%.tcl layout/draw.tcl design/%.sch
 # dac_i4 is drawn by the body of dac_i1's script
 build/layout/dac_i4.mag: layout/dac_i1.tcl
 
+# The channel's benches simulate these blocks as Magic extracts them (signoff extract, with the
+# schematic's net names) with their parallel fingers joined into the schematic's devices and the
+# dummies dropped (espira/reduce.py): the same circuit with a third of the devices. c4_core is
+# simulated as signoff extracts it.
+REDUCED := bias_ref dac_i1 dac_i4 out_buffer
+
+extracted: $(REDUCED:%=build/extracted/%.spice)
+
+build/extracted/%.spice: build/layout/%.mag build/netlist/%.spice espira/reduce.py
+	@mkdir -p build/extracted/magic
+	signoff extract signoff/$*.toml $* --to build/extracted/magic
+	$(PYTHON) -m espira.reduce build/extracted/magic/$*.spice build/netlist/$*.spice > $@.tmp
+	mv $@.tmp $@
+
 # Pictures of the drawn blocks (KLayout's Python module renders the GDS that Magic writes from each).
 layout-png: layout
 	for cell in $(LAYOUTS); do $(PYTHON_EXE) layout/plot_layout.py $$cell doc/$${cell}_layout.png || exit 1; done
 
-sim: netlist
+sim: netlist layout extracted
 	signoff sim signoff/espira.toml $(BENCH) --corner $(CORNER)
 
 # The benches, as signoff/espira.toml lists them.
 BENCHES = $(shell $(PYTHON) -c "import tomllib; print(' '.join(b['name'] for b in tomllib.load(open('signoff/espira.toml', 'rb'))['bench']))")
 
-tt: netlist layout
+tt: netlist layout extracted
 	signoff sim signoff/espira.toml $(BENCHES) --corner tt -j $(JOBS)
 
 # The channel's configuration first, then each drawn block's own (kind analog).
 CONFIGS := signoff/espira.toml $(filter-out signoff/espira.toml signoff/%.limits.toml,$(wildcard signoff/*.toml))
 
-signoff: netlist layout
+signoff: netlist layout extracted
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # Process against passives, temperature and supply (crossings/crossings.toml), kept out of CI for its
 # length. Each command bench runs one ngspice process, and signoff CROSSINGS_JOBS runs at once (4 by
 # default, since the machine is often shared).
 CROSSINGS_JOBS ?= 4
-crossings: netlist layout
+crossings: netlist layout extracted
 	ESPIRA_JOBS=1 signoff run crossings/crossings.toml -j $(CROSSINGS_JOBS)
 
 test:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
 # The README's test command: the tests, then the whole sign-off, then the pending list.
-ci: test netlist layout
+ci: test netlist layout extracted
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 	@echo "--- signoff/pending: what is not met or not built yet ---"
 	@cat signoff/pending
