@@ -105,9 +105,9 @@ The table is the output of `python3 doc/results_table.py` on that run. The thinn
 
 `make crossings` runs each block's shortest bench at the 81 crossings of process, passive corner,
 temperature and supply, outside CI. Its results are in the design notes, section 'Crossings'. At
-commit 50f44e0 every case of core_f0, dac, gain_foot and follower met its rows. powerdown met them
-in the 18 cases that finished, and the run was stopped where its transient stalled in the simulator.
-The power-down rows at the crossings stay on the pending list.
+commit 5035585 every case of core_f0, dac, gain_foot, follower and powerdown met its rows, and the
+run ended SIGNOFF PASS. The worst power-down case draws 4.93 nA (ff, wcs, 70 C, 1.32 V) and wakes in
+1.43 ms at most (ss, wcs, 0 C, 1.32 V).
 
 The datasheet (`doc/datasheet.md`) gives these rows with the code tables, the plots and the limits of
 use.
@@ -187,8 +187,7 @@ use.
 One bench at one corner while designing: `make sim BENCH=gain CORNER=tt` (that is
 `signoff sim signoff/espira.toml gain --corner tt`). Each block's shortest bench at the 81 crossings
 of process, passive corner, temperature and supply, outside CI: `make crossings` (CROSSINGS_JOBS=8 for
-every core). Its last run finished every case but the power-down ones, which stall in the simulator
-at some crossings (design notes, Crossings).
+every core).
 
 A code for a wanted f0 and Q, from the model's map of a corner, with the transistors' figures of that
 code beside it: `python3 -m espira.choose --f0 4000 --q 2 --corner tt --simulate`. One code on the

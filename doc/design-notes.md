@@ -781,6 +781,12 @@ What the model leaves out, each below 0.3% of f0 by its size:
   CPU time sets the wall time on 8 cores. `.ci/run` on a clean clone of 5723204 with an empty HOME
   and nothing else running took 13 min 33 s (the channel's rows 674 s, its faults 123 s, 88
   CPU-minutes), and every figure equalled the sign-off run of e9b8493.
+- Mended by three changes: the DAC block of the model bench as one DC sweep and powerdown's rows
+  moved up (both below), and powerdown's transients at an absolute current tolerance of 5 pA
+  (section 'Power-down'). `.ci/run` on a
+  clean clone of 5035585 (8 cores, empty HOME, nothing else running) took 10 min 46 s: the channel's
+  rows 545 s and its faults 86 s. Both configurations ended SIGNOFF PASS. The figures that moved
+  against e9b8493 are those of the model bench and of powerdown, as the two notes give them.
 
 ### The DAC block of the model bench spent most of its time in gmin stepping
 - Failing case: the model bench's DAC block ran one .op per code, 64 in all, and took 29 s of its
@@ -792,9 +798,14 @@ What the model leaves out, each below 0.3% of f0 by its size:
   by a B-source, so that each code starts from the last code's solution. The reader checks that the
   sweep ran codes 0 to 31 and that the bits formed each code, and that vcm moved by at most 0.1 mV over
   the codes. The DAC deck now takes 9.4 s, and the model bench at tt 44 s instead of about 83 s.
-- The model's figures moved only below their tolerances (`make tt`, tt, extracted core): dnl_i1
-  0.00145 to 0.00158 LSB, dnl_i4 0.00193 to 0.00187 LSB, noise_error 0.0164 to 0.0168%, q_error
-  0.34472 to 0.34476%. Every other figure of that run equals the sign-off run of e9b8493.
+- The model's figures moved only below their tolerances. At tt (`make tt`, extracted core) dnl_i1
+  went from 0.00145 to 0.00158 LSB, dnl_i4 from 0.00193 to 0.00187 LSB, noise_error from 0.0164 to
+  0.0168% and q_error from 0.34472 to 0.34476%. In the clean-clone run of 5035585 the DNL moved at
+  the other corners too: dnl_i1 0.00063 to 0.00306 LSB (slow_cold) and 0.00553 to 0.00558 LSB
+  (fast_hot), dnl_i4 0.00451 to 0.00177 LSB (slow_cold) and 0.01325 to 0.01842 LSB (fast_hot), all
+  against 0.5 LSB. A sweep that starts each code from the last code's solution and a fresh operating
+  point differ at that level, a few thousandths of an LSB. model_f0 at fast_hot went from 0.4498% to
+  0.4485% and scan_gain_max's margin from 0.2652 dB to 0.2651 dB.
 
 ### The longest bench started last
 - Failing case: in the clean-clone run of 5723204, signoff started powerdown at 533 s, after every
@@ -806,7 +817,9 @@ What the model leaves out, each below 0.3% of f0 by its size:
   rows first, not in the order of the [[bench]] tables (read off each bench folder's first and last
   file times in that run). powerdown's rows stood among the last of the project's.
 - Fix: powerdown's rows lead the project's own rows, so it starts next after the locked benches, and
-  its transients take a third of their time (below).
+  its transients take a third of their time (below). In the clean-clone run of 5035585 it started at
+  500 s and ended at 544 s, with the channel's rows done at 545 s. The longest chain is now thd
+  (268 s to 501 s), which starts once gain has freed a core.
 
 ### The datasheet's diagonal table lost its source when coverage became a command
 - Failed: `python3 doc/maps.py --run ... --table` on the sign-off run of 0b8fa0c stopped with "post.log
@@ -960,6 +973,30 @@ of 1 and 2 us, and a 10 us edge, were still running after 240 s. The run was sto
 other 63 power-down cases (ss, bcs at 70 C, and every tt and ff case) were not run. The stall is in
 the simulator's step control, not in the channel, but the power-down rows at those crossings are
 not shown, so they stay on the pending list.
+
+### The run of commit 5035585, every case
+`make crossings CROSSINGS_JOBS=5` at commit 5035585, 2026-12-24 (c4_core extracted, the other blocks
+schematic), with powerdown's transients at an absolute current tolerance of 5 pA (section
+'Power-down'). It ended SIGNOFF PASS after 49 minutes, with every one of the 81 cases of each bench
+met. The other work on the machine shared its cores, so the time says little. The worst case of each
+row, from the run's values.csv:
+
+| row | worst case | figure | limit |
+|---|---|---|---|
+| core_f0_code0 | ss, bcs, 0 C, 1.32 V | 948.5 Hz | 1000 Hz |
+| offleg_i1, offleg_i4, offleg_range | ff, wcs, 70 C, 1.32 V | 0.219%, 0.169%, 0.0087% | 1% |
+| i1_code0, i4_code0 | ss, bcs, 0 C, 1.08 V; ff, bcs, 0 C, 1.08 V | 1.114 nA, 1.427 nA | 1 nA |
+| foot_gain_min, foot_gain_max | ss, wcs, 0 C, 1.08 V; tt, typ, 70 C, 1.32 V | 10.55 dB, 13.46 dB | 10 and 14 dB |
+| follower_loop_pm | ff, bcs, 0 C, 1.32 V | 93.6 deg | 45 deg |
+| m3_follower_pm_1pf, m3_follower_peaking_1pf | ff, bcs, 0 C, 1.32 V | 65.4 deg, 0.32 dB | 45 deg, 1 dB |
+| m3_follower_bw_r0 | ff, wcs, 70 C, 1.08 V | 89.7 kHz | 80 kHz |
+| powerdown_current | ff, wcs, 70 C, 1.32 V | 4.93 nA | 20 nA |
+| powerdown_outputs | ff, bcs, 70 C, 1.08 V | 4.7 uV | 50 mV |
+| powerdown_wake | ss, wcs, 0 C, 1.32 V | 1.426 ms | 2.5 ms |
+| powerdown_vcm | ss, wcs, 0 C, 1.32 V | 3.6 uV | 2 mV |
+
+The four power-down cases that had stalled at 50f44e0 finished, and powerdown_crossings left the
+pending list.
 
 ### The 2 kHz window's low-Q codes at the crossings of fast_hot
 dr9_q09_2k holds at its limit of 2 at fast_hot, so qrange ran once more at the crossings of that
