@@ -12,18 +12,20 @@ from espira.sim import SimulationError, corner, printed, run_deck
 IU1 = 1.227e-9
 IU4 = 1.578e-9
 
-# Devices found by their nets, so that the schematic and an extraction read alike:
-# (cell, instance in the deck, model, gate, {drain, source}).
+# Devices found by their nets, so that the schematic and an extraction read alike: (cell, instance
+# in the deck, model, gate, drain, source). An extraction may name a finger's drain and source the
+# other way round. The model reports ids the same way for either order, but the output's junction is
+# then the named source's.
 ROLES = {
-    "on1p": ("dac_i1", "xd1", "sg13_hv_pmos", "vss", {"outp", "xp0"}),
-    "on1n": ("dac_i1", "xd1", "sg13_hv_pmos", "vss", {"outn", "xn0"}),
-    "on4t": ("dac_i4", "xd4", "sg13_hv_pmos", "vss", {"tail", "xt0"}),
-    "on4a": ("dac_i4", "xd4", "sg13_hv_pmos", "vss", {"cmta", "xa0"}),
-    "on4b": ("dac_i4", "xd4", "sg13_hv_pmos", "vss", {"cmtb", "xb0"}),
-    "rng1": ("bias_ref", "xbr", "sg13_hv_nmos", "rng", {"vbp1", "n1c"}),
-    "leg1": ("bias_ref", "xbr", "sg13_hv_nmos", "ibias", {"n1a", "vss"}),
-    "rng4": ("bias_ref", "xbr", "sg13_hv_nmos", "rng", {"vbp4", "n4c"}),
-    "leg4": ("bias_ref", "xbr", "sg13_hv_nmos", "ibias", {"n4a", "vss"}),
+    "on1p": ("dac_i1", "xd1", "sg13_hv_pmos", "vss", "outp", "xp0"),
+    "on1n": ("dac_i1", "xd1", "sg13_hv_pmos", "vss", "outn", "xn0"),
+    "on4t": ("dac_i4", "xd4", "sg13_hv_pmos", "vss", "tail", "xt0"),
+    "on4a": ("dac_i4", "xd4", "sg13_hv_pmos", "vss", "cmta", "xa0"),
+    "on4b": ("dac_i4", "xd4", "sg13_hv_pmos", "vss", "cmtb", "xb0"),
+    "rng1": ("bias_ref", "xbr", "sg13_hv_nmos", "rng", "vbp1", "n1c"),
+    "leg1": ("bias_ref", "xbr", "sg13_hv_nmos", "ibias", "n1a", "vss"),
+    "rng4": ("bias_ref", "xbr", "sg13_hv_nmos", "rng", "vbp4", "n4c"),
+    "leg4": ("bias_ref", "xbr", "sg13_hv_nmos", "ibias", "n4a", "vss"),
 }
 
 CIRCUIT = """Bref 0 ibias I = 100n*(temper+273.15)/300.15
@@ -56,25 +58,27 @@ def cell_block(text: str, cell: str) -> str:
     return m.group(0)
 
 
-def role_devices(text: str) -> dict[str, tuple[str, list[str]]]:
-    """Each role -> (model, [ngspice device paths]); a role with no device is an error."""
+def role_devices(text: str) -> dict[str, list[tuple[str, bool]]]:
+    """Each role -> [(ngspice device path, drain as named)]; a role with no device is an error."""
     found = {}
-    for role, (cell, inst, model, gate, ds) in ROLES.items():
-        names = [name for name, (d, g, s, b), m in mos_fingers(cell_block(text, cell), (model,))
-                 if len({d, g, s, b}) > 1 and g == gate and {d, s} == ds]
-        if not names:
-            raise SimulationError(f"no {model} in {cell} with gate {gate} between {sorted(ds)}")
-        found[role] = (model, [f"@n.{inst}.{name}.n{model}" for name in names])
+    for role, (cell, inst, model, gate, drain, source) in ROLES.items():
+        fingers = [(f"@n.{inst}.{name}.n{model}", d == drain)
+                   for name, (d, g, s, b), m in mos_fingers(cell_block(text, cell), (model,))
+                   if len({d, g, s, b}) > 1 and g == gate and {d, s} == {drain, source}]
+        if not fingers:
+            raise SimulationError(f"no {model} in {cell} with gate {gate} between {drain} and {source}")
+        found[role] = fingers
     return found
 
 
-def total(devices: tuple[str, list[str]], param: str) -> str:
-    return "(" + " + ".join(f"{p}[{param}]" for p in devices[1]) + ")"
+def current(fingers: list[tuple[str, bool]]) -> str:
+    """The role's channel current, summed over its fingers."""
+    return "(" + " + ".join(f"{p}[ids]" for p, _ in fingers) + ")"
 
 
-def channel(devices: tuple[str, list[str]]) -> str:
-    """An always-on switch's channel current, less its drain junction's."""
-    return f"({total(devices, 'ids')} - {total(devices, 'ijd')})"
+def channel(fingers: list[tuple[str, bool]]) -> str:
+    """An always-on switch's channel current, less the junction current on its output side."""
+    return "(" + " + ".join(f"({p}[ids] - {p}[{'ijd' if ahead else 'ijs'}])" for p, ahead in fingers) + ")"
 
 
 def deck(c, roles) -> str:
@@ -89,8 +93,8 @@ def deck(c, roles) -> str:
              "let i1_code0_nom_na = 1e9*iu1", "let i4_code0_nom_na = 1e9*iu4",
              "let i1_code0_ratio = i1_code0_na/i1_code0_nom_na", "let i4_code0_ratio = i4_code0_na/i4_code0_nom_na",
              "let offleg_i1_pct = 100*max(s1p, s1n)/iu1", "let offleg_i4_pct = 100*max(s4t, max(s4a, s4b))/iu4",
-             f"let offleg_range_pct = 100*max({total(r['rng1'], 'ids')}/{total(r['leg1'], 'ids')}, "
-             f"{total(r['rng4'], 'ids')}/{total(r['leg4'], 'ids')})",
+             f"let offleg_range_pct = 100*max({current(r['rng1'])}/{current(r['leg1'])}, "
+             f"{current(r['rng4'])}/{current(r['leg4'])})",
              "let i1_code31_nom_na = 1e9*iu1*34/3", "let i4_code31_nom_na = 1e9*iu4*34/3",
              *[f'echo "{f} = $&{f}"' for f in FIGURES[:9]],
              # code 31: every bit at vdd; the nominal currents stay in the first plot, op1
@@ -108,8 +112,8 @@ def deck(c, roles) -> str:
 def run():
     c = corner()
     roles = role_devices(c.netlist.read_text())
-    for role, (_, paths) in roles.items():
-        note(f"{role}: {len(paths)} finger(s)")
+    for role, fingers in roles.items():
+        note(f"{role}: {len(fingers)} finger(s), {sum(not ahead for _, ahead in fingers)} named the other way round")
     out = run_deck(deck(c, roles), c.folder / "dac", "dac")
     values = printed(out, FIGURES, "the DAC deck")
     for f in FIGURES:

@@ -666,6 +666,123 @@ of the reference in range 0, and 4.000 times that in range 1.
 - The wire-load estimates left the schematic (LVS refuses ideal capacitors). Those that stood for
   wires to other blocks (vbp1, vbp4, vcm, vbpb, vbnb and pdb) are in the top level.
 
+## Layout of the DACs (layout/dac_i1.tcl, layout/dac_i4.tcl)
+
+Each DAC is one generated lv PMOS array of 11 rows of 14 fingers of 2u/10u, the two end fingers of
+every row dummies, with the hv switch rows, the bit inverters and the gate line's power-down pull-up
+below it. Rows -1 to -5 are rows +1 to +5 turned about the centre, so every group of an even count
+has its centroid on the centre. The odd groups cannot be centred in 12 columns: bit 0 of each
+output sits half a column out, the 3-leg always-on groups a sixth of a column and a third of a row
+out, and dac_i4's 21-leg diode 0.26 of a column out, which scales all three of its outputs alike.
+The script prints every centroid and stops if a group has the wrong count. dac_i4.tcl sets its own
+array and switch rows and draws through dac_i1.tcl, so the drawing code is in one place (the
+Makefile rebuilds dac_i4 when dac_i1.tcl changes).
+
+| | dac_i1 | dac_i4 |
+|---|---|---|
+| size | 177.2 x 83.3 um (14,749 um2) | 184.4 x 86.3 um (15,901 um2) |
+| LVS | 93 devices, 11 ports | 133 devices, 12 ports |
+| wiring capacitance | 2148 fF | 2404 fF |
+
+Each DAC's own configuration holds its output currents at codes 0 and 31 against the code law, with
+an ideal reference of 22.09 nA at 27 C (bias_ref's range-0 leg, PTAT) drawn from the diode pin, at
+0.975 to 1.05 (`signoff run signoff/dac_i1.toml`, extracted). dac_i1's outputs read 1.0011, 1.0000
+and 1.0178 of the law at code 0 (tt, slow_cold, fast_hot) and 1.0018, 1.0003 and 1.0194 at code 31.
+dac_i4's read 0.9994 to 1.0082. The schematic gives the same within 0.2%. At fast_hot dac_i1 reads
+2% high because vbp1 sits only 116 mV above the diode legs' drain node there (211 mV at tt), so
+each diode leg carries about 2% less than an output leg at the same gate voltage. That was so before
+the diode moved, and the band holds it.
+
+- M1.b on the 0.3u/0.45u hv devices as generated: the gate contact's Metal1 came too close to the
+  source and drain contacts. The generator's `gate_to_polycont 0.4` moves it away.
+- M1.d and M2.d (minimum area) on the 0.3 um hv contacts: `viagate 0`, with Metal1 0.3 x 0.4 um and
+  Metal2 0.2 x 0.75 um pads on each contact.
+- V1.c and V1.c1 on gate vias: the hv gate contact's Metal1 is 0.16 um tall and Magic writes a
+  0.19 um cut. A 0.6 x 0.22 um Metal1 bar sits wherever a gate is taken up.
+- M3.c1, M4.c1 and V3.c1: lines ended flush with their vias and now run 0.15 um past the cut.
+- M5.d: a net with legs on one side of the array only (bit 0) left a 0.4 um Metal5 stub. Every
+  trunk runs 0.5 um past its end vias.
+- The DAC fault of the first cut took one leg from bit 4, and the drawn array has no spare place
+  that keeps the gate line whole: a spare leg inside a row shorted vbp1 to vdd in LVS. The fault
+  now leaves bit 4 of outp on at every code (its switches' gates on vss), in the schematic and the
+  script alike, which LVS accepts and dnl_i1 reads.
+
+## Layout of out_buffer (layout/out_buffer.tcl)
+
+MSH and MD lie in one row (dummy, 4 MSH, MD, 4 MSH, dummy), MS in two rows whose four drains share
+one column, MB in a row of 9 between dummies, MF in its own N-well with its ring on out, MC and MB in
+wells on vdd, and MPD at the output. Every dummy lies wholly on its rail. The cell measures about
+48.2 x 22.5 um (1086 um2) with 67.6 fF of wiring. Its own row, the -3 dB bandwidth into 13.45 pF
+with range-0 bias from kit copies of bias_ref's diodes and the input at the core's output common
+mode (0.25 V), reads 108.6, 96.8 and 114.7 kHz extracted (tt, slow_cold, fast_hot) against 106.2,
+94.8 and 112.0 kHz on the schematic, and 80 kHz as the limit.
+
+- Failed: the first layout met its own row, but in the channel the follower kept 50.2 degrees and
+  peaked by 2.6 dB into 1 pF at tt. Cause: x carried about 19.6 fF of wiring and y 12.6 fF, against
+  the 3 and 2 fF estimated. About 11 fF of x came from the nine 2 um wide poly gate heads, whose
+  capacitance doubles beside a guard ring (1.13 fF against 0.54 fF a finger). Fix: x and y became
+  short Metal2 lines over the gate contacts, MS was folded into two rows, and MSH and MD lost their
+  guard ring and bottom gate contacts. x now carries 8.1 fF and y 4.1 fF, and the channel's follower
+  keeps 63.1 degrees with 0.61 dB of peaking at fast_hot (65.0 degrees, 0.42 dB at tt).
+- M1.b inside the generated cells on the 0.15 um lv NMOS and 0.3 um hv NMOS fingers:
+  `gate_to_polycont 0.35` or `0.4`.
+- M1.d and M2.d on the narrow fingers' strips and gate contacts: `viagate 0`, the strips lengthened
+  and the gate vias drawn by the script.
+- Metal3 and Metal4 spacing between the pads of risers from opposite sides: Via3 has no pads.
+- Via3 spacing where risers from two rows met one bar: a bar a row, joined at the left end.
+- With a guard ring, `botc 0` fails the pSD rules; without one it is clean.
+- Magic refuses a second identical cell on the spot of the first, so each device is parked apart
+  as it is made.
+
+## The drawn blocks tripled the channel's simulation time
+
+- Failing case: `signoff sim signoff/espira.toml` with every bench at tt and every block as signoff
+  extracts it took 104 CPU-minutes, three to four times the schematic's (the crossings ran beside it,
+  so the wall time of 21.5 minutes says little). CI would have taken about 40 minutes.
+- Cause: Magic extracts one device a finger and keeps every dummy. bias_ref went from 45 MOS devices
+  to 154, dac_i1 to 287 and dac_i4 to 288, out_buffer from 7 to 33, and device evaluation is most of
+  ngspice's time.
+- Fix: `make extracted` takes signoff's extraction of bias_ref, both DACs and out_buffer (with the
+  schematic's net names) and joins each set of parallel fingers of one size into as many devices as
+  the schematic holds there, with its multiplicities, dropping the dummies (espira/reduce.py, with
+  tests). The wiring capacitors are untouched, and signoff checks that each joined netlist matches the
+  schematic and holds Magic's capacitance. The kit's mismatch scales with m x W x L, so a joined
+  group keeps its spread. c4_core stays as signoff extracts it.
+- Seven benches at tt (gain, noise, follower, dac, idd, powerdown, model) took 1 min 38 s on the
+  joined netlists. Every row figure stayed within 0.11% of the full extraction's (model_f0 0.4764%
+  against 0.4769%) except those at the simulator's resolution: the power-down current 0.1726 nA
+  against 0.1894 nA, dnl_i1 0.0010 against 0.0041 LSB, dnl_i4 0.0042 against 0.0028 LSB, and the
+  off-leg leakage 0.0044% against 0.0058% (I1), which is the schematic's figure. The full extraction
+  sums the always-on switch's fingers with their drains and sources in either order, so its off-leg
+  figure is the less trustworthy of the two.
+
+## The drawn blocks' faults
+
+Each fault of bias_ref and the DACs now patches the schematic and the layout script alike, because
+the channel simulates the extraction. Two of them are not caught yet, and stand on the pending list
+as listed misses.
+
+- no_startup_leg: with bias_ref drawn, vcm's loop leaves its zero state in 0.17 ms at slow_cold
+  without the start-up leg (`signoff sim signoff/espira.toml powerup --corner slow_cold` on a patched
+  copy, vcm 0.0052 mV off at 1 ms), against 1.47 ms and 252 mV off on the schematic
+  (`--schematic`). The extraction's parasitics start the loop during the 100 us ramp. A bench with a
+  5 ms ramp (vcm read 1 ms after it) was tried, and the loop started there too, with and without the
+  leg, on the schematic as well; so was the release from power-down (powerdown, every row met on the
+  patched copy). The slow-ramp bench was not kept, since it guards nothing.
+- dac_i1_bit4_short, the first cut's fault (one leg short on bit 4), cannot be drawn as it was: a
+  spare leg in the middle of a row shorts vbp1 to vdd, and any change of a group's count or of the
+  order of the bits in a switch row (a leg moved into the diode, bits 3 and 4 swapped) fails LVS of
+  the drawn array, because the script's gate lines and inverters follow them. The fault that LVS
+  accepts leaves bit 4 of outp on at every code (dac_i1_bit4_always_on), but then the model bench
+  stops without figures, since its gain scan finds 82 windows with no code, and signoff counts no
+  value as not caught.
+- no_pd_follower_cut and follower_range_switch_on are caught on the drawn bias_ref (67.7 nA in
+  power-down and 1.188 uA in range 0 at fast_hot, in the clean-clone run of 93dc003).
+- The dac bench sums a role's fingers whatever the order of their drain and source. PSP reports ids
+  alike for either order, but the output's junction is then the named source's (ijs), so the bench
+  takes that one for such a finger. The off-leg figure of I1 at fast_hot reads 0.2183% (0.2195% on the
+  schematic).
+
 ## Benches
 
 ### ngspice's reset restores the deck's temperature
