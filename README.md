@@ -9,11 +9,12 @@ there is no logic.
 
 In range 0 the output followers run at a quarter of their range-1 bias, since range 0 needs an
 eighth of their bandwidth, and pin pd switches the channel off. Every block is in transistors (xschem
-leaf cells, SPICE top level) and every row of the specification has its bench. The C4 core with its
-common-mode feedback (c4_core) is drawn (`layout/c4_core.tcl`, Magic) and the benches simulate its
-extraction (capacitance only). The bias chain, the DACs and the
-output followers are still schematics, simulated with estimated wire loads, and so are the nets
-between blocks. What is not met or not built is in `signoff/pending`.
+leaf cells, SPICE top level) and every row of the specification has its bench. Every block is drawn
+(`layout/CELL.tcl`, Magic), each with its own configuration of kind analog (DRC, LVS, PEX and one row
+on the block alone), and the channel's benches simulate the extractions (capacitance only). bias_ref,
+both DACs and the followers are simulated with their parallel fingers joined into the schematic's
+devices (`make extracted`). The nets between blocks carry estimated wire loads in the top level. What
+is not met or not built is in `signoff/pending`.
 
 ## Block diagram
 
@@ -67,7 +68,9 @@ first step from code 0 is sqrt(4/3) in f0 along either code, inside the span of 
 Every figure below comes from one sign-off run, `make signoff` (`signoff run signoff/espira.toml`,
 every bench at every corner, then `signoff run signoff/c4_core.toml`), on commit e9b8493 in the
 project's tree, 2026-12-24. c4_core was drawn and extracted (capacitance only). The other blocks were
-schematics with estimated wire loads. Commits after e9b8493 change no circuit. Two of them move bench
+schematics with estimated wire loads then. They are drawn now, and the table has not yet been made
+again from a sign-off with every block extracted; the design notes give the figures of each drawn
+block and the rows that the drawing moved (sections on the layouts). Commits after e9b8493 change no circuit. Two of them move bench
 figures a little: the model bench's DAC block runs as one DC sweep a range (the model's figures move
 below their tolerances), and powerdown's transients run with an absolute current tolerance of 5 pA
 (its figures move by under 2%). The design notes give both changes with their figures, under the
