@@ -69,8 +69,10 @@ Every figure below comes from one sign-off run, `make signoff` (`signoff run sig
 every bench at every corner, then `signoff run signoff/c4_core.toml`), on commit e9b8493 in the
 project's tree, 2026-12-24. c4_core was drawn and extracted (capacitance only). The other blocks were
 schematics with estimated wire loads then. They are drawn now, and the table has not yet been made
-again from a sign-off with every block extracted; the design notes give the figures of each drawn
-block and the rows that the drawing moved (sections on the layouts). Commits after e9b8493 change no circuit. Two of them move bench
+again from a sign-off with every block extracted. The clean-clone run of `.ci/run` at 2974db8 did
+that sign-off and met every row at every corner; the design notes give its figures that moved most,
+each drawn block's own figures and the two planted faults that the drawn blocks hide (sections on the
+layouts and 'The first sign-off with every block extracted'). Commits after e9b8493 change no circuit. Two of them move bench
 figures a little: the model bench's DAC block runs as one DC sweep a range (the model's figures move
 below their tolerances), and powerdown's transients run with an absolute current tolerance of 5 pA
 (its figures move by under 2%). The design notes give both changes with their figures, under the

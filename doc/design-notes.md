@@ -783,6 +783,26 @@ as listed misses.
   takes that one for such a finger. The off-leg figure of I1 at fast_hot reads 0.2183% (0.2195% on the
   schematic).
 
+## The first sign-off with every block extracted
+
+`.ci/run` on a clean clone of 2974db8 (8 cores, empty HOME, nothing else running) exited 0 in
+12 min 48 s. It ran pytest (237 passed), the channel's rows in 593 s and its faults in 108 s, and
+the five configurations of kind analog in about 20 s each. Every one of the 58 rows of espira is
+met at every corner, with c4_core as signoff extracts it and the other blocks joined (`make
+extracted`). espira ends SIGNOFF OPEN, because the two faults of the section above are not caught
+and stand on the pending list. bias_ref, c4_core, dac_i1, dac_i4 and out_buffer each end SIGNOFF PASS.
+The rows that the drawing moved most, from `python3 doc/results_table.py` on that run:
+
+| row | figure (worst corner) | before, the sign-off run of e9b8493 |
+|---|---|---|
+| m3_follower_pm_1pf | 63.03 deg (fast_hot) | 66.7 deg |
+| m3_follower_peaking_1pf | 0.611 dB (fast_hot) | 0.23 dB |
+| m3_follower_bw_r0 | 96.0 kHz (slow_cold) | 95.0 kHz |
+| range1_high_edge | 65689 Hz (slow_cold) | 65708 Hz |
+| powerdown_current | 4.730 nA (fast_hot) | 4.933 nA |
+| f0_sigma_mismatch (stretch) | 1.29% (tt) | 1.04% |
+| q4_2k, q4_16k (stretch) | 3.888, 3.869 (fast_hot) | 3.886, 3.868 |
+
 ## Benches
 
 ### ngspice's reset restores the deck's temperature
