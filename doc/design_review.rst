@@ -120,7 +120,7 @@ Review of the first cut
        and started only on the simulator's gmin current.
      - high
      - A start-up leg MST that turns itself off once vcm is up.
-     - ``powerup`` (startup_vcm, startup_vout_cm, both locked); planted fault ``no_startup_leg``
+     - ``powerup`` (startup_vcm, startup_vout_cm, both locked); planted fault ``no_startup_leg`` (not caught with bias_ref drawn, on the pending list)
    * - R4
      - A second channel in cascade is overdriven. THD of one channel is -38 dB at 50 mVpp.
      - low
@@ -156,7 +156,8 @@ Review of the built channel
      - Two of three planted faults were missing.
      - medium
      - A DAC slip that the model bench's DNL sees, and a layout slip that LVS sees.
-     - faults ``dac_i1_bit4_always_on`` (dnl_i1) in ``signoff/espira.toml`` and ``c1n_on_vxp`` (lvs) in
+     - faults ``dac_i1_bit4_always_on`` (dnl_i1; not caught with the DAC drawn, on the pending list) in
+       ``signoff/espira.toml`` and ``c1n_on_vxp`` (lvs) in
        ``signoff/c4_core.toml``
    * - B4
      - No crossings were run, and the schematic blocks had no wire loads.
@@ -196,14 +197,16 @@ Review of the built channel
      - medium
      - The DNL of each DAC from the model bench's DAC simulation, and a fault patched into
        ``design/dac_i1.sch`` and ``layout/dac_i1.tcl``.
-     - ``model`` (dnl_i1, dnl_i4); fault ``dac_i1_bit4_always_on``
+     - ``model`` (dnl_i1, dnl_i4); fault ``dac_i1_bit4_always_on``, not caught with the DAC drawn
+       (``signoff/pending``)
    * - B10
      - The unit diodes sit in bias_ref, apart from their DAC legs, where a systematic offset of
        1.7 mV moves Iu by 5.5% at 0 C.
      - medium
-     - Not fixed yet: the diodes move into the DAC cells when the DACs are drawn. The offsets are
-       whole unit legs already, so they can join the unit array.
-     - The DAC cells' own rows once drawn (listed in ``signoff/pending`` until then)
+     - Fixed: each diode moved into its DAC cell, which takes bias_ref's chain current, and its
+       legs sit in the DAC's common-centroid array with the output legs.
+     - ``signoff/dac_i1.toml`` and ``signoff/dac_i4.toml``, bench ``dac_i1_law`` and ``dac_i4_law``
+       (each output at codes 0 and 31 against the code law, extracted)
 
 Review of the modes and the section plan
 ----------------------------------------

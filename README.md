@@ -219,9 +219,13 @@ spectrum, THD against amplitude, mismatch histogram, the followers' response int
   out_buffer), each device's size with its reason beside it; c4_core and cmfb hold the layout's
   dummy devices as instances tied as drawn.
 - `spice/espira_channel.spice`: the hand-written top level.
-- `layout/`: `c4_core.tcl`, the Magic script that places the kit's generated devices of c4_core and
-  draws its wires (`make layout` writes the .mag files into build/layout/); `caps_c4_core.py`, the
-  extracted capacitance of vx and vout; `plot_c4_core.py`, the generator of doc/c4_core_layout.png.
+- `layout/`: one Magic script a drawn block (`c4_core.tcl`, `bias_ref.tcl`, `dac_i1.tcl`, and
+  `dac_i4.tcl`, which draws through dac_i1's, `out_buffer.tcl`), each placing the kit's generated
+  devices and drawing its wires (`make layout` writes the .mag files into build/layout/), and
+  `draw.tcl`, the drawing helpers they all source; `caps_c4_core.py`, the extracted capacitance of
+  vx and vout; `plot_layout.py`, the generator of doc/CELL_layout.png (`make layout-png`).
+- `espira/reduce.py`: joins an extraction's parallel fingers into the schematic's devices
+  (`make extracted`), for the channel's benches.
 - `benches/`: `fixture.spice` (supply, PTAT reference, 1 kohm sources, C1-copy loads, code pins), the
   plain decks (`coverage.sp`, `core_f0.sp`) and the command benches with their trim
   searches (Python); `model.py` is the model's bench (its maps, its check against the transistors,
@@ -235,10 +239,12 @@ spectrum, THD against amplitude, mismatch histogram, the followers' response int
   (probes.py), the simulation runner, the core's netlist flattened (netlist.py), the C4 model
   (model.py) and the code chooser (choose.py).
 - `tests/`: pytest; `tests/cases/` holds the inputs the project writes itself; `tests/faults/` the
-  planted faults' patches (no start-up leg, a DAC bit one leg short, the follower leg's power-down
-  cut left out, the follower leg's range switch left on, C1n strapped to vxp in the layout).
-- `signoff/`: `espira.toml`, the locked `espira.limits.toml` (an equal copy), `c4_core.toml` (the
-  drawn core alone: DRC, LVS, PEX and one row), `pending`.
+  planted faults' patches (no start-up leg, bit 4 of a DAC output left on, the follower leg's
+  power-down cut left out, the follower leg's range switch left on, C1n strapped to vxp in the
+  layout). The first two are not caught with the blocks drawn and stand on the pending list.
+- `signoff/`: `espira.toml`, the locked `espira.limits.toml` (an equal copy), one configuration of
+  kind analog a drawn block (`c4_core.toml`, `bias_ref.toml`, `dac_i1.toml`, `dac_i4.toml`,
+  `out_buffer.toml`: DRC, LVS, PEX and the block's own rows), `pending`.
 - `doc/`: the datasheet, design notes, the review table (`design_review.rst`), the model's code maps (`doc/maps/`, written
-  by `doc/maps.py`), the plots with their generators (`maps.py`, `plots.py`, `layout/plot_c4_core.py`)
+  by `doc/maps.py`), the plots with their generators (`maps.py`, `plots.py`, `layout/plot_layout.py`)
   and the README's results table (`results_table.py`).

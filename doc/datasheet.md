@@ -422,9 +422,10 @@ Both ends sit at the foot of a range, where the two codes nearest Q of 2 lie at 
 The model bench also takes the DNL of each DAC output from its DAC simulation (bias_ref with both
 DACs, **schematic**, the sign-off run): both outputs of the I1 DAC and the three of the I4 DAC, in
 both ranges. The largest |DNL| is 0.0055 LSB for I1 and 0.0132 LSB for I4, both at fast_hot, against
-the limit of 0.5 LSB (rows dnl_i1 and dnl_i4). One LSB is one unit leg, Iu/3. The planted fault
-dac_i1_bit4_short takes one leg from bit 4 of the I1 DAC's outp, and row dnl_i1 reads it as 1.00 LSB
-at every corner (faults check of the sign-off run).
+the limit of 0.5 LSB (rows dnl_i1 and dnl_i4). One LSB is one unit leg, Iu/3. The planted fault of
+that run, dac_i1_bit4_short, took one leg from bit 4 of the I1 DAC's outp, and row dnl_i1 read it as
+1.00 LSB at every corner (faults check of the sign-off run). With the DAC drawn, that fault cannot be
+drawn, and its successor is not caught yet (design notes, the drawn blocks' faults).
 
 ## 4. Modes
 
@@ -614,9 +615,10 @@ with C1.
 ### What is not covered
 - The two-channel fourth-order section (design review of the modes, M1 and M2) is not built. Its
   figures will come with it.
-- Only c4_core is drawn. The bias chain, the DACs and the followers are simulated as schematics with
-  estimated wire loads, and so are the nets between the blocks. The unit diodes still sit in bias_ref,
-  apart from their DAC legs (design review of the built channel, B10).
+- In the sign-off run that this datasheet quotes, only c4_core was drawn. Every block is drawn now,
+  with the unit diodes in the DAC cells (design review of the built channel, B10), and the clean-clone
+  run of 2974db8 met every row with every block extracted (design notes, 'The first sign-off with
+  every block extracted'). This datasheet's tables are not yet made again from such a run.
 - Loads between 1 pF and 13.45 pF are not run by any bench, only the two ends of the range.
 - Power-down is simulated at two codes, code 0 of range 0 and code 31 of range 1. An edge of pd while
   the range bit or a code changes was not simulated.
@@ -637,4 +639,7 @@ The c4_core part of the sign-off run passes DRC (no violation), LVS (86 devices 
 PEX (1,465 fF of wiring in 51 capacitors, capacitance only). The core's own row, f0 of code 0 of
 range 0 with ideal bias currents, reads 850.9 Hz at tt, 777.4 Hz at slow_cold and 941.0 Hz at fast_hot
 (**extracted**, limit 1000 Hz). The planted layout fault c1n_on_vxp is caught by LVS. The picture is
-drawn by `make layout-png` from the same script, which is unchanged since the core was first drawn.
+drawn by `make layout-png` (`layout/plot_layout.py`) from the same script, whose layout is unchanged
+since the core was first drawn. The other blocks' pictures, `bias_ref_layout.png`,
+`dac_i1_layout.png`, `dac_i4_layout.png` and `out_buffer_layout.png`, come from the same command; their
+figures are in the design notes, one section a block.
