@@ -120,7 +120,7 @@ Review of the first cut
        and started only on the simulator's gmin current.
      - high
      - A start-up leg MST that turns itself off once vcm is up.
-     - ``powerup`` (startup_vcm, startup_vout_cm, both locked); planted fault ``no_startup_leg`` (not caught with bias_ref drawn, on the pending list)
+     - ``powerup`` (startup_vcm, startup_vout_cm, both locked); ``bias_ref_startup`` (bias_ref_startup_held, the zero state held and released with the supply up); planted fault ``no_startup_leg`` in signoff/bias_ref.toml, which turns bias_ref_startup_held red
    * - R4
      - A second channel in cascade is overdriven. THD of one channel is -38 dB at 50 mVpp.
      - low
@@ -197,8 +197,8 @@ Review of the built channel
      - medium
      - The DNL of each DAC from the model bench's DAC simulation, and a fault patched into
        ``design/dac_i1.sch`` and ``layout/dac_i1.tcl``.
-     - ``model`` (dnl_i1, dnl_i4); fault ``dac_i1_bit4_always_on``, not caught with the DAC drawn
-       (``signoff/pending``)
+     - ``model`` (dnl_i1, dnl_i4, scan_empty_windows); fault ``dac_i1_bit4_always_on`` (bit 4 of outp
+       left on), which turns dnl_i1 red
    * - B10
      - The unit diodes sit in bias_ref, apart from their DAC legs, where a systematic offset of
        1.7 mV moves Iu by 5.5% at 0 C.

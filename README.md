@@ -241,7 +241,8 @@ spectrum, THD against amplitude, mismatch histogram, the followers' response int
 - `tests/`: pytest; `tests/cases/` holds the inputs the project writes itself; `tests/faults/` the
   planted faults' patches (no start-up leg, bit 4 of a DAC output left on, the follower leg's
   power-down cut left out, the follower leg's range switch left on, C1n strapped to vxp in the
-  layout). The first two are not caught with the blocks drawn and stand on the pending list.
+  layout). The start-up leg's fault is caught by bias_ref's own held start-up bench, since the
+  drawn block's wiring starts vcm's loop during the channel's supply ramp.
 - `signoff/`: `espira.toml`, the locked `espira.limits.toml` (an equal copy), one configuration of
   kind analog a drawn block (`c4_core.toml`, `bias_ref.toml`, `dac_i1.toml`, `dac_i4.toml`,
   `out_buffer.toml`: DRC, LVS, PEX and the block's own rows), `pending`.

@@ -425,7 +425,9 @@ both ranges. The largest |DNL| is 0.0055 LSB for I1 and 0.0132 LSB for I4, both 
 the limit of 0.5 LSB (rows dnl_i1 and dnl_i4). One LSB is one unit leg, Iu/3. The planted fault of
 that run, dac_i1_bit4_short, took one leg from bit 4 of the I1 DAC's outp, and row dnl_i1 read it as
 1.00 LSB at every corner (faults check of the sign-off run). With the DAC drawn, that fault cannot be
-drawn, and its successor is not caught yet (design notes, the drawn blocks' faults).
+drawn. Its successor, dac_i1_bit4_always_on, leaves bit 4 of outp on at every code, and dnl_i1 reads
+it as 31.99 LSB (`signoff sim signoff/espira.toml model --corner tt` on a patched copy, every block
+extracted; design notes, the drawn blocks' faults).
 
 ## 4. Modes
 

@@ -758,24 +758,45 @@ mode (0.25 V), reads 108.6, 96.8 and 114.7 kHz extracted (tt, slow_cold, fast_ho
 
 ## The drawn blocks' faults
 
-Each fault of bias_ref and the DACs now patches the schematic and the layout script alike, because
-the channel simulates the extraction. Two of them are not caught yet, and stand on the pending list
-as listed misses.
+Each fault of bias_ref and the DACs patches the schematic and the layout script alike, because the
+channel simulates the extraction.
 
-- no_startup_leg: with bias_ref drawn, vcm's loop leaves its zero state in 0.17 ms at slow_cold
-  without the start-up leg (`signoff sim signoff/espira.toml powerup --corner slow_cold` on a patched
-  copy, vcm 0.0052 mV off at 1 ms), against 1.47 ms and 252 mV off on the schematic
-  (`--schematic`). The extraction's parasitics start the loop during the 100 us ramp. A bench with a
-  5 ms ramp (vcm read 1 ms after it) was tried, and the loop started there too, with and without the
-  leg, on the schematic as well; so was the release from power-down (powerdown, every row met on the
-  patched copy). The slow-ramp bench was not kept, since it guards nothing.
-- dac_i1_bit4_short, the first cut's fault (one leg short on bit 4), cannot be drawn as it was: a
-  spare leg in the middle of a row shorts vbp1 to vdd, and any change of a group's count or of the
-  order of the bits in a switch row (a leg moved into the diode, bits 3 and 4 swapped) fails LVS of
-  the drawn array, because the script's gate lines and inverters follow them. The fault that LVS
-  accepts leaves bit 4 of outp on at every code (dac_i1_bit4_always_on), but then the model bench
-  stops without figures, since its gain scan finds 82 windows with no code, and signoff counts no
-  value as not caught.
+### The start-up leg's fault was hidden by the supply ramp
+- Failed: with bias_ref drawn, vcm's loop left its zero state in 0.17 ms at slow_cold without the
+  start-up leg (`signoff sim signoff/espira.toml powerup --corner slow_cold` on a patched copy, vcm
+  0.0052 mV off at 1 ms), against 1.47 ms and 252 mV off on the schematic (`--schematic`), so
+  no_startup_leg was not caught. A bench with a 5 ms ramp (vcm read 1 ms after it) started the loop
+  too, with and without the leg and on the schematic as well, and so did the release from power-down;
+  neither was kept.
+- Cause: the extraction's wiring capacitance couples the 100 us supply ramp into the loop and kicks
+  it out of its zero state. A part whose loop sits in that state with the supply already up gets no
+  such kick.
+- Fix: a bench of bias_ref alone, `benches/bias_ref_startup.sp` in signoff/bias_ref.toml, holds the
+  zero state with 1 mS from MA's diode node va to vss while the supply and the reference are up,
+  releases it by a conductance that fades to nothing from 10 to 50 us, and reads vcm 1 ms later with
+  gmin at 1e-18 S. Its row bias_ref_startup_held takes startup_vcm's limit, 2 mV. With the leg vcm
+  reaches half its settled value 0.049 ms after the release at slow_cold (0.029 ms at tt, 0.011 ms at
+  fast_hot) and ends 0.0020 mV off; without it vcm is 251.9 mV off at 1 ms at slow_cold and starts at
+  1.79 ms (the schematic without the leg starts at 0.71 ms). R3's fault moved to that configuration,
+  and `signoff run signoff/bias_ref.toml` catches it (251.932 mV at slow_cold).
+
+### The DAC fault stopped the model bench
+- Failed: the first cut's fault, one leg short on bit 4, cannot be drawn as it was. A spare leg in
+  the middle of a row shorts vbp1 to vdd, and any change of a group's count or of the order of the
+  bits in a switch row (a leg moved into the diode, bits 3 and 4 swapped) fails LVS of the drawn
+  array, because the script's gate lines and inverters follow them. The fault that LVS accepts leaves
+  bit 4 of outp on at every code (dac_i1_bit4_always_on), but the model bench then stopped without
+  figures, first because its gain scan found 82 windows with no code, then because the transistors'
+  Q over its codes no longer spanned 1 to 3.
+- Cause: both conditions were written as the bench's own failures, although each is a figure of the
+  design that a broken DAC moves.
+- Fix: the model bench prints them as figures with rows of their own, scan_empty_windows (at most
+  0) and model_q_span_low and model_q_span_high (the bench's codes reach Q 1 and 3 in both ranges, the
+  span over which model_f0 holds). On the patched copy at tt (`signoff sim signoff/espira.toml model
+  --corner tt`) dnl_i1 reads 31.99 LSB, scan_empty_windows 82 and model_q_span_high 2.00; on the
+  design they read 0.00099 LSB, 0 and 3.75, with model_q_span_low 0.73.
+
+### Other faults and the dac bench
 - no_pd_follower_cut and follower_range_switch_on are caught on the drawn bias_ref (67.7 nA in
   power-down and 1.188 uA in range 0 at fast_hot, in the clean-clone run of 93dc003).
 - The dac bench sums a role's fingers whatever the order of their drain and source. PSP reports ids
@@ -1177,6 +1198,36 @@ row, from the run's values.csv:
 
 The four power-down cases that had stalled at 50f44e0 finished, and powerdown_crossings left the
 pending list.
+
+### The run of commit 2f11f64, every block extracted
+`make crossings CROSSINGS_JOBS=5` at commit 2f11f64, 2026-12-24, with all five blocks extracted (c4_core
+as signoff extracts it, the others joined by `make extracted`). It ended SIGNOFF FAIL after 49
+minutes: every case of core_f0, dac, gain_foot and follower met its rows, and so did 80 of
+powerdown's 81 cases, but the case tt, wcs, 27 C, 1.32 V had not finished after signoff's 30 minutes
+and gave no value. Its log shows both range-0 releases ended and met (0.068 nA in power-down, awake
+1.308 ms after release); the range-1 transient at code 31 was still running. That case stands on the
+pending list as powerdown_crossings. Other work on the machine shared its cores. The worst case of
+each row, from the run's report (powerdown from its 80 finished cases' logs):
+
+| row | worst case | figure | limit | with the blocks as schematics (5035585) |
+|---|---|---|---|---|
+| core_f0_code0 | ss, bcs, 0 C, 1.32 V | 948.5 Hz | 1000 Hz | 948.5 Hz |
+| offleg_i1, offleg_i4, offleg_range | ff, wcs, 70 C, 1.32 V | 0.218%, 0.168%, 0.0087% | 1% | 0.219%, 0.169%, 0.0087% |
+| i1_code0 | ss, wcs, 0 C, 1.08 V | 1.114 nA | 1 nA | 1.114 nA |
+| i4_code0 | ff, wcs, 0 C, 1.08 V | 1.430 nA | 1 nA | 1.427 nA |
+| foot_gain_min | ss, wcs, 0 C, 1.08 V | 10.55 dB | 10 dB | 10.55 dB |
+| foot_gain_max | tt, typ, 70 C, 1.32 V | 13.46 dB | 14 dB | 13.46 dB |
+| follower_loop_pm | ff, bcs, 0 C, 1.32 V | 92.9 deg | 45 deg | 93.6 deg |
+| m3_follower_pm_1pf | ff, bcs, 0 C, 1.32 V | 61.0 deg | 45 deg | 65.4 deg |
+| m3_follower_peaking_1pf | ff, bcs, 0 C, 1.32 V | 0.863 dB | 1 dB | 0.32 dB |
+| m3_follower_bw_r0 | ff, wcs, 70 C, 1.08 V | 90.7 kHz | 80 kHz | 89.7 kHz |
+| powerdown_current | ff, wcs, 70 C, 1.32 V | 4.73 nA | 20 nA | 4.93 nA |
+| powerdown_outputs | ff, wcs, 70 C, 1.08 V | 5 uV | 50 mV | 4.7 uV |
+| powerdown_wake | ss, wcs, 0 C, 1.32 V | 1.436 ms | 2.5 ms | 1.426 ms |
+| powerdown_vcm | ss, wcs, 0 C, 1.32 V | 2.4 uV | 2 mV | 3.6 uV |
+
+The follower's peaking into 1 pF is the thin row here: 0.14 dB under its limit at ff, bcs, 0 C,
+1.32 V, where the drawn out_buffer's wiring moved it from 0.32 dB.
 
 ### The 2 kHz window's low-Q codes at the crossings of fast_hot
 dr9_q09_2k holds at its limit of 2 at fast_hot, so qrange ran once more at the crossings of that
