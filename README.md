@@ -65,121 +65,125 @@ first step from code 0 is sqrt(4/3) in f0 along either code, inside the span of 
 
 ## Results
 
-Every figure below comes from one sign-off run, `make signoff` (`signoff run signoff/espira.toml`,
-every bench at every corner, then `signoff run signoff/c4_core.toml`), on commit e9b8493 in the
-project's tree, 2026-12-24. c4_core was drawn and extracted (capacitance only). The other blocks were
-schematics with estimated wire loads then. They are drawn now, and the table has not yet been made
-again from a sign-off with every block extracted. The clean-clone run of `.ci/run` at 2974db8 did
-that sign-off and met every row at every corner; the design notes give its figures that moved most,
-each drawn block's own figures and the two planted faults that the drawn blocks hide (sections on the
-layouts and 'The first sign-off with every block extracted'). Commits after e9b8493 change no circuit. Two of them move bench
-figures a little: the model bench's DAC block runs as one DC sweep a range (the model's figures move
-below their tolerances), and powerdown's transients run with an absolute current tolerance of 5 pA
-(its figures move by under 2%). The design notes give both changes with their figures, under the
-model's notes and under 'Power-down'. The clean-clone run of `.ci/run` that closes the work is named
-in its closing note.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 825e470, 2026-12-24
+(8 cores, empty HOME). Its sign-off, `signoff run signoff/espira.toml`, simulated every bench at every
+corner with all five blocks extracted: c4_core as signoff extracts it (capacitance only), and
+bias_ref, both DACs and out_buffer as Magic extracts them with their parallel fingers joined (`make
+extracted`). The run took 13 min 31 s. Against the sign-off run of e9b8493, where only c4_core was
+drawn, the drawing moved the follower's rows into 1 pF most; the design notes give the comparison
+(section 'The first sign-off with every block extracted').
 
 Corners: tt (1.20 V, 27 C), slow_cold (ss, 1.08 V, 0 C), fast_hot (ff, 1.32 V, 70 C). Both
 supply-current rows run at 1.2 V and 27 C at each corner's process.
 
-Verdicts: SIGNOFF PASS for espira (58 of 58 rows, the stretch rows q4_2k and q4_16k printed as
-missed and kept on the pending list) and SIGNOFF PASS for c4_core (DRC, LVS, PEX, the core's row, the
-planted layout fault caught by LVS). The four planted circuit faults are caught: without the start-up
-leg startup_vcm fails at slow_cold, with bit 4 of the I1 DAC one leg short dnl_i1 fails, without the
-power-down cut of the follower leg powerdown_current fails, and with the follower leg's range switch
-left on range0_supply_current fails.
+Verdicts: SIGNOFF PASS for espira (61 of 61 rows, the stretch rows q4_2k and q4_16k printed as
+missed and kept on the pending list), and SIGNOFF PASS for each drawn block's own configuration,
+c4_core, bias_ref, dac_i1, dac_i4 and out_buffer (DRC, LVS, PEX and the block's rows). The planted
+faults are caught. With bit 4 of the I1 DAC's outp left on, dnl_i1 fails; without the power-down cut
+of the follower leg, powerdown_current fails; with the follower leg's range switch left on,
+range0_supply_current fails. In signoff/bias_ref.toml, without the start-up leg,
+bias_ref_startup_held fails at slow_cold, and in signoff/c4_core.toml LVS finds C1n strapped to vxp.
 
 The modes in brief (the rows below give every corner):
 - Range 0 draws 0.377 to 0.380 uA at the 4 kHz code (1.2 V, 27 C, each process), against 1.011 uA
   before the followers' bias followed the range bit (scratch decks on the netlists of commit 41c1804,
-  tt), and 1.65 to 1.67 uA in range 1 at the 16 kHz code. The followers' -3 dB frequency into
-  13.45 pF in range 0 is 95 kHz or more.
-- In power-down the channel draws 4.9 nA at fast_hot and under 0.2 nA at tt and slow_cold, with both
-  outputs within 4 uV of vss. After release the outputs are back within 5 mV in 1.42 ms at worst
+  tt), and range 1 1.65 to 1.68 uA at the 16 kHz code. The followers' -3 dB frequency into
+  13.45 pF in range 0 is 96.0 kHz or more.
+- In power-down the channel draws 4.73 nA at fast_hot and under 0.2 nA at tt and slow_cold, with
+  both outputs within 4 uV of vss. After release the outputs are back within 5 mV in 1.43 ms at worst
   (slow_cold, code 0 of range 0, released from the state with every node at 0).
-- The follower keeps 66.7 degrees or more and at most 0.23 dB of peaking into 1 pF, and 94 degrees
-  into 13.45 pF.
+- The follower keeps 63.0 degrees or more and at most 0.61 dB of peaking into 1 pF (fast_hot), and
+  93.6 degrees into 13.45 pF.
+
+Output noise at tt, 100 Hz to 100 kHz, is 170.3 uV with every block extracted, and 172.2 uV with
+every block a schematic (`signoff sim signoff/espira.toml noise --corner tt --schematic` at 825e470).
 
 The table is the output of `python3 doc/results_table.py` on that run. The thinnest margins are:
 - dr9_q09_2k and dr9_model_q09_2k, exactly two codes with Q <= 0.9 in the 2 kHz window at fast_hot,
   the least their rows allow (design notes, grid of the foot).
-- range0_low_edge, 951.6 Hz at fast_hot, 4.8% under 1 kHz.
+- range0_low_edge, 951.4 Hz at fast_hot, 4.9% under 1 kHz.
 - scan_gain_min, the model's gain scan at slow_cold, 10.56 dB against 10.4 dB, and peak_gain_q2_min,
   10.55 dB at slow_cold (the 8 kHz code of range 1). The follower's DC loss at slow_cold costs them
   0.084 dB (design notes, MF's drain split from x).
+- m3_follower_peaking_1pf, 0.61 dB at fast_hot against 1 dB, and 0.86 dB at the crossing ff, bcs,
+  0 C, 1.32 V.
 
 `make crossings` runs each block's shortest bench at the 81 crossings of process, passive corner,
 temperature and supply, outside CI. Its results are in the design notes, section 'Crossings'. At
-commit 5035585 every case of core_f0, dac, gain_foot, follower and powerdown met its rows, and the
-run ended SIGNOFF PASS. The worst power-down case draws 4.93 nA (ff, wcs, 70 C, 1.32 V) and wakes in
-1.43 ms at most (ss, wcs, 0 C, 1.32 V).
+commit 2f11f64, with every block extracted, every case of core_f0, dac, gain_foot and follower met
+its rows, and 80 of powerdown's 81; the case tt, wcs, 27 C, 1.32 V had not finished after 30 minutes,
+and stands on the pending list. The worst power-down case draws 4.73 nA (ff, wcs, 70 C, 1.32 V) and
+wakes in 1.44 ms at most (ss, wcs, 0 C, 1.32 V).
 
 The datasheet (`doc/datasheet.md`) gives these rows with the code tables, the plots and the limits of
-use.
+use. Its tables still quote the sign-off run of e9b8493 (c4_core drawn, the other blocks schematics).
 
 | row (figure) | limit | tt | slow_cold | fast_hot | worst (corner) | margin | status |
 |---|---|---|---|---|---|---|---|
-| range0_low_edge (coverage.r0_f0_lowest_hz) | <= 1000 Hz | 849.3 | 773.4 | 951.6 | 951.6 (fast_hot) | 48.44 Hz | met |
-| range0_high_edge (coverage.r0_f0_highest_hz) | >= 8000 Hz | 9580 | 8705 | 10737 | 8705 (slow_cold) | 704.6 Hz | met |
-| range1_low_edge (coverage.r1_f0_lowest_hz) | <= 8000 Hz | 6774 | 6159 | 7501 | 7501 (fast_hot) | 499.5 Hz | met |
-| range1_high_edge (coverage.r1_f0_highest_hz) | >= 64000 Hz | 72499 | 65708 | 80299 | 65708 (slow_cold) | 1708 Hz | met |
-| range0_full (coverage.r0_worst_miss_pct) | <= 10 % | 5.549 | 4.752 | 7.095 | 7.095 (fast_hot) | 2.905 % | met |
-| range1_full (coverage.r1_worst_miss_pct) | <= 10 % | 5.449 | 4.667 | 7.098 | 7.098 (fast_hot) | 2.902 % | met |
-| q_low_2k (qrange.q_lo_2k) | <= 1  | 0.7445 | 0.6739 | 0.8667 | 0.8667 (fast_hot) | 0.1333 | met |
-| q_high_2k (qrange.q_hi_2k) | >= 3  | 4.307 | 4.616 | 3.886 | 3.886 (fast_hot) | 0.886 | met |
-| q_low_16k (qrange.q_lo_16k) | <= 1  | 0.7485 | 0.6669 | 0.842 | 0.842 (fast_hot) | 0.158 | met |
-| q_high_16k (qrange.q_hi_16k) | >= 3  | 4.201 | 4.464 | 3.868 | 3.868 (fast_hot) | 0.8676 | met |
-| q_steps_2k (qrange.q_worst_miss_2k_pct) | <= 10 % | 3.330 | 3.664 | 5.379 | 5.379 (fast_hot) | 4.621 % | met |
-| q_steps_16k (qrange.q_worst_miss_16k_pct) | <= 10 % | 3.293 | 3.627 | 6.983 | 6.983 (fast_hot) | 3.017 % | met |
-| peak_gain_q2_min (gain.peak_gain_min_db) | >= 10 dB | 11.46 | 10.55 | 10.79 | 10.55 (slow_cold) | 0.5536 dB | met |
-| peak_gain_q2_max (gain.peak_gain_max_db) | <= 14 dB | 13.30 | 11.91 | 12.15 | 13.30 (tt) | 0.7003 dB | met |
-| f0_drift (drift.f0_drift_pct) | <= 8 % | 0.4911 | 0.4539 | 0.9475 | 0.9475 (fast_hot) | 7.053 % | met |
-| thd_4k (thd.thd_db) | <= -40 dB | -51.52 | -50.31 | -53.48 | -50.31 (slow_cold) | 10.31 dB | met |
-| output_noise (noise.vn_uvrms) | <= 400 uV | 170.2 | - | - | 170.2 (tt) | 229.8 uV | met |
-| supply_current (idd.idd_ua) | <= 4 uA | 1.648 | 1.674 | 1.655 | 1.674 (slow_cold) | 2.326 uA | met |
-| model_f0 (model.f0_error_pct) | <= 5 % | 0.4411 | 0.6668 | 0.4498 | 0.6668 (slow_cold) | 4.333 % | met |
-| cmfb_pm_low_current (cmloop_lo.pm_r0_code0_deg) | >= 45 deg | 89.45 | 89.49 | 89.58 | 89.45 (tt) | 44.45 deg | met |
-| cmfb_pm_high_current (cmloop_hi.pm_r1_code31_deg) | >= 45 deg | 90.46 | 93.03 | 90.38 | 90.38 (fast_hot) | 45.38 deg | met |
-| follower_loop_pm (follower.pm_deg) | >= 45 deg | 94.22 | 94.58 | 94.17 | 94.17 (fast_hot) | 49.17 deg | met |
-| startup_vcm (powerup.vcm_err_mv) | <= 2 mV | 0.002366 | 0.004381 | 0.0009345 | 0.004381 (slow_cold) | 1.996 mV | met |
-| startup_vout_cm (powerup.t_vocm_ms) | <= 2.5 ms | 1.264 | 1.500 | 0.9994 | 1.500 (slow_cold) | 1.000 ms | met |
-| f0_sigma_mismatch (mismatch.f0_hz) | <= 0.03  | 0.01036 | - | - | 0.01036 (tt) | 0.01964 | met (stretch) |
-| q4_2k (qrange.q_hi_2k) | >= 4  | 4.307 | 4.616 | 3.886 | 3.886 (fast_hot) | -0.114 | missed (stretch) |
-| q4_16k (qrange.q_hi_16k) | >= 4  | 4.201 | 4.464 | 3.868 | 3.868 (fast_hot) | -0.1324 | missed (stretch) |
-| dr1_min_branch (branches.min_branch_na) | >= 1 nA | 1.228 | 1.114 | 1.430 | 1.114 (slow_cold) | 0.1137 nA | met |
-| dr2_a_r0_code0 (loopgain.a_r0_code0) | >= 150  | 1079 | 1391 | 359.3 | 359.3 (fast_hot) | 209.3 | met |
-| dr2_a_r0_code31 (loopgain.a_r0_code31) | >= 150  | 712.2 | 767.2 | 530.1 | 530.1 (fast_hot) | 380.1 | met |
+| range0_low_edge (coverage.r0_f0_lowest_hz) | <= 1000 Hz | 849.3 | 773.1 | 951.4 | 951.4 (fast_hot) | 48.64 Hz | met |
+| range0_high_edge (coverage.r0_f0_highest_hz) | >= 8000 Hz | 9578 | 8704 | 10711 | 8704 (slow_cold) | 703.6 Hz | met |
+| range1_low_edge (coverage.r1_f0_lowest_hz) | <= 8000 Hz | 6771 | 6157 | 7498 | 7498 (fast_hot) | 501.6 Hz | met |
+| range1_high_edge (coverage.r1_f0_highest_hz) | >= 64000 Hz | 72480 | 65689 | 80268 | 65689 (slow_cold) | 1689 Hz | met |
+| range0_full (coverage.r0_worst_miss_pct) | <= 10 % | 5.546 | 4.751 | 7.094 | 7.094 (fast_hot) | 2.906 % | met |
+| range1_full (coverage.r1_worst_miss_pct) | <= 10 % | 5.447 | 4.664 | 7.098 | 7.098 (fast_hot) | 2.902 % | met |
+| q_low_2k (qrange.q_lo_2k) | <= 1  | 0.7449 | 0.6741 | 0.8678 | 0.8678 (fast_hot) | 0.1322 | met |
+| q_high_2k (qrange.q_hi_2k) | >= 3  | 4.309 | 4.617 | 3.888 | 3.888 (fast_hot) | 0.8881 | met |
+| q_low_16k (qrange.q_lo_16k) | <= 1  | 0.7487 | 0.667 | 0.8423 | 0.8423 (fast_hot) | 0.1577 | met |
+| q_high_16k (qrange.q_hi_16k) | >= 3  | 4.203 | 4.467 | 3.869 | 3.869 (fast_hot) | 0.8693 | met |
+| q_steps_2k (qrange.q_worst_miss_2k_pct) | <= 10 % | 3.328 | 3.662 | 5.376 | 5.376 (fast_hot) | 4.624 % | met |
+| q_steps_16k (qrange.q_worst_miss_16k_pct) | <= 10 % | 3.291 | 3.625 | 6.983 | 6.983 (fast_hot) | 3.017 % | met |
+| peak_gain_q2_min (gain.peak_gain_min_db) | >= 10 dB | 11.46 | 10.55 | 10.79 | 10.55 (slow_cold) | 0.5529 dB | met |
+| peak_gain_q2_max (gain.peak_gain_max_db) | <= 14 dB | 13.30 | 11.85 | 12.16 | 13.30 (tt) | 0.6985 dB | met |
+| f0_drift (drift.f0_drift_pct) | <= 8 % | 0.4934 | 0.4545 | 0.8641 | 0.8641 (fast_hot) | 7.136 % | met |
+| thd_4k (thd.thd_db) | <= -40 dB | -51.52 | -50.26 | -54.54 | -50.26 (slow_cold) | 10.26 dB | met |
+| output_noise (noise.vn_uvrms) | <= 400 uV | 170.3 | - | - | 170.3 (tt) | 229.7 uV | met |
+| supply_current (idd.idd_ua) | <= 4 uA | 1.649 | 1.675 | 1.656 | 1.675 (slow_cold) | 2.325 uA | met |
+| model_f0 (model.f0_error_pct) | <= 5 % | 0.4764 | 0.7006 | 0.4879 | 0.7006 (slow_cold) | 4.299 % | met |
+| cmfb_pm_low_current (cmloop_lo.pm_r0_code0_deg) | >= 45 deg | 89.46 | 89.53 | 89.59 | 89.46 (tt) | 44.46 deg | met |
+| cmfb_pm_high_current (cmloop_hi.pm_r1_code31_deg) | >= 45 deg | 90.66 | 93.17 | 89.46 | 89.46 (fast_hot) | 44.46 deg | met |
+| follower_loop_pm (follower.pm_deg) | >= 45 deg | 93.57 | 93.98 | 93.65 | 93.57 (tt) | 48.57 deg | met |
+| startup_vcm (powerup.vcm_err_mv) | <= 2 mV | 0.0006253 | 0.003019 | 0.0006088 | 0.003019 (slow_cold) | 1.997 mV | met |
+| startup_vout_cm (powerup.t_vocm_ms) | <= 2.5 ms | 1.254 | 1.498 | 0.981 | 1.498 (slow_cold) | 1.002 ms | met |
+| f0_sigma_mismatch (mismatch.f0_hz) | <= 0.03  | 0.01293 | - | - | 0.01293 (tt) | 0.01707 | met (stretch) |
+| q4_2k (qrange.q_hi_2k) | >= 4  | 4.309 | 4.617 | 3.888 | 3.888 (fast_hot) | -0.1119 | missed (stretch) |
+| q4_16k (qrange.q_hi_16k) | >= 4  | 4.203 | 4.467 | 3.869 | 3.869 (fast_hot) | -0.1307 | missed (stretch) |
+| powerdown_current (powerdown.idd_pd_na) | <= 20 nA | 0.1726 | 0.04625 | 4.730 | 4.730 (fast_hot) | 15.27 nA | met |
+| powerdown_outputs (powerdown.vout_pd_mv) | <= 50 mV | 0.0001113 | 1.166e-05 | 0.003437 | 0.003437 (fast_hot) | 50.00 mV | met |
+| powerdown_wake (powerdown.t_wake_ms) | <= 2.5 ms | 1.195 | 1.433 | 0.8561 | 1.433 (slow_cold) | 1.067 ms | met |
+| powerdown_vcm (powerdown.vcm_err_mv) | <= 2 mV | 0.001839 | 0.002084 | 0.0003932 | 0.002084 (slow_cold) | 1.998 mV | met |
+| dr1_min_branch (branches.min_branch_na) | >= 1 nA | 1.229 | 1.114 | 1.429 | 1.114 (slow_cold) | 0.1136 nA | met |
+| dr2_a_r0_code0 (loopgain.a_r0_code0) | >= 150  | 1079 | 1391 | 359.5 | 359.5 (fast_hot) | 209.5 | met |
+| dr2_a_r0_code31 (loopgain.a_r0_code31) | >= 150  | 712.1 | 767.1 | 530.2 | 530.2 (fast_hot) | 380.2 | met |
 | dr2_a_r1_code0 (loopgain.a_r1_code0) | >= 150  | 794.9 | 865.2 | 561.4 | 561.4 (fast_hot) | 411.4 | met |
-| dr2_a_r1_code31 (loopgain.a_r1_code31) | >= 150  | 386.6 | 426.4 | 290.5 | 290.5 (fast_hot) | 140.5 | met |
-| dr4_cm_r0_code0 (cm.cm_err_r0_code0_mv) | >= -25 and <= 25 mV | 0.6757 | 0.6058 | 3.172 | 3.172 (fast_hot) | 21.83 mV | met |
-| dr4_cm_r1_code31 (cm.cm_err_r1_code31_mv) | >= -25 and <= 25 mV | 8.995 | 6.286 | 12.46 | 12.46 (fast_hot) | 12.54 mV | met |
-| review2_vsd4 (headroom.vsd4_min_v) | >= 0.16 V | 0.3908 | 0.5085 | 0.2311 | 0.2311 (fast_hot) | 0.07109 V | met |
-| r2_thd_64k (thd.thd_64k_db) | <= -40 dB | -54.90 | -53.35 | -57.09 | -53.35 (slow_cold) | 13.35 dB | met |
-| m3_follower_pm_1pf (follower.pm_1pf_deg) | >= 45 deg | 69.23 | 71.97 | 66.74 | 66.74 (fast_hot) | 21.74 deg | met |
-| m3_follower_peaking_1pf (follower.peak_1pf_db) | <= 1 dB | 0.0572 | 1.957e-15 | 0.2267 | 0.2267 (fast_hot) | 0.7733 dB | met |
-| m3_follower_bw_r0 (follower.bw_r0_code0_hz) | >= 80000 Hz | 106352 | 94967 | 111071 | 94967 (slow_cold) | 14967 Hz | met |
-| dr9_model_q09_2k (model.dr9_q09_2k) | >= 2  | 7.000 | 9.000 | 2.000 | 2.000 (fast_hot) | 0 | met |
+| dr2_a_r1_code31 (loopgain.a_r1_code31) | >= 150  | 386.5 | 426.4 | 290.4 | 290.4 (fast_hot) | 140.4 | met |
+| dr4_cm_r0_code0 (cm.cm_err_r0_code0_mv) | >= -25 and <= 25 mV | 0.6726 | 0.6049 | 3.158 | 3.158 (fast_hot) | 21.84 mV | met |
+| dr4_cm_r1_code31 (cm.cm_err_r1_code31_mv) | >= -25 and <= 25 mV | 8.996 | 6.287 | 12.46 | 12.46 (fast_hot) | 12.54 mV | met |
+| review2_vsd4 (headroom.vsd4_min_v) | >= 0.16 V | 0.3909 | 0.5085 | 0.2311 | 0.2311 (fast_hot) | 0.0711 V | met |
+| r2_thd_64k (thd.thd_64k_db) | <= -40 dB | -54.76 | -53.21 | -57.29 | -53.21 (slow_cold) | 13.21 dB | met |
+| m3_follower_pm_1pf (follower.pm_1pf_deg) | >= 45 deg | 64.97 | 67.78 | 63.03 | 63.03 (fast_hot) | 18.03 deg | met |
+| m3_follower_peaking_1pf (follower.peak_1pf_db) | <= 1 dB | 0.4171 | 0.1728 | 0.611 | 0.611 (fast_hot) | 0.389 dB | met |
+| m3_follower_bw_r0 (follower.bw_r0_code0_hz) | >= 80000 Hz | 107677 | 96031 | 112458 | 96031 (slow_cold) | 16031 Hz | met |
+| model_q_span_low (model.q_span_low) | <= 1  | 0.7314 | 0.7247 | 0.739 | 0.739 (fast_hot) | 0.261 | met |
+| model_q_span_high (model.q_span_high) | >= 3  | 3.749 | 3.754 | 3.712 | 3.712 (fast_hot) | 0.7124 | met |
+| dr9_model_q09_2k (model.dr9_q09_2k) | >= 2  | 6.000 | 9.000 | 2.000 | 2.000 (fast_hot) | 0 | met |
 | dr9_model_q33_2k (model.dr9_q33_2k) | >= 2  | 9.000 | 13.00 | 6.000 | 6.000 (fast_hot) | 4.000 | met |
 | dr9_model_q09_16k (model.dr9_q09_16k) | >= 2  | 7.000 | 10.00 | 3.000 | 3.000 (fast_hot) | 1.000 | met |
 | dr9_model_q33_16k (model.dr9_q33_16k) | >= 2  | 9.000 | 14.00 | 6.000 | 6.000 (fast_hot) | 4.000 | met |
 | dr9_q09_2k (qrange.n_q09_2k) | >= 2  | 7.000 | 9.000 | 2.000 | 2.000 (fast_hot) | 0 | met |
 | dr9_q33_2k (qrange.n_q33_2k) | >= 2  | 9.000 | 13.00 | 6.000 | 6.000 (fast_hot) | 4.000 | met |
 | dr9_q09_16k (qrange.n_q09_16k) | >= 2  | 7.000 | 10.00 | 3.000 | 3.000 (fast_hot) | 1.000 | met |
-| dr9_q33_16k (qrange.n_q33_16k) | >= 2  | 9.000 | 14.00 | 6.000 | 6.000 (fast_hot) | 4.000 | met |
-| dr3_offleg_i1 (dac.offleg_i1_pct) | <= 1 % | 0.004446 | 0.0003868 | 0.2195 | 0.2195 (fast_hot) | 0.7805 % | met |
-| dr3_offleg_i4 (dac.offleg_i4_pct) | <= 1 % | 0.003401 | 0.0002597 | 0.1692 | 0.1692 (fast_hot) | 0.8308 % | met |
+| dr9_q33_16k (qrange.n_q33_16k) | >= 2  | 9.000 | 13.00 | 6.000 | 6.000 (fast_hot) | 4.000 | met |
+| dr3_offleg_i1 (dac.offleg_i1_pct) | <= 1 % | 0.004407 | 0.0003843 | 0.2183 | 0.2183 (fast_hot) | 0.7817 % | met |
+| dr3_offleg_i4 (dac.offleg_i4_pct) | <= 1 % | 0.003374 | 0.0002581 | 0.1683 | 0.1683 (fast_hot) | 0.8317 % | met |
 | dr3_offleg_range (dac.offleg_range_pct) | <= 1 % | 8.758e-05 | 1.527e-06 | 0.008727 | 0.008727 (fast_hot) | 0.9913 % | met |
-| scan_gain_min (model.scan_gain_min_db) | >= 10.4 dB | 10.70 | 10.56 | 10.83 | 10.56 (slow_cold) | 0.1574 dB | met |
-| scan_gain_max (model.scan_gain_max_db) | <= 13.6 dB | 13.33 | 13.00 | 13.22 | 13.33 (tt) | 0.2652 dB | met |
-| dnl_i1 (model.dnl_i1_lsb) | <= 0.5 LSB | 0.001446 | 0.0006344 | 0.005527 | 0.005527 (fast_hot) | 0.4945 LSB | met |
-| dnl_i4 (model.dnl_i4_lsb) | <= 0.5 LSB | 0.001929 | 0.004509 | 0.01325 | 0.01325 (fast_hot) | 0.4868 LSB | met |
-| powerdown_current (powerdown.idd_pd_na) | <= 20 nA | 0.1976 | 0.02876 | 4.933 | 4.933 (fast_hot) | 15.07 nA | met |
-| powerdown_outputs (powerdown.vout_pd_mv) | <= 50 mV | 0.0001308 | 1.641e-05 | 0.003553 | 0.003553 (fast_hot) | 50.00 mV | met |
-| powerdown_wake (powerdown.t_wake_ms) | <= 2.5 ms | 1.193 | 1.419 | 0.8661 | 1.419 (slow_cold) | 1.081 ms | met |
-| powerdown_vcm (powerdown.vcm_err_mv) | <= 2 mV | 0.001748 | 0.003236 | 0.0005927 | 0.003236 (slow_cold) | 1.997 mV | met |
-| range0_supply_current (idd.idd_4k_ua) | <= 0.5 uA | 0.3795 | 0.3786 | 0.3767 | 0.3795 (tt) | 0.1205 uA | met |
-| thd_8k_range0 (thd.thd_8k_db) | <= -45 dB | -51.93 | -50.31 | -54.25 | -50.31 (slow_cold) | 5.313 dB | met |
-| output_noise_range0 (noise.vn_uvrms) | <= 220 uV | 170.2 | - | - | 170.2 (tt) | 49.84 uV | met |
+| scan_gain_min (model.scan_gain_min_db) | >= 10.4 dB | 10.70 | 10.56 | 10.83 | 10.56 (slow_cold) | 0.1566 dB | met |
+| scan_gain_max (model.scan_gain_max_db) | <= 13.6 dB | 13.34 | 13.00 | 13.22 | 13.34 (tt) | 0.2642 dB | met |
+| scan_empty_windows (model.scan_empty_windows) | <= 0  | 0 | 0 | 0 | 0 (tt) | 0 | met |
+| dnl_i1 (model.dnl_i1_lsb) | <= 0.5 LSB | 0.0009927 | 0.00379 | 0.003939 | 0.003939 (fast_hot) | 0.4961 LSB | met |
+| dnl_i4 (model.dnl_i4_lsb) | <= 0.5 LSB | 0.004188 | 0.002443 | 0.005934 | 0.005934 (fast_hot) | 0.4941 LSB | met |
+| range0_supply_current (idd.idd_4k_ua) | <= 0.5 uA | 0.3798 | 0.3788 | 0.3769 | 0.3798 (tt) | 0.1202 uA | met |
+| thd_8k_range0 (thd.thd_8k_db) | <= -45 dB | -51.91 | -50.52 | -54.35 | -50.52 (slow_cold) | 5.525 dB | met |
+| output_noise_range0 (noise.vn_uvrms) | <= 220 uV | 170.3 | - | - | 170.3 (tt) | 49.73 uV | met |
 
 ## Commands
 

@@ -824,6 +824,15 @@ The rows that the drawing moved most, from `python3 doc/results_table.py` on tha
 | f0_sigma_mismatch (stretch) | 1.29% (tt) | 1.04% |
 | q4_2k, q4_16k (stretch) | 3.888, 3.869 (fast_hot) | 3.886, 3.868 |
 
+### The sign-off of 825e470, every fault caught
+`.ci/run` on a clean clone of 825e470 (8 cores, empty HOME) exited 0 in 13 min 31 s: pytest 237
+passed, espira SIGNOFF PASS with 61 of 61 rows met at every corner (602 s) and its three faults caught
+(124 s), and bias_ref (with no_startup_leg caught), c4_core, dac_i1, dac_i4 and out_buffer each
+SIGNOFF PASS. The three new rows read scan_empty_windows 0, model_q_span_low 0.739 and
+model_q_span_high 3.712 (both fast_hot). The README's table is `python3 doc/results_table.py` on that
+run. Output noise at tt is 170.3 uV there and 172.2 uV with every block a schematic (`signoff sim
+signoff/espira.toml noise --corner tt --schematic`).
+
 ## Benches
 
 ### ngspice's reset restores the deck's temperature
