@@ -92,8 +92,8 @@ def run():
         spans.append((min(qs), max(qs)))
         note(f"range {rng}: the transistors' Q over the bench's codes spans {min(qs):.3f} to {max(qs):.3f}")
         if min(qs) > 1.0 or max(qs) < 3.0:
-            note(f"miss: range {rng}: the bench's codes do not span Q 1 to 3, the span of the Q error's row")
-    # The Q error's row holds only over the span that the codes reach.
+            note(f"miss: range {rng}: the bench's codes do not span Q 1 to 3, model_f0's span")
+    # model_f0 holds over Q 1 to 3 only where the codes reach it
     figure("q_span_low", max(lo for lo, _ in spans))
     figure("q_span_high", min(hi for _, hi in spans))
 

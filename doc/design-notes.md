@@ -833,6 +833,13 @@ model_q_span_high 3.712 (both fast_hot). The README's table is `python3 doc/resu
 run. Output noise at tt is 170.3 uV there and 172.2 uV with every block a schematic (`signoff sim
 signoff/espira.toml noise --corner tt --schematic`).
 
+### The sign-off's time varies by a seventh between equal runs
+- Failed: the clean-clone run of 88096fd, whose circuits and benches are those of 825e470, took
+  14 min 59 s (spec 686 s, faults 130 s) against 13 min 31 s (spec 602 s, faults 124 s), one second
+  under the 15-minute limit, with nothing else running on the machine.
+- Cause: not found; both runs printed the same rows and verdicts.
+- Fix: none yet. The sign-off's time must come down before the fourth-order section adds benches.
+
 ## Benches
 
 ### ngspice's reset restores the deck's temperature
