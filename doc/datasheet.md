@@ -21,7 +21,7 @@ Every figure here is tagged with the netlist that made it:
 - **schematic**: a transistor simulation of schematics only (here bias_ref and the DACs on their own).
 - **model**: the C4 model (`espira/model.py`), fed by block simulations of the same netlists.
 
-Each figure also names the run that made it. There are three:
+Each figure also names the run that made it. There are four:
 - **The sign-off run** is `make signoff` of commit e9b8493 on 24 December 2026, in the project's own
   tree (build/signoff/espira and build/signoff/c4_core). It ended SIGNOFF PASS for espira (58 of 58
   spec items, 4 of 4 planted faults caught) and for c4_core, with the stretch rows q4_2k and q4_16k
@@ -34,11 +34,16 @@ Each figure also names the run that made it. There are three:
 - **The chooser's run** is `python3 -m espira.choose --f0 4000 --q 2 --corner tt --simulate` at
   commit a92d35a, **extracted**, on the maps of the sign-off run. Its netlists are those of the
   sign-off run as well.
+- **The sign-off of 825e470** is `.ci/run` on a clean clone of commit 825e470 on 24 December 2026,
+  with all five blocks drawn and extracted (**extracted**, every block). This datasheet takes from it
+  only the follower's figures into 1 pF and the mismatch row, each named where it stands.
 
-Later commits change no circuit. Two move bench figures a little, and this datasheet keeps the sign-off
-run's: the model bench's DAC block became one DC sweep a range (the model's figures move below their
-tolerances), and powerdown's transients run with an absolute current tolerance of 5 pA (its figures
-move by under 2%). The design notes give both with their figures.
+Later commits drew the other four blocks and moved the unit diodes into the DACs, so these tables are
+of the earlier circuit. The README's results table gives every row with all five blocks extracted (the
+sign-off of 825e470). Two later changes of benches also move figures a little, and the tables here
+keep the sign-off run's: the model bench's DAC block became one DC sweep a range (the model's figures
+move below their tolerances), and powerdown's transients run with an absolute current tolerance of
+5 pA (its figures move by under 2%). The design notes give both with their figures.
 
 ## 1. Pins
 
@@ -312,14 +317,16 @@ Notes on the table:
   slow_cold, at (1, 1) of range 1 (f0 8197 Hz, Q 1.86), 0.55 dB over 10 dB (row peak_gain_q2_min).
   Code 0 of range 0 lies at 951.6 Hz at fast_hot, 48 Hz under the 1 kHz edge (row range0_low_edge).
   Vsd4 keeps 71 mV over its 0.16 V at fast_hot (row review2_vsd4).
-- The follower's own loop keeps 94.2 degrees of phase margin into the fixture's load and 66.7 degrees
-  into 1 pF, both at fast_hot and code 31 of range 1, against 45 degrees. Its peaking into 1 pF is at
-  most 0.23 dB against 1 dB (rows follower_loop_pm, m3_follower_pm_1pf and m3_follower_peaking_1pf).
+- The follower's own loop keeps 94.2 degrees of phase margin into the fixture's load, at fast_hot and
+  code 31 of range 1, against 45 degrees (row follower_loop_pm). Into 1 pF it keeps at least
+  63.0 degrees and peaks by at most 0.61 dB, at fast_hot (**extracted**, every block, the sign-off of
+  825e470), against 45 degrees and 1 dB (rows m3_follower_pm_1pf and m3_follower_peaking_1pf). The
+  table's 66.74 degrees and 0.2267 dB for these two rows are of e9b8493's circuit.
 - The output-noise and mismatch rows are at tt only, as the specification asks. Both noise rows read
   the same figure, the 4 kHz code of range 0 with the followers at their range-0 bias.
 - The stretch rows of Q reaching 4 miss at fast_hot, with 3.886 at 2 kHz and 3.868 at 16 kHz (2.9%
   and 3.3% short). They are printed as missed and stay on the pending list. The mismatch stretch row
-  is met with 1.04%.
+  is met with 1.29% (row f0_sigma_mismatch, **extracted**, every block, the sign-off of 825e470).
 
 ### AC response
 ![AC responses](ac_codes.png)
@@ -355,7 +362,8 @@ the sign-off run). Row f0_sigma_mismatch reads f0's sigma over its mean, with th
 | Q | 2.009 | 0.019 | 0.94% | 1.977 | 2.041 |
 | peak gain (dB) | 11.93 | 0.17 | - | 11.64 | 12.21 |
 
-The sigma takes n - 1, as signoff's statistic does.
+The sigma takes n - 1, as signoff's statistic does. The table's figures are of e9b8493's circuit;
+with every block drawn, row f0_sigma_mismatch reads 1.29% (the sign-off of 825e470).
 
 ### The follower's own loop
 Each output follower is a PMOS source follower, MF, with shunt feedback. MF's drain sits on a node y
@@ -393,10 +401,14 @@ Into 1 pF:
 | slow_cold | 72.85 and 71.97 | 983.9 and 2458.5 | 18.40 and 18.18 | 1816.8 and 4544.3 | 0.000 and 0.000 |
 | fast_hot | 69.69 and 66.74 | 1106.0 and 2926.8 | 17.89 and 18.15 | 2106.4 and 5522.1 | 0.067 and 0.227 |
 
+Both tables are of e9b8493's circuit. With every block drawn, into 1 pF the follower keeps at least
+63.0 degrees and peaks by at most 0.61 dB, at fast_hot (**extracted**, every block, the sign-off of
+825e470).
+
 Into the fixture the load pole lies far below x's pole and the margin is 94 degrees at every corner
-and code. Into 1 pF the load pole moves up towards x's, and the margin falls to 66.7 degrees at
-fast_hot, code 31 of range 1, where the 1 pF cap_cmim is smallest. The unity gain rises with the
-followers' bias, by 2.5 to 2.7 times from code 0 of range 0 to code 31 of range 1.
+and code. Into 1 pF the load pole moves up towards x's, and the margin is lowest at fast_hot, where
+the 1 pF cap_cmim is smallest. The unity gain rises with the followers' bias, by 2.5 to 2.7 times
+from code 0 of range 0 to code 31 of range 1.
 The follower's own gain at 1 Hz is -0.051 to -0.125 dB, lowest at fast_hot, code 31 of range 1.
 
 Row follower_loop_pm takes the worse margin of the two codes into the fixture, rows
@@ -516,19 +528,21 @@ so that the load pole stays dominant down to 1 pF. Over that range of loads the 
 least 45 degrees of margin and at most 1 dB of peaking at both biases (design review of the modes,
 M3). The follower bench runs the
 two ends, the fixture's 13.45 pF and 1 pF, at code 0 of range 0 and code 31 of range 1 (**extracted**,
-the sign-off run, loop figures of each corner in section 3):
+loop figures of each corner in section 3). The 1 pF row's peaking and margin are of the sign-off of
+825e470, with every block extracted; its -3 dB frequencies and the whole 13.45 pF row are of the
+sign-off run of e9b8493:
 
 | load | -3 dB, code 0 of range 0 (kHz) | -3 dB, code 31 of range 1 (kHz) | largest peaking (dB) | smallest phase margin (deg) |
 |---|---|---|---|---|
 | 13.45 pF | 95.0 to 111.1 | 238.1 to 296.5 | 0.000 | 94.17 |
-| 1 pF | 1816.8 to 2106.4 | 4544.3 to 5522.1 | 0.227 | 66.74 |
+| 1 pF | 1816.8 to 2106.4 | 4544.3 to 5522.1 | 0.611 | 63.03 |
 
 ![follower response](follower_response.png)
 
 The follower's response v(out)/v(in) into both loads at both codes (**extracted**, tt in thick lines,
 slow_cold and fast_hot thin, follower bench of the sign-off run, drawn by `doc/plots.py`). A lighter
-load moves the follower's pole up and away from the channel's band, and the peaking stays under
-0.23 dB.
+load moves the follower's pole up and away from the channel's band, and into 1 pF the peaking is at
+most 0.61 dB, at fast_hot (the sign-off of 825e470).
 
 ## 5. The model
 
