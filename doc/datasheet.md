@@ -362,8 +362,7 @@ the sign-off run). Row f0_sigma_mismatch reads f0's sigma over its mean, with th
 | Q | 2.009 | 0.019 | 0.94% | 1.977 | 2.041 |
 | peak gain (dB) | 11.93 | 0.17 | - | 11.64 | 12.21 |
 
-The sigma takes n - 1, as signoff's statistic does. The table's figures are of e9b8493's circuit;
-with every block drawn, row f0_sigma_mismatch reads 1.29% (the sign-off of 825e470).
+The sigma takes n - 1, as signoff's statistic does. The table's figures are of e9b8493's circuit.
 
 ### The follower's own loop
 Each output follower is a PMOS source follower, MF, with shunt feedback. MF's drain sits on a node y
@@ -631,10 +630,8 @@ with C1.
 ### What is not covered
 - The two-channel fourth-order section (design review of the modes, M1 and M2) is not built. Its
   figures will come with it.
-- In the sign-off run that this datasheet quotes, only c4_core was drawn. Every block is drawn now,
-  with the unit diodes in the DAC cells (design review of the built channel, B10), and the clean-clone
-  run of 2974db8 met every row with every block extracted (design notes, 'The first sign-off with
-  every block extracted'). This datasheet's tables are not yet made again from such a run.
+- The tables are not yet made again from a sign-off with every block extracted (the paragraph on the
+  runs).
 - Loads between 1 pF and 13.45 pF are not run by any bench, only the two ends of the range.
 - Power-down is simulated at two codes, code 0 of range 0 and code 31 of range 1. An edge of pd while
   the range bit or a code changes was not simulated.
